@@ -4,8 +4,8 @@ namespace eval mocra {
     variable leaves [dict create]
 
     dict set leaves res_unit {
-        width 1.0 height 27.0 ring ptap kind res
-        pins {{A 0.5 1.5 metal1} {B 0.5 25.5 metal1}}
+        width 1.0 height 13.5 ring ptap kind res
+        pins {{A 0.5 1.5 metal1} {B 0.5 12.0 metal1}}
         ports {A B SUB}
     }
     dict set leaves cap_unit {

@@ -1,0 +1,50 @@
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it must hold sky130A)
+endif
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
+STAGE = /usr/bin/time -f "stage $@: wall %e s, cpu %U s user %S s system, peak %M kB"
+
+.PHONY: all build check requirements test signoff pending values clean
+
+all: build
+
+build:
+	@mkdir -p build
+	$(STAGE) sh -c '$(MAGIC) tcl/build.tcl < /dev/null > build/build.log 2>&1; code=$$?; grep "^build:" build/build.log; exit $$code'
+
+requirements: $(VENV)/done
+
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test: requirements build
+	$(STAGE) env PYTHON=$(PYTHON) MAGIC="$(MAGIC)" bash tests/run.sh
+
+signoff: build
+	$(STAGE) signoff run signoff/arrays.toml
+
+pending:
+	@echo "signoff/pending, the items not met yet:"
+	@cat signoff/pending
+
+check:
+	$(STAGE) $(MAKE) --no-print-directory requirements
+	$(MAKE) --no-print-directory build
+	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory pending
+	$(MAKE) --no-print-directory test
+
+# EXTRACTED LEAF VALUES AT TT
+values: build
+	signoff extract signoff/arrays.toml res_r1c1 cap_r1c1
+	mkdir -p build/passive
+	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" > build/passive/models.spice
+	cd build/passive && ngspice -b ../../benches/passive/leaf_values.sp > leaf_values.log 2>&1
+	cat build/passive/leaf_values.txt
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,52 @@
+# mocra
+
+mocra is a Tcl library for Magic 8.3 on the SKY130 kit (sky130A). It tiles hand-drawn leaf cells into arrays, builds 5-bit switched res_xhigh_po trim banks on them, and assembles a second-order, single-bit, continuous-time delta-sigma modulator at 1.2 V (fs 2 MHz, OSR 64). The trim bank is the point of the library: a small binary-switched poly resistor, tuned by a calibration at the operating temperature, replaces the trim network that RC spread otherwise forces on an active-RC loop.
+
+Python (numpy, scipy, pytest, gdstk) measures and checks. It draws nothing.
+
+## Commands
+
+    make          # builds every leaf's array from source in Magic, into build/
+    make check    # installs the Python requirements, builds, runs signoff, prints signoff/pending, runs the tests
+
+`make check` fails when a build, a sign-off run or a test fails. The tests end with one line, `N passed, N failed`.
+
+## Tools
+
+| tool | use |
+| --- | --- |
+| Magic 8.3 | drawing, DRC, extraction (run with the kit's sky130A.magicrc) |
+| ngspice 45 | benches and characterisation |
+| netgen | LVS, inside signoff |
+| KLayout | the kit's DRC deck, inside signoff |
+| signoff | the project's sign-off command |
+| Python 3.11 | measurements and their tests, with the packages in requirements.txt |
+
+PDK_ROOT must point at the folder that holds sky130A.
+
+## Sign-off
+
+`signoff run signoff/NAME.toml` judges a configuration: DRC in the kit's KLayout deck and in Magic, LVS, extraction, and the benches on the extracted netlists at the tt, ss and ff corners. The last line of its output decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which `make check` prints.
+
+The limits are the locked files signoff/arrays.limits.toml and signoff/dsm.limits.toml, copied unchanged from the project's lock. signoff/pending holds every row, cell and fault that is not met or not built yet.
+
+## Using the tiler
+
+Inside Magic:
+
+    lappend auto_path tcl
+    package require mocra
+    mocra::tile res_unit
+
+This writes build/mag/res_r1c1.mag, build/gds/res_r1c1.gds and build/spice/res_r1c1.spice, all from one placement list. Only the 1x1 array of a leaf, wrapped in its guard ring, is drawn so far. Any other size is refused with an error that names the argument.
+
+## Layout
+
+| path | content |
+| --- | --- |
+| cells/ | leaf cells drawn by hand, NAME.mag with NAME.spice |
+| tcl/ | the mocra package (tiler, ring, netlist writer) and the build script |
+| benches/ | ngspice decks |
+| signoff/ | sign-off configurations, the locked limits and pending |
+| tests/ | tcltest and pytest files |
+| docs/ | design notes, the leaf data and the review table |

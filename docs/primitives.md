@@ -1,0 +1,52 @@
+# Primitive leaves
+
+Every leaf is drawn by hand as Magic text (cells/NAME.mag, magscale 1 2) with its netlist beside it (cells/NAME.spice). The pitch box is the leaf's FIXED_BBOX, so neighbours abut on the 0.005 um grid. Each leaf is signed off through its 1x1 array, which wraps it in its guard ring (signoff/arrays.toml).
+
+## res_unit
+
+| quantity | value |
+| --- | --- |
+| device | sky130_fd_pr__res_xhigh_po_0p35 |
+| drawn width | 0.35 um |
+| drawn body between the heads | 8.34 um (model length l = 8.5 um, as Magic extracts it) |
+| heads | xpc 0.35 um by 2.16 um at each end, li1 and met1 over a 0.17 um mcon strip |
+| pitch | 1.0 um by 13.5 um |
+| pins | A (bottom head), B (top head), both met1; the body terminal is the substrate |
+| resistance, extracted, tt, 27 C | 62.48 kOhm |
+| hand calculation | 62.18 kOhm |
+
+We use the narrowest width because it gives the least area for a given resistance. Area per ohm grows as the square of the width, while the mismatch of a fixed resistance only halves from 0.35 um to 0.69 um, at about 4.6 times the poly area. The kit's model narrows a 0.35 um resistor to an effective 0.271 um (0.056 um of etch bias and 0.023 um of current crowding below 0.69 um), so one drawn square is 2.58 kOhm rather than the nominal 2 kOhm.
+
+The length makes the unit 62.5 kOhm at tt. The trim LSB is about 3.1 % of a resistor's nominal value, and we expect the integrator resistors to sit between 0.5 MOhm and 1 MOhm once the noise budget is settled (see the second review's case 3). At 0.5 MOhm the unit is 4 LSB, so the 16-LSB segment is 4 units in series and the 1-LSB segment 4 units in parallel. At 1 MOhm it is 2 LSB. Either way a resistor holds 18 to 27 units instead of about 55. A longer unit would spend less area on heads (they are a third of this unit's length) but would force more units in parallel for the low bits.
+
+The kit's mismatch term for this device is 4.64 % um divided by the square root of W times L, which gives 2.7 % (one sigma) per unit and about 0.6 % for a resistor of 20 units. The trim code of each time constant takes out the mismatch of its resistor as a whole. What remains is the error of each segment's step, a few percent of one LSB.
+
+Hand calculation at tt, 27 C, from the model card (tnom 25 C): the effective width is 0.35 - 0.056 - 0.0672 (0.69 - 0.35) = 0.2712 um and the effective length 8.5 - 0.0592 = 8.4408 um. The body is 2000 x 8.4408 / 0.2712 = 62.25 kOhm at 25 C, and with tc1 = -2.47e-3 per K it is 61.95 kOhm at 27 C. Each head adds 188.2 / (0.2712 + 1.41) = 112 Ohm. The total is 62.18 kOhm. The extracted value, 0.5 % higher, includes the body's voltage coefficient at the 0.1 V the bench applies.
+
+## cap_unit
+
+| quantity | value |
+| --- | --- |
+| device | sky130_fd_pr__cap_mim_m3_1 |
+| plate (capm) | 7.0 um by 7.0 um |
+| bottom plate | met3, 7.4 um by 7.4 um |
+| top plate contact | a 2.0 um by 2.0 um via3 patch at the centre, under a 2.2 um met4 pad |
+| pitch | 8.0 um by 8.0 um |
+| pins | TOP (met4), BOT (met3) |
+| capacitance plate to plate, extracted, tt | 103.18 fF |
+| hand calculation | 103.54 fF |
+
+About 100 fF per unit puts C1 (at least 1.1 pF) at 11 units and C2 (about 0.5 pF) at 5. The top plate is reached through a small patch rather than a met4 plate over the whole capm. Magic counts met4 over met3 as wiring capacitance even where the capm lies between them, which with a full met4 plate added 4.5 fF (4.4 %) between the plates. The patch cuts that to 0.94 fF and keeps the cap_tile_error row's +5 % limit in reach.
+
+Hand calculation at tt: the model widens both sides by the met3 bias (-0.025 um), so the plate is 6.975 um square. Area 2.00 fF/um2 x 48.65 um2 = 97.30 fF, perimeter 0.19 fF/um x 27.9 um = 5.30 fF, plus 0.94 fF of extracted wiring between the plates, 103.54 fF in all. The bench reads 0.35 % less.
+
+The two extracted values come from `make values`, which extracts res_r1c1 and cap_r1c1 with `signoff extract` and runs benches/passive/leaf_values.sp at tt (0.1 V DC across the resistor, plate-to-plate current at 100 kHz for the capacitor).
+
+## Substrate ring pieces
+
+| leaf | size | content |
+| --- | --- | --- |
+| ptap_corner | 0.5 um by 0.5 um | p+ tap diffusion, li1 and met1, one licon and one mcon |
+| ptap_edge | 1.0 um by 0.5 um | the same with two licons and two mcons, drawn as a horizontal edge |
+
+The tiler places edge pieces along the four sides (turned by 90 degrees on the left and right) and a corner at each corner. The inner edge of the ring is rounded up to whole edge pieces, at least 0.5 um from the array's box, and the array is centred in it. The ring's net is VSS. A resistor's body terminal is the substrate, so it lands on the same net as the ring and no second ground taps the substrate.

@@ -4,15 +4,15 @@ endif
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
-STAGE = /usr/bin/time -f "stage $@: wall %e s, cpu %U s user %S s system, peak %M kB"
+STAGE = /usr/bin/time -f "stage $(1): wall %e s, cpu %U s user %S s system, peak %M kB"
 
-.PHONY: all build check requirements test signoff pending values clean
+.PHONY: all build check requirements test signoff run-tests run-signoff pending values clean
 
 all: build
 
 build:
 	@mkdir -p build
-	$(STAGE) sh -c '$(MAGIC) tcl/build.tcl < /dev/null > build/build.log 2>&1; code=$$?; grep "^build:" build/build.log; exit $$code'
+	$(call STAGE,build) sh -c '$(MAGIC) tcl/build.tcl < /dev/null > build/build.log 2>&1; code=$$?; grep "^build:" build/build.log; exit $$code'
 
 requirements: $(VENV)/done
 
@@ -22,21 +22,28 @@ $(VENV)/done: requirements.txt
 	touch $@
 
 test: requirements build
-	$(STAGE) env PYTHON=$(PYTHON) MAGIC="$(MAGIC)" bash tests/run.sh
+	$(MAKE) --no-print-directory run-tests
 
 signoff: build
-	$(STAGE) signoff run signoff/arrays.toml
+	$(MAKE) --no-print-directory run-signoff
+
+# STAGES ON A FINISHED BUILD
+run-tests:
+	$(call STAGE,tests) env PYTHON=$(PYTHON) MAGIC="$(MAGIC)" bash tests/run.sh
+
+run-signoff:
+	$(call STAGE,signoff arrays) signoff run signoff/arrays.toml
 
 pending:
 	@echo "signoff/pending, the items not met yet:"
 	@cat signoff/pending
 
 check:
-	$(STAGE) $(MAKE) --no-print-directory requirements
+	$(call STAGE,requirements) $(MAKE) --no-print-directory requirements
 	$(MAKE) --no-print-directory build
-	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory run-signoff
 	$(MAKE) --no-print-directory pending
-	$(MAKE) --no-print-directory test
+	$(MAKE) --no-print-directory run-tests
 
 # EXTRACTED LEAF VALUES AT TT
 values: build

@@ -17,7 +17,7 @@ The top cell takes the four trim codes in and gives DOUT and DOUTB out. No other
 
 With the loop closed, DOUT depends only on ratios of the loop coefficients, because a single-bit comparator reads only the sign of the second integrator's output. Scaling R2 and Rdac2 together scales that output and leaves its sign, and it reaches DOUT only through the resonator, whose conductance is about 8e-4 of the DAC's. TIN2 and TDAC2 cannot be told apart from DOUT. A replica RC outside the block would leave the 1.4 % mismatch between the time constants untrimmed, on top of 2.5 % of quantisation.
 
-The dsm rule therefore asks for a path through pins that isolates each time constant, for example a test mode that opens the loop, holds the DAC decision and brings both integrator outputs out. This changes the pin table, which the lead owns.
+The dsm rule therefore asks for a path through pins that isolates each time constant, for example a test mode that opens the loop, holds the DAC decision and brings both integrator outputs out. It adds pins to the top cell, so the pin table of the architecture changes with it.
 
 ## DAC bank switches
 
@@ -59,7 +59,7 @@ The script takes 0 dBFS at ss as 0.5 x 1.08 V = 0.54 V differential peak, and th
 
 The plan's 50 uV sits only 0.7 dB under the floor, not 10 dB. Holding the rule needs Rin1 and Rdac1 at most 235 kOhm if the resistors take the whole allowance, or 118 kOhm if OTA1 takes as much as the resistors. For the same time constant C1 grows from 1.1 pF to 4.7 pF per side (9.4 pF at 118 kOhm). At the plan's density the capacitor area grows from 3000 um2 to about 9700 um2 (18500 um2), and the DAC's peak current per side grows from 0.81 uA to 3.4 uA (6.9 uA).
 
-If the lead holds the budget at 35 uV instead, the median falls 1.5 dB to 71.5 dB and a 70 dB record to 69.2 dB, before OTA1 and the resonator add anything. Either choice must be written into the noise sizing before the trim banks are sized in step 4.
+If the budget is held at 35 uV instead, the median falls 1.5 dB to 71.5 dB and a 70 dB record to 69.2 dB, before OTA1 and the resonator add anything. Either choice must be written into the noise sizing before the trim banks are sized in step 4.
 
 ## Comparator input common mode
 

@@ -17,7 +17,7 @@ Every leaf is drawn by hand as Magic text (cells/NAME.mag, magscale 1 2) with it
 
 We use the narrowest width because it gives the least area for a given resistance. Area per ohm grows as the square of the width, while the mismatch of a fixed resistance only halves from 0.35 um to 0.69 um, at about 4.6 times the poly area. The kit's model narrows a 0.35 um resistor to an effective 0.271 um (0.056 um of etch bias and 0.023 um of current crowding below 0.69 um), so one drawn square is 2.58 kOhm rather than the nominal 2 kOhm.
 
-The length makes the unit 62.5 kOhm at tt. The trim LSB is about 3.1 % of a resistor's nominal value, and we expect the integrator resistors to sit between 0.5 MOhm and 1 MOhm once the noise budget is settled (see the second review's case 3). At 0.5 MOhm the unit is 4 LSB, so the 16-LSB segment is 4 units in series and the 1-LSB segment 4 units in parallel. At 1 MOhm it is 2 LSB. Either way a resistor holds 18 to 27 units instead of about 55. A longer unit would spend less area on heads (they are a third of this unit's length) but would force more units in parallel for the low bits.
+The length makes the unit 62.5 kOhm at tt. The trim LSB is about 3.1 % of a resistor's nominal value, and we expect the integrator resistors to sit between 0.5 MOhm and 1 MOhm once the noise budget is settled (see the second review's case 3). At 0.5 MOhm the unit is 4 LSB, so the 16-LSB segment is 4 units in series and the 1-LSB segment 4 units in parallel. At 1 MOhm it is 2 LSB. Either way a resistor holds 18 to 27 units instead of about 55. A longer unit would spend less area on heads (they are a third of this unit's length) but would force more units in parallel for the low bits. The second review's case 3 (docs/second_review.md) may bring Rin1 and Rdac1 down to 235 kOhm or less. The first integrator would then need a shorter unit of about 31 kOhm beside this one, while R2 and Rdac2, whose noise the first integrator's gain suppresses, keep this unit.
 
 The kit's mismatch term for this device is 4.64 % um divided by the square root of W times L, which gives 2.7 % (one sigma) per unit and about 0.6 % for a resistor of 20 units. The trim code of each time constant takes out the mismatch of its resistor as a whole. What remains is the error of each segment's step, a few percent of one LSB.
 

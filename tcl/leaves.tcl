@@ -14,9 +14,46 @@ namespace eval mocra {
         ports {TOP BOT}
     }
 
+    # transistor leaves, 3.3 um high so that rows abut
+    dict set leaves npair_unit {
+        width 2.25 height 3.3 ring ptap kind mos
+        pins {{DA 0.335 1.5 metal1} {GA 0.73 3.005 metal1} {S 1.125 1.5 metal1}
+              {GB 1.52 3.005 metal1} {DB 1.915 1.5 metal1}}
+        ports {DA GA DB GB S SUB}
+    }
+    dict set leaves ppair_unit {
+        width 2.25 height 3.3 ring ntap kind mos
+        pins {{DA 0.335 1.5 metal1} {GA 0.73 3.005 metal1} {S 1.125 1.5 metal1}
+              {GB 1.52 3.005 metal1} {DB 1.915 1.5 metal1}}
+        ports {DA GA DB GB S SUB}
+    }
+    dict set leaves nmirror_finger {
+        width 1.96 height 3.3 ring ptap kind mos
+        pins {{D 0.335 1.5 metal1} {G 0.98 3.005 metal1} {S 0.98 0.15 metal1}}
+        ports {D G S SUB}
+    }
+    dict set leaves pmirror_finger {
+        width 1.96 height 3.3 ring ntap kind mos
+        pins {{D 0.335 1.5 metal1} {G 0.98 3.005 metal1} {S 0.98 0.15 metal1}}
+        ports {D G S SUB}
+    }
+    dict set leaves ndummy {
+        width 1.46 height 3.3 ring ptap kind mos
+        pins {{TIE 0.73 3.005 metal1}}
+        ports {TIE SUB}
+    }
+    dict set leaves pdummy {
+        width 1.46 height 3.3 ring ntap kind mos
+        pins {{TIE 0.73 3.005 metal1}}
+        ports {TIE SUB}
+    }
+
     # ring pieces, drawn as horizontal edges
+    # The ntap pieces' n-well reaches 0.18 um past their box on every side, to
+    # enclose the n+ tap, so an ntap ring is that much larger than its size.
     variable ring_pieces {
-        ptap {corner ptap_corner edge ptap_edge width 0.5 length 1.0 net VSS}
+        ptap {corner ptap_corner edge ptap_edge width 0.5 length 1.0 net VSS well ""}
+        ntap {corner ntap_corner edge ntap_edge width 0.5 length 1.0 net NW well nwell}
     }
 
     # least space from the array's box to the ring's inner edge

@@ -83,7 +83,7 @@ proc mocra::ring {type width height} {
     variable ring_pieces
     variable ring_clearance
     if {$type eq "none"} {
-        return [dict create offset {0 0} size [list $width $height] pieces {} net ""]
+        return [dict create offset {0 0} size [list $width $height] pieces {} net "" well ""]
     }
     set spec [dict get $ring_pieces $type]
     set band [nm [dict get $spec width]]
@@ -112,7 +112,7 @@ proc mocra::ring {type width height} {
     }
     return [dict create offset $offset \
         size [list [expr {$far_x + $band}] [expr {$far_y + $band}]] \
-        pieces $pieces net [dict get $spec net] band $band]
+        pieces $pieces net [dict get $spec net] band $band well [dict get $spec well]]
 }
 
 # PORTS AND NETS
@@ -184,6 +184,14 @@ proc mocra::write_layout {name placement ring out} {
     foreach piece [dict get $ring pieces] {
         lassign $piece cell x y orient
         place_cell $cell $x $y $orient
+    }
+
+    # The well is painted over the whole ring so that the ring's taps and the
+    # leaves' own wells form one well.
+    if {[dict get $ring well] ne ""} {
+        lassign [dict get $ring size] width height
+        box values 0um 0um [um $width]um [um $height]um
+        paint [dict get $ring well]
     }
 
     set labelled {}
@@ -296,7 +304,7 @@ proc mocra::tile {leaf args} {
     set cols [dict get $options -cols]
     set name [dict get $options -name]
     if {$name eq ""} {
-        set name [regsub {_unit$} $leaf ""]_r${rows}c${cols}
+        set name [regsub {_(unit|finger)$} $leaf ""]_r${rows}c${cols}
     }
     set placement [placement $leaf $rows $cols]
     lassign [array_size $placement] width height

@@ -1,0 +1,185 @@
+package require tcltest
+namespace import -force ::tcltest::*
+package require mocra
+
+# HELPERS
+proc mag_labels {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set ports {}
+    foreach {- layer name} [regexp -all -inline -line {^rlabel (\S+) .* (\S+)$} $text] {
+        lappend ports [list $name $layer]
+    }
+    return $ports
+}
+
+proc mag_rects {path layer} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set rects {}
+    set current ""
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>$} $line - current]} continue
+        if {$current eq $layer && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line - x0 y0 x1 y1]} {
+            lappend rects [list $x0 $y0 $x1 $y1]
+        }
+    }
+    return $rects
+}
+
+proc fixed_bbox {cell} {
+    set handle [open [file join $::mocra_root cells $cell.mag] r]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^string FIXED_BBOX (.*)$} $text - box]} {
+        error "no FIXED_BBOX in $cell.mag"
+    }
+    return $box
+}
+
+proc subckt_ports {path name} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line "^\\.subckt $name (.*)$" $text - ports]} {
+        error "no subckt $name in $path"
+    }
+    return $ports
+}
+
+proc on_grid {nm} {
+    expr {$nm % 5 == 0}
+}
+
+# PLACEMENT
+set transistor_leaves {
+    npair_unit npair_r1c1 ptap VSS
+    ppair_unit ppair_r1c1 ntap NW
+    nmirror_finger nmirror_r1c1 ptap VSS
+    pmirror_finger pmirror_r1c1 ntap NW
+    ndummy ndummy_r1c1 ptap VSS
+    pdummy pdummy_r1c1 ntap NW
+}
+
+foreach {leaf name ring_type body} $transistor_leaves {
+    set result [mocra::tile $leaf -out $::mocra_out]
+    set results($name) $result
+
+    test $name-name "the array is named after its leaf" -body {
+        dict get $result name
+    } -result $name
+
+    test $name-placement "one unit at the array origin" -body {
+        set placement [dict get $result placement]
+        list [llength $placement] [lrange [lindex $placement 0] 0 9]
+    } -result [list 1 "leaf $leaf row 0 col 0 x 0 y 0"]
+
+    test $name-grid "cell size, unit offset and leaf pitch on the 0.005 um grid" -body {
+        set sizes [concat [dict get $result size] [dict get $result ring offset]]
+        set bad {}
+        foreach value $sizes {
+            if {![on_grid $value]} {lappend bad $value}
+        }
+        foreach key {width height} {
+            if {[catch {mocra::nm [dict get $mocra::leaves $leaf $key]}]} {lappend bad $key}
+        }
+        set bad
+    } -result {}
+
+    test $name-ring "the leaf's own ring encloses the unit with the set clearance" -body {
+        lassign [dict get $result ring offset] ox oy
+        lassign [dict get $result size] width height
+        set band [dict get $result ring band]
+        set leafw [mocra::nm [dict get $mocra::leaves $leaf width]]
+        set leafh [mocra::nm [dict get $mocra::leaves $leaf height]]
+        set gap [mocra::nm $mocra::ring_clearance]
+        list [dict get $result ring net] \
+            [expr {$ox - $band >= $gap && $oy - $band >= $gap
+                   && $width - $band - ($ox + $leafw) >= $gap
+                   && $height - $band - ($oy + $leafh) >= $gap}]
+    } -result [list $body 1]
+
+    test $name-body "the leaf's SUB port goes to the ring's net" -body {
+        lindex [dict get $result ports] end
+    } -result $body
+
+    test $name-ports "every port of the netlist is labelled on metal in the top cell" -body {
+        set labels [mag_labels [file join $::mocra_out mag $name.mag]]
+        set missing {}
+        foreach port [subckt_ports [dict get $result netlist] $name] {
+            set found 0
+            foreach entry $labels {
+                lassign $entry label layer
+                if {$label eq $port && [string match metal* $layer]} {set found 1}
+            }
+            if {!$found} {lappend missing $port}
+        }
+        set missing
+    } -result {}
+
+    test $name-gds "GDS written" -body {
+        expr {[file size [file join $::mocra_out gds $name.gds]] > 0}
+    } -result 1
+}
+
+# WELL
+foreach name {ppair_r1c1 pmirror_r1c1 pdummy_r1c1} {
+    test $name-well "the top cell's n-well covers the ring and its interior" -body {
+        lassign [dict get $results($name) size] width height
+        set covered 0
+        foreach rect [mag_rects [file join $::mocra_out mag $name.mag] nwell] {
+            lassign $rect x0 y0 x1 y1
+            # the .mag is written in Magic's internal units of 5 nm
+            if {$x0 <= 0 && $y0 <= 0 && $x1 * 5 >= $width && $y1 * 5 >= $height} {
+                set covered 1
+            }
+        }
+        set covered
+    } -result 1
+}
+
+foreach name {npair_r1c1 nmirror_r1c1 ndummy_r1c1} {
+    test $name-no-well "no n-well is painted around an nfet array" -body {
+        mag_rects [file join $::mocra_out mag $name.mag] nwell
+    } -result {}
+}
+
+# PITCH
+test leaf-heights "all n leaves share one height and all p leaves another" -body {
+    set heights {}
+    foreach {leaf - ring_type -} $transistor_leaves {
+        dict lappend heights $ring_type [dict get $mocra::leaves $leaf height]
+    }
+    list [llength [lsort -unique [dict get $heights ptap]]] \
+        [llength [lsort -unique [dict get $heights ntap]]]
+} -result {1 1}
+
+test leaf-bbox "each leaf's FIXED_BBOX equals its pitch in the leaf table" -body {
+    set bad {}
+    foreach {leaf - - -} $transistor_leaves {
+        set width [mocra::nm [dict get $mocra::leaves $leaf width]]
+        set height [mocra::nm [dict get $mocra::leaves $leaf height]]
+        if {[fixed_bbox $leaf] ne [list 0 0 [expr {$width / 5}] [expr {$height / 5}]]} {
+            lappend bad $leaf
+        }
+    }
+    set bad
+} -result {}
+
+test ring-pieces "the ntap pieces have the sizes of the ptap pieces" -body {
+    list [expr {[fixed_bbox ntap_corner] eq [fixed_bbox ptap_corner]}] \
+        [expr {[fixed_bbox ntap_edge] eq [fixed_bbox ptap_edge]}]
+} -result {1 1}
+
+# RING ERRORS
+foreach {leaf - ring_type -} $transistor_leaves {
+    set wrong [expr {$ring_type eq "ptap" ? "ntap" : "ptap"}]
+    test $leaf-wrong-ring "a $wrong ring is refused for $leaf, naming both types" -body {
+        mocra::tile $leaf -ring $wrong -out $::mocra_out
+    } -returnCodes error \
+        -result "mocra::tile: -ring $wrong does not suit leaf $leaf, which needs a $ring_type ring"
+}
+
+cleanupTests

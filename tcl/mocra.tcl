@@ -117,13 +117,17 @@ proc mocra::ring {type width height} {
 
 # PORTS AND NETS
 # Net of each leaf port in the array. The substrate port goes to the ring's net.
+# With no ring the body still takes the net its own ring would give it, so a
+# pfet's well never lands on VSS.
 proc mocra::unit_nets {leaf ring_net} {
     variable leaves
+    variable ring_pieces
     set nets {}
     foreach port [dict get $leaves $leaf ports] {
         if {$port eq "SUB"} {
             if {$ring_net eq ""} {
-                lappend nets VSS
+                set own [dict get $leaves $leaf ring]
+                lappend nets [dict get $ring_pieces $own net]
             } else {
                 lappend nets $ring_net
             }

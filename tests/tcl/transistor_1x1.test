@@ -182,4 +182,14 @@ foreach {leaf - ring_type -} $transistor_leaves {
         -result "mocra::tile: -ring $wrong does not suit leaf $leaf, which needs a $ring_type ring"
 }
 
+# BODY WITH NO RING
+test body-no-ring-pfet "a pfet leaf with no ring keeps its body on the well net" -body {
+    lindex [mocra::unit_nets ppair_unit ""] end
+} -result NW
+
+test body-no-ring-nfet "an nfet leaf with no ring keeps its body on VSS" -body {
+    lindex [mocra::unit_nets npair_unit ""] end
+} -result VSS
+
+
 cleanupTests

@@ -50,3 +50,25 @@ The two extracted values come from `make values`, which extracts res_r1c1 and ca
 | ptap_edge | 1.0 um by 0.5 um | the same with two licons and two mcons, drawn as a horizontal edge |
 
 The tiler places edge pieces along the four sides (turned by 90 degrees on the left and right) and a corner at each corner. The inner edge of the ring is rounded up to whole edge pieces, at least 0.5 um from the array's box, and the array is centred in it. The ring's net is VSS. A resistor's body terminal is the substrate, so it lands on the same net as the ring and no second ground taps the substrate.
+
+## Transistor leaves
+
+| leaf | device | W, L per finger | pitch | ports |
+| --- | --- | --- | --- | --- |
+| npair_unit | two nfet_01v8_lvt fingers A and B on one source | 2.0 um, 0.5 um | 2.25 um by 3.3 um | DA GA DB GB S SUB |
+| ppair_unit | the same in pfet_01v8_lvt, in its own n-well | 2.0 um, 0.5 um | 2.25 um by 3.3 um | DA GA DB GB S SUB |
+| nmirror_finger | one nfet_01v8_lvt finger, source on a met1 rail along the bottom edge | 2.0 um, 1.0 um | 1.96 um by 3.3 um | D G S SUB |
+| pmirror_finger | the same in pfet_01v8_lvt | 2.0 um, 1.0 um | 1.96 um by 3.3 um | D G S SUB |
+| ndummy, pdummy | one finger with gate, source and drain on TIE | 2.0 um, 0.5 um | 1.46 um by 3.3 um | TIE SUB |
+
+SUB is the body. In an array it is the ring's net, VSS for the nfet leaves in a ptap ring and NW for the pfet leaves in an ntap ring. The ppair_unit's well is brought out as NW so that the user can tie it to the pair's source, as the OTAs do.
+
+Every transistor leaf is 3.3 um high, so rows of any of them abut. From the bottom up a leaf holds a 0.3 um met1 rail band (used by the mirrors), the diffusion from 0.5 um to 2.5 um, the poly contacts 0.25 um above the diffusion, and 0.29 um met1 gate pads. The diffusion sits 0.19 um in from the side edges, which covers the n-well's 0.18 um overlap of p diffusion and leaves 0.38 um between neighbours. The n and p leaves differ only in diffusion type and well, and a p leaf's well covers its whole box so that neighbouring wells merge.
+
+The width of 2.0 um per finger keeps the number of fingers low for the OTA currents. OTA1 runs about 6 uA per input device, which at a gm/Id near 20 needs no more than a few fingers, and the tiler adds fingers for gate area where the flicker noise asks for it. The pair length of 0.5 um is above the 0.35 um minimum of pfet_01v8_lvt for matching and gain, and the mirror length of 1.0 um gives the mirrors output resistance and matching at the cost of area. The dummies take the pair's length, because they stand at the edges of the pair arrays, where matching matters most.
+
+Two adjacent switches of a trim bank share a node, which is what an npair_unit provides. One finger alone is 4.6 kOhm at ss, -40 C with its source at 0.27 V (docs/second_review.md), so a switch is several fingers in parallel.
+
+The ntap pieces have the ptap pieces' box and contact pattern, with n+ tap diffusion in n-well. Their well reaches 0.18 um past the box on every side, so an ntap ring is 0.36 um wider and taller than the size the tiler reports. For an ntap ring the tiler paints n-well over the whole ring in the top cell, so the taps and the leaves' wells are one well.
+
+The characterisation of these leaves at each corner is in docs/leaf_characterisation.md.

@@ -6,7 +6,7 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 STAGE = /usr/bin/time -f "stage $(1): wall %e s, cpu %U s user %S s system, peak %M kB"
 
-.PHONY: all build check requirements test signoff run-tests run-signoff pending values clean
+.PHONY: all build check requirements test signoff run-tests run-signoff pending values char clean
 
 all: build
 
@@ -52,6 +52,12 @@ values: build
 	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" > build/passive/models.spice
 	cd build/passive && ngspice -b ../../benches/passive/leaf_values.sp > leaf_values.log 2>&1
 	cat build/passive/leaf_values.txt
+
+# LEAF CHARACTERISATION
+# The extraction goes to its own folder, because signoff extract empties the one it writes.
+char: requirements build
+	signoff extract signoff/arrays.toml npair_r1c1 ppair_r1c1 nmirror_r1c1 pmirror_r1c1 --out build/signoff/char_extract
+	$(call STAGE,char) $(PYTHON) -m mocra.leaf_char
 
 clean:
 	rm -rf build spec

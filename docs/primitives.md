@@ -65,7 +65,7 @@ SUB is the body. In an array it is the ring's net, VSS for the nfet leaves in a 
 
 Every transistor leaf is 3.3 um high, so rows of any of them abut. From the bottom up a leaf holds a 0.3 um met1 rail band (used by the mirrors), the diffusion from 0.5 um to 2.5 um, the poly contacts 0.25 um above the diffusion, and 0.29 um met1 gate pads. The diffusion sits 0.19 um in from the side edges, which covers the n-well's 0.18 um overlap of p diffusion and leaves 0.38 um between neighbours. The n and p leaves differ only in diffusion type and well, and a p leaf's well covers its whole box so that neighbouring wells merge.
 
-The width of 2.0 um per finger keeps the number of fingers low for the OTA currents. OTA1 runs about 6 uA per input device, which at a gm/Id near 20 needs no more than a few fingers, and the tiler adds fingers for gate area where the flicker noise asks for it. The pair length of 0.5 um is above the 0.35 um minimum of pfet_01v8_lvt for matching and gain, and the mirror length of 1.0 um gives the mirrors output resistance and matching at the cost of area. The dummies take the pair's length, because they stand at the edges of the pair arrays, where matching matters most.
+The width of 2.0 um per finger keeps the number of fingers low for the OTA currents. With 6 uA in one finger (1.5 uA per square) the pfet pair finger sits at a gm/Id of 7 to 9, in strong inversion, while the nfet finger reaches 13 to 18 (docs/leaf_characterisation.md). OTA1's input devices will therefore take several fingers each, which also gives the gate area that the flicker noise asks for. The pair length of 0.5 um is above the 0.35 um minimum of pfet_01v8_lvt for matching and gain, and the mirror length of 1.0 um gives the mirrors output resistance and matching at the cost of area. The dummies take the pair's length, because they stand at the edges of the pair arrays, where matching matters most.
 
 Two adjacent switches of a trim bank share a node, which is what an npair_unit provides. One finger alone is 4.6 kOhm at ss, -40 C with its source at 0.27 V (docs/second_review.md), so a switch is several fingers in parallel.
 

@@ -4,7 +4,7 @@ Each finding of the design review (DR1 to DR13) is listed with the test or run t
 
 | id | finding | test or run that answers it | status |
 | --- | --- | --- | --- |
-| DR1 | Virtual grounds near mid-supply leave lvt switches with no overdrive at ss, -40 C, 1.08 V | thresholds of the transistor leaves at 100 nA per square, then the loop bench's common-mode range of each virtual ground, and the trim bench at ss, -40 C | first evidence in docs/leaf_characterisation.md; the benches are not built yet (trim bank, modulator) |
+| DR1 | Virtual grounds near mid-supply leave lvt switches with no overdrive at ss, -40 C, 1.08 V | thresholds of the transistor leaves at 100 nA per square, then the loop bench's common-mode range of each virtual ground, and the trim bench at ss, -40 C | first evidence from `make char` (docs/leaf_characterisation.md): at ss, -40 C, 1.08 V the nfet pair finger (W 2 um, L 0.5 um) reaches 100 nA per square at 0.551 V and the pfet pair finger at 0.598 V, and the nfet finger's on-resistance at 0.54 V of gate voltage is 128 kOhm against 4.2 kOhm at 0.78 V; the trim bank and loop benches are not built yet |
 | DR2 | DAC-bank switches lose gate drive during each pulse | trim bench with a transient RZ pulse at the real drive levels for every code the search visits | not built yet (trim bank and integrators) |
 | DR3 | Flicker noise left out, and trnoise does not repeat | static case of the first integrator against .noise, with trrandom sources and a trnoise second simulation | not built yet (noise sizing, with the modulator) |
 | DR4 | The Hann window spreads DC into the noise bins | spectrum.py test with a -40 dBFS DC offset | not built yet (modulator) |

@@ -11,6 +11,8 @@ Python (numpy, scipy, pytest, gdstk) measures and checks. It draws nothing.
 
 `make check` fails when a build, a sign-off run or a test fails. The tests end with one line, `N passed, N failed`.
 
+Two more targets make the figures in docs/primitives.md and docs/leaf_characterisation.md. `make values` extracts the 1x1 resistor and capacitor and measures them at tt. `make char` extracts the transistor leaves' 1x1 arrays and characterises them at every corner, then writes docs/leaf_characterisation.md.
+
 ## Tools
 
 | tool | use |
@@ -38,7 +40,7 @@ Inside Magic:
     package require mocra
     mocra::tile res_unit
 
-This writes build/mag/res_r1c1.mag, build/gds/res_r1c1.gds and build/spice/res_r1c1.spice, all from one placement list. Only the 1x1 array of a leaf, wrapped in its guard ring, is drawn so far. Any other size is refused with an error that names the argument.
+This writes build/mag/res_r1c1.mag, build/gds/res_r1c1.gds and build/spice/res_r1c1.spice, all from one placement list. Only the 1x1 array of a leaf, wrapped in its guard ring (ptap for the resistor, the capacitor and the nfet leaves, ntap for the pfet leaves), is drawn so far. Any other size is refused with an error that names the argument, and so is a ring that does not suit the leaf.
 
 ## Layout
 
@@ -46,6 +48,7 @@ This writes build/mag/res_r1c1.mag, build/gds/res_r1c1.gds and build/spice/res_r
 | --- | --- |
 | cells/ | leaf cells drawn by hand, NAME.mag with NAME.spice |
 | tcl/ | the mocra package (tiler, ring, netlist writer) and the build script |
+| mocra/ | Python measurements (leaf characterisation) |
 | benches/ | ngspice decks |
 | signoff/ | sign-off configurations, the locked limits and pending |
 | tests/ | tcltest and pytest files |

@@ -46,12 +46,9 @@ check:
 	$(MAKE) --no-print-directory run-tests
 
 # EXTRACTED LEAF VALUES AT TT
-values: build
-	signoff extract signoff/arrays.toml res_r1c1 cap_r1c1
-	mkdir -p build/passive
-	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" > build/passive/models.spice
-	cd build/passive && ngspice -b ../../benches/passive/leaf_values.sp > leaf_values.log 2>&1
-	cat build/passive/leaf_values.txt
+values: requirements build
+	signoff extract signoff/arrays.toml res_r1c1 cap_r1c1 --out build/signoff/values_extract
+	$(PYTHON) -m mocra.leaf_values
 
 # LEAF CHARACTERISATION
 # The extraction goes to its own folder, because signoff extract empties the one it writes.

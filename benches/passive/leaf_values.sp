@@ -1,8 +1,7 @@
-res_r1c1 and cap_r1c1 extracted, at tt and 27 C
-.include models.spice
-.include ../extracted/res_r1c1.spice
-.include ../extracted/cap_r1c1.spice
-.temp 27
+res_r1c1 and cap_r1c1 at one corner
+.include corner.spice
+.include res_r1c1.spice
+.include cap_r1c1.spice
 
 * RESISTOR, 0.1 V across the unit
 xres a 0 0 res_r1c1
@@ -17,9 +16,9 @@ vbot bot 0 dc 0
 set num_threads=1
 op
 let r_kohm = 0.1 / abs(i(vres)) / 1e3
-echo "res_r1c1_kohm = $&r_kohm" > leaf_values.txt
+echo "res_kohm = $&r_kohm" > figures.txt
 ac lin 1 100k 100k
 let c_ff = abs(imag(i(vbot))) / (2 * pi * 100e3) * 1e15
-echo "cap_r1c1_ff = $&c_ff" >> leaf_values.txt
+echo "cap_ff = $&c_ff" >> figures.txt
 .endc
 .end

@@ -40,7 +40,7 @@ About 100 fF per unit puts C1 (at least 1.1 pF) at 11 units and C2 (about 0.5 pF
 
 Hand calculation at tt: the model widens both sides by the met3 bias (-0.025 um), so the plate is 6.975 um square. Area 2.00 fF/um2 x 48.65 um2 = 97.30 fF, perimeter 0.19 fF/um x 27.9 um = 5.30 fF, plus 0.94 fF of extracted wiring between the plates, 103.54 fF in all. The bench reads 0.35 % less.
 
-The two extracted values come from `make values`, which extracts res_r1c1 and cap_r1c1 with `signoff extract` and runs benches/passive/leaf_values.sp at tt (0.1 V DC across the resistor, plate-to-plate current at 100 kHz for the capacitor).
+The two extracted values come from `make values`, which extracts res_r1c1 and cap_r1c1 with `signoff extract` and runs benches/passive/leaf_values.sp at tt (0.1 V DC across the resistor, plate-to-plate current at 100 kHz for the capacitor) through mocra/leaf_values.py. The script works the same hand calculation from the extracted sizes and wiring and fails when a figure departs from it by more than 2 %.
 
 ## Substrate ring pieces
 

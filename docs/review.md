@@ -14,6 +14,6 @@ Each finding of the design review (DR1 to DR13) is listed with the test or run t
 | DR8 | The trim faults could void runs instead of failing rows | the trim bench run on an open segment and a shorted capacitor, printing a number in both | not built yet (integrators) |
 | DR9 | The locked pending list had no room for phase 2 | none in the project | kept by the lock |
 | DR10 | A one-time calibration does not hold over temperature | rc_drift row at -40, 27 and 85 C | not built yet (trim bank) |
-| DR11 | CI time and memory did not fit | .ci/run prints the wall time, processor time and peak memory of every stage; the resistor unit is sized for 18 to 27 units a resistor | stage lines printed on every run; figures of the first run below |
+| DR11 | CI time and memory did not fit | .ci/run prints the wall time, processor time and peak memory of every stage; the resistor unit is sized for 18 to 27 units a resistor | stage lines printed on every run. A CI-equivalent run on a clean clone (bash .ci/run, empty HOME) after the transistor leaves and their characterisation landed took 43 s of wall time and about 47 s of processor time, with a peak of 411 MB in the signoff stage |
 | DR12 | The area plan undercounted capacitors and switches | area row on every landing, per-block area table in the datasheet | cap_unit is 103 fF on an 8.0 um pitch, so C1 of 1.1 pF takes 11 units (704 um2); the area row is not built yet (modulator) |
 | DR13 | The common-centroid rule was stated for odd totals | Tcl test of the residual, layout_reader.py test of an off-centre group | not built yet (tilers) |

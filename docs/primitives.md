@@ -17,9 +17,18 @@ Every leaf is drawn by hand as Magic text (cells/NAME.mag, magscale 1 2) with it
 
 We use the narrowest width because it gives the least area for a given resistance. Area per ohm grows as the square of the width, while the mismatch of a fixed resistance only halves from 0.35 um to 0.69 um, at about 4.6 times the poly area. The kit's model narrows a 0.35 um resistor to an effective 0.271 um (0.056 um of etch bias and 0.023 um of current crowding below 0.69 um), so one drawn square is 2.58 kOhm rather than the nominal 2 kOhm.
 
-The length makes the unit 62.5 kOhm at tt. The trim LSB is about 3.1 % of a resistor's nominal value, and we expect the integrator resistors to sit between 0.5 MOhm and 1 MOhm once the noise budget is settled (see the second review's case 3). At 0.5 MOhm the unit is 4 LSB, so the 16-LSB segment is 4 units in series and the 1-LSB segment 4 units in parallel. At 1 MOhm it is 2 LSB. Either way a resistor holds 18 to 27 units instead of about 55. A longer unit would spend less area on heads (they are a third of this unit's length) but would force more units in parallel for the low bits. The second review's case 3 (docs/second_review.md) may bring Rin1 and Rdac1 down to 235 kOhm or less. The first integrator would then need a shorter unit of about 31 kOhm beside this one, while R2 and Rdac2, whose noise the first integrator's gain suppresses, keep this unit.
+The length makes the unit 62.5 kOhm at tt. The trim LSB is about 3.1 % of a resistor's nominal value, so the unit is 2 LSB of a 1 MOhm resistor. Its 16-LSB segment is then 8 units in series, its 1-LSB segment 2 units in parallel and its fixed part 10 units, 25 units in all instead of about 55. A longer unit would spend less area on heads (they are a third of this unit's length) but would force more units in parallel for the low bits. The second review's case 3 (docs/second_review.md) may bring Rin1 and Rdac1 down to 235 kOhm or less. The first integrator would then need a second unit, shorter and wider than this one (see the mismatch study below), while R2 and Rdac2, whose noise the first integrator's gain suppresses, keep this unit.
 
-The kit's mismatch term for this device is 4.64 % um divided by the square root of W times L, which gives 2.7 % (one sigma) per unit and about 0.6 % for a resistor of 20 units. The trim code of each time constant takes out the mismatch of its resistor as a whole. What remains is the error of each segment's step, a few percent of one LSB.
+The kit's mismatch term for this device is 4.64 % um divided by the square root of W times L, which gives 2.7 % (one sigma) per unit. The trim code of each time constant takes out the mismatch of its resistor as a whole, but not the mismatch between segments, which makes the code's steps uneven. `python3 -m mocra.unit_mismatch` draws 4000 banks with fixed seeds, finds the nearest code at every p from 0.63 to 1.60 and keeps each bank's worst error:
+
+| width (um) | unit length (um) | unit sigma | unit in LSB | median | 99th percentile | worst |
+| --- | --- | --- | --- | --- | --- | --- |
+| 0.35 | 8.5 | 2.69 % | 2 | 2.45 % | 2.63 % | 2.84 % |
+| 0.35 | 8.5 | 2.69 % | 4 | 2.44 % | 2.78 % | 3.34 % |
+| 0.69 | 19.9 | 1.25 % | 2 | 2.43 % | 2.49 % | 2.54 % |
+| 0.69 | 19.9 | 1.25 % | 4 | 2.43 % | 2.48 % | 2.50 % |
+
+A matched bank leaves 2.43 %, so the 0.35 um unit holds the 3 % window as 2 LSB of a 1 MOhm resistor, with the worst of 4000 banks at 2.84 %. As 4 LSB of a 0.5 MOhm resistor it does not, because the 16-LSB segment is then only four units and the worst bank reaches 3.34 %. A resistor of 0.5 MOhm or less therefore needs a wider unit, for which 0.69 um at about 62 kOhm holds the window with room to spare at about 2.7 times the cell area. This study runs over every p rather than at the corners' own values, so it is pessimistic. The trim bank's rc_error_mc row will settle it.
 
 Hand calculation at tt, 27 C, from the model card (tnom 25 C): the effective width is 0.35 - 0.056 - 0.0672 (0.69 - 0.35) = 0.2712 um and the effective length 8.5 - 0.0592 = 8.4408 um. The body is 2000 x 8.4408 / 0.2712 = 62.25 kOhm at 25 C, and with tc1 = -2.47e-3 per K it is 61.95 kOhm at 27 C. Each head adds 188.2 / (0.2712 + 1.41) = 112 Ohm. The total is 62.18 kOhm. The extracted value, 0.5 % higher, includes the body's voltage coefficient at the 0.1 V the bench applies.
 

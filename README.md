@@ -48,7 +48,7 @@ This writes build/mag/res_r1c1.mag, build/gds/res_r1c1.gds and build/spice/res_r
 | --- | --- |
 | cells/ | leaf cells drawn by hand, NAME.mag with NAME.spice |
 | tcl/ | the mocra package (tiler, ring, netlist writer) and the build script |
-| mocra/ | Python measurements (leaf characterisation) |
+| mocra/ | Python measurements: leaf values, leaf characterisation, the resistor unit's mismatch study |
 | benches/ | ngspice decks |
 | signoff/ | sign-off configurations, the locked limits and pending |
 | tests/ | tcltest and pytest files |

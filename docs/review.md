@@ -10,7 +10,7 @@ Each finding of the design review (DR1 to DR13) is listed with the test or run t
 | DR4 | The Hann window spreads DC into the noise bins | spectrum.py test with a -40 dBFS DC offset | not built yet (modulator) |
 | DR5 | Quantisation noise is the largest term | loop.py's ideal floor, the loop bench's model_gap row | not built yet (modulator) |
 | DR6 | Block schematics must not come from the tilers, and LVS does not compare resistor bodies | hand-written block schematics, and layout_reader.py's test of a segment one unit short | not built yet (tilers and trim bank); every leaf's netlist in cells/ is written by hand |
-| DR7 | One shared 5-bit code cannot hold 3 % | make spreads, and rc_error_mc over 40 samples at every corner | not built yet (trim bank) |
+| DR7 | One shared 5-bit code cannot hold 3 % | make spreads, and rc_error_mc over 40 samples at every corner | not built yet (trim bank). A first study of segment mismatch with an own code per time constant, `python3 -m mocra.unit_mismatch`, puts the worst of 4000 banks at 2.84 % for the 0.35 um unit as 2 LSB of 1 MOhm (docs/primitives.md) |
 | DR8 | The trim faults could void runs instead of failing rows | the trim bench run on an open segment and a shorted capacitor, printing a number in both | not built yet (integrators) |
 | DR9 | The locked pending list had no room for phase 2 | none in the project | kept by the lock |
 | DR10 | A one-time calibration does not hold over temperature | rc_drift row at -40, 27 and 85 C | not built yet (trim bank) |

@@ -4,6 +4,7 @@ namespace eval mocra {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable kit sky130A
     variable sizes {1 8}
+    variable views {mag mag gds gds spice spice}
 }
 
 source [file join [file dirname [info script]] leaves.tcl]
@@ -170,7 +171,7 @@ proc mocra::label_pin {net layer x y} {
     port make
 }
 
-proc mocra::write_layout {name placement ring out} {
+proc mocra::write_layout {name placement ring folder} {
     variable leaves
     variable root
     addpath [file join $root cells]
@@ -214,12 +215,14 @@ proc mocra::write_layout {name placement ring out} {
         label_pin [dict get $ring net] metal1 $half $half
     }
 
-    file mkdir [file join $out mag] [file join $out gds]
     set here [pwd]
-    cd [file join $out mag]
-    save $name
+    cd $folder
+    set code [catch {save $name} message]
     cd $here
-    gds write [file join $out gds $name.gds]
+    if {$code} {
+        error $message
+    }
+    gds write [file join $folder $name.gds]
     return $labelled
 }
 
@@ -237,7 +240,7 @@ proc mocra::leaf_subckt {leaf} {
     return [string trim $text]
 }
 
-proc mocra::write_netlist {name placement ring_net out} {
+proc mocra::write_netlist {name placement ring_net folder} {
     set leaves_used {}
     foreach unit $placement {
         set leaf [dict get $unit leaf]
@@ -259,48 +262,128 @@ proc mocra::write_netlist {name placement ring_net out} {
     }
     lappend lines ".ends $name" ""
 
-    file mkdir [file join $out spice]
-    set path [file join $out spice $name.spice]
+    set path [file join $folder $name.spice]
     set handle [open $path w]
     puts -nonewline $handle [join $lines \n]
     close $handle
     return $path
 }
 
-# TILER
-proc mocra::tile {leaf args} {
-    variable leaves
-    variable sizes
-    set options [dict create -rows 1 -cols 1 -name "" -ring "" -out build]
-    if {[llength $args] % 2 != 0} {
-        error "mocra::tile: option [lindex $args end] has no value"
-    }
-    foreach {key value} $args {
-        if {![dict exists $options $key]} {
-            error "mocra::tile: unknown option $key"
+# VIEWS
+# Every view is written into a staging folder beside the outputs and moved in
+# only when all three are written, so that a failed call leaves no view behind.
+proc mocra::write_views {name placement ring out} {
+    variable views
+    set made_out [expr {![file exists $out]}]
+    set stage [file join $out .stage_$name]
+    set code [catch {
+        file delete -force $stage
+        file mkdir $stage
+        set labelled [write_layout $name $placement $ring $stage]
+        write_netlist $name $placement [dict get $ring net] $stage
+        foreach {kind ext} $views {
+            set folder [file join $out $kind]
+            if {[file exists $folder] && ![file isdirectory $folder]} {
+                error "$folder is not a folder"
+            }
         }
+        foreach {kind ext} $views {
+            file mkdir [file join $out $kind]
+        }
+        foreach {kind ext} $views {
+            file rename -force [file join $stage $name.$ext] [file join $out $kind $name.$ext]
+        }
+    } message]
+    catch {file delete -force $stage}
+    if {$code} {
+        if {$made_out} {
+            catch {file delete $out}
+        }
+        error "mocra::tile: $name was not written: $message"
+    }
+    return $labelled
+}
+
+# ARGUMENTS
+proc mocra::reserved_names {} {
+    variable leaves
+    variable ring_pieces
+    variable root
+    set names [dict keys $leaves]
+    dict for {type spec} $ring_pieces {
+        lappend names [dict get $spec corner] [dict get $spec edge]
+    }
+    foreach path [glob -nocomplain -directory [file join $root cells] *.mag] {
+        lappend names [file rootname [file tail $path]]
+    }
+    return [lsort -unique $names]
+}
+
+proc mocra::check_name {name} {
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+        error "mocra::tile: -name '$name' is not a plain cell name, which is a letter followed by letters, digits or _"
+    }
+    if {$name in [reserved_names]} {
+        error "mocra::tile: -name $name is a leaf or ring piece of mocra and cannot name an array"
+    }
+}
+
+proc mocra::tile_options {words defaults} {
+    variable leaves
+    if {[llength $words] == 0 || [string match -* [lindex $words 0]]} {
+        error "mocra::tile: no leaf given, the first argument must be one of [lsort [dict keys $leaves]]"
+    }
+    set words [lassign $words leaf]
+    set options $defaults
+    while {[llength $words] > 0} {
+        set words [lassign $words key]
+        if {![dict exists $options $key]} {
+            error "mocra::tile: unknown option $key, known options are [lsort [dict keys $defaults]]"
+        }
+        if {[llength $words] == 0 || [dict exists $options [lindex $words 0]]} {
+            error "mocra::tile: option $key has no value"
+        }
+        set words [lassign $words value]
         dict set options $key $value
     }
+    return [list $leaf $options]
+}
+
+# TILER
+proc mocra::tile {args} {
+    variable leaves
+    variable sizes
+    variable ring_pieces
+    lassign [tile_options $args [dict create -rows 1 -cols 1 -name "" -ring "" -out build]] leaf options
     if {![dict exists $leaves $leaf]} {
         error "mocra::tile: unknown leaf '$leaf', known leaves are [lsort [dict keys $leaves]]"
     }
+
+    # Tcl also reads 0x1, 01 and +1 as integers, and they would reach the file names.
     lassign $sizes least most
     foreach key {-rows -cols} {
         set value [dict get $options $key]
-        if {![string is integer -strict $value] || $value < $least || $value > $most} {
+        if {![regexp {^[1-9][0-9]*$} $value] || $value < $least || $value > $most} {
             error "mocra::tile: $key must be an integer from $least to $most, not '$value'"
         }
         if {$value != 1} {
             error "mocra::tile: $key $value is not drawn yet, only 1x1 arrays are"
         }
     }
+
     set ring_type [dict get $options -ring]
     set own_ring [dict get $leaves $leaf ring]
     if {$ring_type eq ""} {
         set ring_type $own_ring
     }
+    if {$ring_type ne "none" && ![dict exists $ring_pieces $ring_type]} {
+        error "mocra::tile: unknown ring type '$ring_type', known types are none [lsort [dict keys $ring_pieces]]"
+    }
     if {$ring_type ne "none" && $ring_type ne $own_ring} {
         error "mocra::tile: -ring $ring_type does not suit leaf $leaf, which needs a $own_ring ring"
+    }
+    if {[dict get $options -name] ne ""} {
+        check_name [dict get $options -name]
     }
     kit_check
 
@@ -314,8 +397,8 @@ proc mocra::tile {leaf args} {
     lassign [array_size $placement] width height
     set ring [ring $ring_type $width $height]
     set out [dict get $options -out]
-    set labelled [write_layout $name $placement $ring $out]
-    set netlist [write_netlist $name $placement [dict get $ring net] $out]
+    set labelled [write_views $name $placement $ring $out]
+    set netlist [file join $out spice $name.spice]
     return [dict create name $name placement $placement ring $ring \
         ports [array_ports $leaf [dict get $ring net]] labelled $labelled \
         size [dict get $ring size] netlist $netlist]

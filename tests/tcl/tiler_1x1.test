@@ -2,31 +2,7 @@ package require tcltest
 namespace import -force ::tcltest::*
 package require mocra
 
-# HELPERS
-proc mag_labels {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set ports {}
-    foreach {- layer name} [regexp -all -inline -line {^rlabel (\S+) .* (\S+)$} $text] {
-        lappend ports [list $name $layer]
-    }
-    return $ports
-}
-
-proc subckt_ports {path name} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    if {![regexp -line "^\\.subckt $name (.*)$" $text - ports]} {
-        error "no subckt $name in $path"
-    }
-    return $ports
-}
-
-proc on_grid {nm} {
-    expr {$nm % 5 == 0}
-}
+source [file join [file dirname [info script]] helpers.tcl]
 
 # PLACEMENT
 foreach leaf {res_unit cap_unit} {
@@ -77,6 +53,10 @@ foreach leaf {res_unit cap_unit} {
     } -result 1
 }
 
+test res_r1c1-body "the body terminal of the resistor unit lands on the ring's net" -body {
+    body_nets [file join $::mocra_out spice res_r1c1.spice] res_r1c1 res_unit
+} -result VSS
+
 # ARGUMENT ERRORS
 test size-zero "a size of 0 is refused, naming the argument" -body {
     mocra::tile res_unit -rows 0 -out $::mocra_out
@@ -105,6 +85,72 @@ test unknown-option "an unknown option is refused, naming it" -body {
 test option-without-value "an option with no value is refused" -body {
     mocra::tile res_unit -rows
 } -returnCodes error -match glob -result "*option -rows has no value*"
+
+# Each refused call below gets a folder of its own, which must not appear.
+proc refused {args} {
+    set out [file join $::mocra_out refused]
+    file delete -force $out
+    set code [catch {mocra::tile {*}$args -out $out} message]
+    list $code $message [file exists $out]
+}
+
+foreach {value} {0x1 01 +1 { 1} {1 } 1.0} {
+    test size-plain-[string map {{ } _} $value] "size '$value' is refused and names no file" -body {
+        refused res_unit -rows $value
+    } -result [list 1 "mocra::tile: -rows must be an integer from 1 to 8, not '$value'" 0]
+}
+
+test option-value-is-option "an option followed by another option is refused, naming the first" -body {
+    refused res_unit -rows -name res_bad
+} -result {1 {mocra::tile: option -rows has no value} 0}
+
+test no-leaf "a call with options and no leaf says that the leaf is missing" -body {
+    refused -rows 1
+} -match glob -result {1 {mocra::tile: no leaf given, the first argument must be one of *} 0}
+
+test no-arguments "a call with no argument says that the leaf is missing" -body {
+    mocra::tile
+} -returnCodes error -match glob -result {mocra::tile: no leaf given*}
+
+test ring-unknown "an unknown ring type is refused as such" -body {
+    refused res_unit -ring bogus
+} -result {1 {mocra::tile: unknown ring type 'bogus', known types are none ntap ptap} 0}
+
+# NAMES
+foreach taken {res_unit cap_unit ptap_edge ntap_corner ndummy} {
+    test name-taken-$taken "-name $taken is refused and the leaf is left as it was" -body {
+        set children [cellname list children res_unit]
+        lassign [refused cap_unit -name $taken] code message made
+        list $code $message $made [expr {[cellname list children res_unit] eq $children}]
+    } -result [list 1 "mocra::tile: -name $taken is a leaf or ring piece of mocra and cannot name an array" 0 1]
+}
+
+foreach {label bad} {space {res a} slash res/a dot res.a digit 1res empty_word { }} {
+    test name-plain-$label "-name '$bad' is refused as no plain cell name" -body {
+        refused res_unit -name $bad
+    } -result [list 1 "mocra::tile: -name '$bad' is not a plain cell name, which is a letter followed by letters, digits or _" 0]
+}
+
+test name-own "an own plain name is taken for all three views" -body {
+    set result [mocra::tile res_unit -name res_own_1 -out $::mocra_out]
+    list [dict get $result name] \
+        [file exists [file join $::mocra_out mag res_own_1.mag]] \
+        [file exists [file join $::mocra_out gds res_own_1.gds]] \
+        [file exists [file join $::mocra_out spice res_own_1.spice]]
+} -result {res_own_1 1 1 1}
+
+# HALF-WRITTEN OUTPUT
+test views-all-or-none "when the netlist cannot be written no layout is left either" -body {
+    set out [file join $::mocra_out blocked]
+    file delete -force $out
+    file mkdir $out
+    # a plain file where the netlist folder should go
+    close [open [file join $out spice] w]
+    set code [catch {mocra::tile res_unit -out $out} message]
+    list $code [string match "mocra::tile: res_r1c1 was not written: *" $message] \
+        [lsort [glob -nocomplain -tails -directory $out *]] \
+        [glob -nocomplain -tails -directory $out .stage*]
+} -result {1 1 spice {}}
 
 # KIT
 test kit-nokit "a kit that is not installed is refused" -body {

@@ -2,56 +2,7 @@ package require tcltest
 namespace import -force ::tcltest::*
 package require mocra
 
-# HELPERS
-proc mag_labels {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set ports {}
-    foreach {- layer name} [regexp -all -inline -line {^rlabel (\S+) .* (\S+)$} $text] {
-        lappend ports [list $name $layer]
-    }
-    return $ports
-}
-
-proc mag_rects {path layer} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set rects {}
-    set current ""
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>$} $line - current]} continue
-        if {$current eq $layer && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line - x0 y0 x1 y1]} {
-            lappend rects [list $x0 $y0 $x1 $y1]
-        }
-    }
-    return $rects
-}
-
-proc fixed_bbox {cell} {
-    set handle [open [file join $::mocra_root cells $cell.mag] r]
-    set text [read $handle]
-    close $handle
-    if {![regexp -line {^string FIXED_BBOX (.*)$} $text - box]} {
-        error "no FIXED_BBOX in $cell.mag"
-    }
-    return $box
-}
-
-proc subckt_ports {path name} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    if {![regexp -line "^\\.subckt $name (.*)$" $text - ports]} {
-        error "no subckt $name in $path"
-    }
-    return $ports
-}
-
-proc on_grid {nm} {
-    expr {$nm % 5 == 0}
-}
+source [file join [file dirname [info script]] helpers.tcl]
 
 # PLACEMENT
 set transistor_leaves {
@@ -101,8 +52,8 @@ foreach {leaf name ring_type body} $transistor_leaves {
                    && $height - $band - ($oy + $leafh) >= $gap}]
     } -result [list $body 1]
 
-    test $name-body "the leaf's SUB port goes to the ring's net" -body {
-        lindex [dict get $result ports] end
+    test $name-body "the body terminal of every unit lands on the ring's net in the emitted netlist" -body {
+        body_nets [dict get $result netlist] $name $leaf
     } -result $body
 
     test $name-ports "every port of the netlist is labelled on metal in the top cell" -body {

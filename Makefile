@@ -6,7 +6,7 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 STAGE = /usr/bin/time -f "stage $(1): wall %e s, cpu %U s user %S s system, peak %M kB"
 
-.PHONY: all build check requirements test signoff run-tests run-signoff pending values char clean
+.PHONY: all build check requirements test signoff run-tests run-signoff pending misses values char clean
 
 all: build
 
@@ -38,11 +38,15 @@ pending:
 	@echo "signoff/pending, the items not met yet:"
 	@cat signoff/pending
 
+misses:
+	@cat tests/misses.md
+
 check:
 	$(call STAGE,requirements) $(MAKE) --no-print-directory requirements
 	$(MAKE) --no-print-directory build
 	$(MAKE) --no-print-directory run-signoff
 	$(MAKE) --no-print-directory pending
+	$(MAKE) --no-print-directory misses
 	$(MAKE) --no-print-directory run-tests
 
 # EXTRACTED LEAF VALUES AT TT

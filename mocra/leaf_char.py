@@ -131,6 +131,19 @@ def spice_number(text):
     return value
 
 
+def read_netlist(path):
+    try:
+        data = Path(path).read_bytes()
+    except OSError as error:
+        raise CharError(f"{path}: cannot be read ({error.strerror})") from error
+    if b"\0" in data:
+        raise CharError(f"{path}: holds NUL bytes, so it is no text netlist")
+    try:
+        return data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise CharError(f"{path}: byte 0x{data[error.start]:02x} at offset {error.start} is not UTF-8 text") from error
+
+
 def spice_lines(text):
     lines = []
     for raw in text.splitlines():
@@ -255,6 +268,8 @@ def extracted_dut(leaf, text, path):
     for line in spice_lines(text):
         tokens = line.split()
         keyword = tokens[0].lower()
+        if keyword == ".subckt" and len(tokens) < 2:
+            raise CharError(f"{path}: a .subckt line names no subcircuit")
         if keyword == ".subckt" and tokens[1] == leaf.array:
             ports = [token for token in tokens[2:] if "=" not in token]
         elif keyword[0] in "xm" and len(tokens) >= 6 and tokens[5] == leaf.device:
@@ -286,13 +301,24 @@ def extracted_dut(leaf, text, path):
             ".ends dut\n")
 
 
-def dut_text(leaf, source):
+def dut_text(leaf, source, netlists=EXTRACTED):
     if source == "kit":
         return kit_dut(leaf)
-    path = EXTRACTED / f"{leaf.array}.spice"
+    path = Path(netlists) / f"{leaf.array}.spice"
     if not path.exists():
         raise CharError(f"{path} is missing, extract {leaf.array} first")
-    return extracted_dut(leaf, path.read_text(), path)
+    return extracted_dut(leaf, read_netlist(path), path)
+
+
+def dut_texts(source, netlists=EXTRACTED):
+    duts = {}
+    errors = []
+    for leaf in LEAVES:
+        try:
+            duts[leaf.name] = dut_text(leaf, source, netlists)
+        except CharError as error:
+            errors.append(str(error))
+    return duts, errors
 
 
 # RUNS
@@ -306,12 +332,12 @@ def corner_text(corner, pdk_root):
             f".param vdd = {corner.vdd:g}\n")
 
 
-def run(leaf, corner, source, pdk_root, out=OUT, dut=None):
+def run(leaf, corner, source, pdk_root, out=OUT, dut=None, netlists=EXTRACTED):
     folder = Path(out) / leaf.name / corner.name
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     (folder / "corner.spice").write_text(corner_text(corner, pdk_root))
-    (folder / "dut.spice").write_text(dut if dut is not None else dut_text(leaf, source))
+    (folder / "dut.spice").write_text(dut if dut is not None else dut_text(leaf, source, netlists))
     shutil.copy(leaf.deck, folder / leaf.deck.name)
 
     where = f"{leaf.name} at {corner.name}"
@@ -331,12 +357,12 @@ def run(leaf, corner, source, pdk_root, out=OUT, dut=None):
         raise CharError(f"{where}: {error}, see {folder}/ngspice.log") from error
 
 
-def run_all(source, pdk_root, jobs, out=OUT):
+def run_all(duts, pdk_root, jobs, out=OUT):
     tasks = [(leaf, corner) for leaf in LEAVES for corner in CORNERS]
     results = {}
     errors = []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(run, leaf, corner, source, pdk_root, out): (leaf, corner)
+        futures = {pool.submit(run, leaf, corner, None, pdk_root, out, duts[leaf.name]): (leaf, corner)
                    for leaf, corner in tasks}
         for future, (leaf, corner) in futures.items():
             try:
@@ -517,11 +543,16 @@ def hand_table(rows):
     return "\n".join(lines)
 
 
-def document(results, rows, command, source):
+def shown(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def document(results, rows, command, source, netlists=EXTRACTED):
     if source == "kit":
         origin = "the kit's devices at the leaves' drawn sizes, not on extracted netlists"
     else:
-        origin = "the extracted netlists build/extracted/NAME_r1c1.spice"
+        origin = f"the extracted netlists {shown(netlists)}/NAME_r1c1.spice"
     by_leaf = {leaf.name: leaf for leaf in LEAVES}
     pair, mirror = by_leaf["npair"], by_leaf["nmirror"]
     cold = {name: results[(name, "ss_cold")] for name in by_leaf}
@@ -561,6 +592,8 @@ with mu = u0 (T / Tnom)^ute from the binned model card, Cox = epsrox eps0 / toxe
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mocra.leaf_char")
     parser.add_argument("--source", choices=("extracted", "kit"), default="extracted")
+    parser.add_argument("--netlists", type=Path, default=EXTRACTED,
+                        help="folder of the extracted NAME_r1c1.spice netlists")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--out", type=Path, default=OUT)
     parser.add_argument("--doc", type=Path, default=DOC)
@@ -570,9 +603,20 @@ def main(argv=None):
     if not pdk_root:
         print("leaf_char: PDK_ROOT is not set", file=sys.stderr)
         return 1
-    command = "python3 -m mocra.leaf_char" + (" --source kit" if args.source == "kit" else "")
+    command = "python3 -m mocra.leaf_char"
+    if args.source == "kit":
+        command += " --source kit"
+    elif args.netlists.resolve() != EXTRACTED:
+        command += f" --netlists {shown(args.netlists)}"
 
-    results, errors = run_all(args.source, pdk_root, max(1, args.jobs), args.out)
+    # Every netlist is read before any run, so that a bad one gives one line.
+    duts, errors = dut_texts(args.source, args.netlists)
+    if errors:
+        for error in errors:
+            print(f"leaf_char: {error}", file=sys.stderr)
+        return 1
+
+    results, errors = run_all(duts, pdk_root, max(1, args.jobs), args.out)
     rows = []
     if not errors:
         try:
@@ -585,7 +629,7 @@ def main(argv=None):
         print(f"leaf_char: {len(errors)} failures, {args.doc} left as it was", file=sys.stderr)
         return 1
 
-    text = document(results, rows, command, args.source)
+    text = document(results, rows, command, args.source, args.netlists)
     args.doc.parent.mkdir(parents=True, exist_ok=True)
     args.doc.write_text(text)
     print(table(results))

@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from mocra.leaf_char import CharError, check_log, library, parse_figures, spice_lines, spice_number
+from mocra.leaf_char import CharError, check_log, library, parse_figures, read_netlist, spice_lines, spice_number
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "passive" / "leaf_values.sp"
@@ -63,11 +63,15 @@ def device(text, path, name):
     raise CharError(f"{path} holds no {name}")
 
 
-def plate_wiring_ff(text, top="TOP", bottom="BOT"):
+def plate_wiring_ff(text, path="cap", top="TOP", bottom="BOT"):
     total = 0.0
     for line in spice_lines(text):
         tokens = line.split()
-        if tokens[0][0].lower() == "c" and {tokens[1], tokens[2]} == {top, bottom}:
+        if tokens[0][0].lower() != "c":
+            continue
+        if len(tokens) < 4:
+            raise CharError(f"{path}: capacitor line {line!r} has no value")
+        if {tokens[1], tokens[2]} == {top, bottom}:
             total += spice_number(tokens[3]) * 1e15
     return total
 
@@ -76,7 +80,7 @@ def hand_values(res_text, cap_text, temp_c, res_path="res", cap_path="cap"):
     res_w, res_l = device(res_text, res_path, "sky130_fd_pr__res_xhigh_po_0p35")
     cap_w, cap_l = device(cap_text, cap_path, "sky130_fd_pr__cap_mim_m3_1")
     return {"res_kohm": hand_resistance_kohm(res_w, res_l, temp_c),
-            "cap_ff": hand_capacitance_ff(cap_w, cap_l, plate_wiring_ff(cap_text))}
+            "cap_ff": hand_capacitance_ff(cap_w, cap_l, plate_wiring_ff(cap_text, cap_path))}
 
 
 def compare(measured, hand):
@@ -95,6 +99,8 @@ def run(res_path, cap_path, pdk_root, out=OUT, process="tt", temp_c=27.0):
     for path in (res_path, cap_path):
         if not Path(path).exists():
             raise CharError(f"{path} is missing, build and extract the 1x1 arrays first")
+    res_text, cap_text = read_netlist(res_path), read_netlist(cap_path)
+    hand = hand_values(res_text, cap_text, temp_c, res_path, cap_path)
     shutil.rmtree(out, ignore_errors=True)
     out.mkdir(parents=True)
     (out / "corner.spice").write_text(f".lib {library(pdk_root)} {process}\n.temp {temp_c:g}\n")
@@ -111,7 +117,6 @@ def run(res_path, cap_path, pdk_root, out=OUT, process="tt", temp_c=27.0):
     if not path.exists():
         raise CharError(f"ngspice printed no figures into {path}")
     measured = parse_figures(path.read_text(errors="replace"), FIGURES)
-    hand = hand_values(Path(res_path).read_text(), Path(cap_path).read_text(), temp_c, res_path, cap_path)
     compare(measured, hand)
     return measured, hand
 

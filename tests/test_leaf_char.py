@@ -1,5 +1,7 @@
 import dataclasses
 import os
+import shutil
+from pathlib import Path
 
 import pytest
 
@@ -295,3 +297,55 @@ def test_a_run_with_no_transistor_fails(tmp_path):
     dut = ".subckt dut d g s\nr0 d s 1meg\n.ends dut\n"
     with pytest.raises(CharError, match="npair at tt"):
         leaf_char.run(NPAIR, TT, "kit", pdk_root(), out=tmp_path, dut=dut)
+
+
+# NETLIST FOLDERS AND GARBLED NETLISTS
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def netlist_folder(tmp_path, garbled=None):
+    folder = tmp_path / "netlists"
+    shutil.copytree(CASES / "char", folder)
+    if garbled:
+        shutil.copy(CASES / "garbled" / garbled, folder / "npair_r1c1.spice")
+    return folder
+
+
+def test_a_netlist_folder_is_read(tmp_path):
+    duts, errors = leaf_char.dut_texts("extracted", netlist_folder(tmp_path))
+    assert errors == []
+    assert sorted(duts) == ["nmirror", "npair", "pmirror", "ppair"]
+    assert "x0 d g s s s s npair_r1c1" in duts["npair"]
+    assert "x0 d g s s pmirror_r1c1" in duts["pmirror"]
+
+
+@pytest.mark.parametrize("garbled, message", [
+    ("binary.spice", "holds NUL bytes, so it is no text netlist"),
+    ("lone_subckt.spice", "a .subckt line names no subcircuit"),
+    ("latin1_comment.spice", "byte 0xb0 at offset 26 is not UTF-8 text"),
+])
+def test_a_garbled_netlist_ends_in_one_line(garbled, message, tmp_path, capsys):
+    folder = netlist_folder(tmp_path, garbled)
+    doc = tmp_path / "doc.md"
+    code = leaf_char.main(["--netlists", str(folder), "--out", str(tmp_path / "out"), "--doc", str(doc)])
+    error = capsys.readouterr().err
+    assert code == 1
+    assert error == f"leaf_char: {folder / 'npair_r1c1.spice'}: {message}\n"
+    assert not doc.exists()
+    assert not (tmp_path / "out").exists()
+
+
+def test_a_missing_netlist_folder_names_every_array(tmp_path, capsys):
+    code = leaf_char.main(["--netlists", str(tmp_path / "none"), "--out", str(tmp_path / "out"),
+                           "--doc", str(tmp_path / "doc.md")])
+    lines = capsys.readouterr().err.splitlines()
+    assert code == 1
+    assert [line.split("/")[-1] for line in lines] == [
+        f"{leaf.array}.spice is missing, extract {leaf.array} first" for leaf in LEAVES]
+
+
+def test_a_case_netlist_is_simulated(tmp_path):
+    duts, _ = leaf_char.dut_texts("extracted", netlist_folder(tmp_path))
+    figures = leaf_char.run(NPAIR, TT, "extracted", pdk_root(), out=tmp_path / "out", dut=duts["npair"])
+    kit = leaf_char.run(NPAIR, TT, "kit", pdk_root(), out=tmp_path / "kit")
+    assert figures["ron_078_ohm"] == pytest.approx(kit["ron_078_ohm"], rel=0.01)

@@ -91,3 +91,28 @@ def test_a_resistor_of_half_the_value_fails(tmp_path):
 def test_a_missing_netlist_fails(tmp_path):
     with pytest.raises(CharError, match="missing"):
         leaf_values.run(tmp_path / "none.spice", CASES / "cap_r1c1.spice", pdk_root(), tmp_path / "run")
+
+
+# GARBLED NETLISTS
+GARBLED = CASES.parent / "garbled"
+
+
+@pytest.mark.parametrize("garbled, message", [
+    ("binary.spice", "holds NUL bytes, so it is no text netlist"),
+    ("latin1_comment.spice", "byte 0xb0 at offset 26 is not UTF-8 text"),
+])
+def test_a_garbled_netlist_ends_in_one_line_before_ngspice(garbled, message, tmp_path, capsys):
+    folder = tmp_path / "netlists"
+    folder.mkdir()
+    shutil.copy(GARBLED / garbled, folder / "res_r1c1.spice")
+    shutil.copy(CASES / "cap_r1c1.spice", folder / "cap_r1c1.spice")
+    code = leaf_values.main(["--netlists", str(folder), "--out", str(tmp_path / "run")])
+    assert code == 1
+    assert capsys.readouterr().err == f"leaf_values: {folder / 'res_r1c1.spice'}: {message}\n"
+    assert not (tmp_path / "run" / "ngspice.log").exists()
+
+
+def test_a_capacitor_line_without_a_value_fails():
+    garbled = case("cap_r1c1.spice").replace("Cw0 BOT TOP 9.3838e-16", "Cw0 BOT TOP")
+    with pytest.raises(CharError, match="cap_r1c1.spice: capacitor line 'Cw0 BOT TOP' has no value"):
+        leaf_values.hand_values(case("res_r1c1.spice"), garbled, 27.0, "res_r1c1.spice", "cap_r1c1.spice")

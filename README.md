@@ -7,11 +7,11 @@ Python (numpy, scipy, pytest, gdstk) measures and checks. It draws nothing.
 ## Commands
 
     make          # builds every leaf's array from source in Magic, into build/
-    make check    # installs the Python requirements, builds, runs signoff, prints signoff/pending, runs the tests
+    make check    # installs the Python requirements, builds, runs signoff, prints signoff/pending and tests/misses.md, runs the tests
 
-`make check` fails when a build, a sign-off run or a test fails. The tests end with one line, `N passed, N failed`.
+`make check` fails when a build, a sign-off run or a test fails. The tests end with one line, `N passed, N failed`. tests/run.sh empties build/tests first, and every Tcl test file writes into a folder of its own there. A Tcl file that stops before `cleanupTests`, a skipped test and a pytest run that collects nothing each count as a failure. A test that fails on the current design is kept as a strict expected failure and named, with its reason, in tests/misses.md. The runner counts it as a listed miss, and as a failure when the file does not name it or when it passes.
 
-Two more targets make the figures in docs/primitives.md and docs/leaf_characterisation.md. `make values` extracts the 1x1 resistor and capacitor and measures them at tt. `make char` extracts the transistor leaves' 1x1 arrays and characterises them at every corner, then writes docs/leaf_characterisation.md.
+Two more targets make the figures in docs/primitives.md and docs/leaf_characterisation.md. `make values` extracts the 1x1 resistor and capacitor and measures them at tt. `make char` extracts the transistor leaves' 1x1 arrays and characterises them at every corner, then writes docs/leaf_characterisation.md. Both scripts read build/extracted unless `--netlists DIR` names another folder, and both read every netlist before the first ngspice run, so that a missing or garbled netlist ends in one error line that names the file.
 
 ## Tools
 
@@ -40,7 +40,16 @@ Inside Magic:
     package require mocra
     mocra::tile res_unit
 
-This writes build/mag/res_r1c1.mag, build/gds/res_r1c1.gds and build/spice/res_r1c1.spice, all from one placement list. Only the 1x1 array of a leaf, wrapped in its guard ring (ptap for the resistor, the capacitor and the nfet leaves, ntap for the pfet leaves), is drawn so far. Any other size is refused with an error that names the argument, and so is a ring that does not suit the leaf.
+This writes build/mag/res_r1c1.mag, build/gds/res_r1c1.gds and build/spice/res_r1c1.spice, all from one placement list. Only the 1x1 array of a leaf, wrapped in its guard ring (ptap for the resistor, the capacitor and the nfet leaves, ntap for the pfet leaves), is drawn so far.
+
+| option | default | accepted |
+| --- | --- | --- |
+| -rows, -cols | 1 | a plain decimal integer from 1 to 8 (only 1 is drawn yet) |
+| -ring | the leaf's own | ptap, ntap or none, and only the type that suits the leaf |
+| -name | LEAF_rRcC, without _unit or _finger | a letter followed by letters, digits or _, and not the name of a leaf or ring piece |
+| -out | build | the folder that receives mag/, gds/ and spice/ |
+
+A refused argument gives an error that names it, before anything is written. The three views are written into a staging folder and moved in together, so a call that fails leaves none of them behind.
 
 ## Layout
 
@@ -51,5 +60,5 @@ This writes build/mag/res_r1c1.mag, build/gds/res_r1c1.gds and build/spice/res_r
 | mocra/ | Python measurements: leaf values, leaf characterisation, the resistor unit's mismatch study |
 | benches/ | ngspice decks |
 | signoff/ | sign-off configurations, the locked limits and pending |
-| tests/ | tcltest and pytest files |
+| tests/ | tcltest and pytest files, the runner tests/run.sh, cases/ (own inputs), faults/ (deliberate test bugs that tests apply to a copy), misses.md |
 | docs/ | design notes, the leaf data and the review table |

@@ -1,13 +1,14 @@
 import argparse
-import ast
 import os
 import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+
+from mocra.spice import (MeasureError, check_log, evaluate, library, parse_figures, read_netlist,
+                         run_deck, spice_lines, spice_number)
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "leaves"
@@ -22,11 +23,6 @@ EPSILON0 = 8.85418e-12  # BSIM4's own value
 SWEEP_END_V = 1.2  # gate sweep of every deck, 0 to 1.2 V
 HAND_TOLERANCE = 0.25
 SIZE_TOLERANCE = 0.01
-RUN_TIMEOUT_S = 300
-
-
-class CharError(Exception):
-    pass
 
 
 # CORNERS
@@ -113,115 +109,7 @@ HAND_VGS = 0.78
 RON_FIGURE = "ron_078_ohm"
 
 
-# SPICE TEXT
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-SUFFIXES = (("meg", 1e6), ("mil", 25.4e-6), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9),
-            ("u", 1e-6), ("m", 1e-3), ("k", 1e3), ("g", 1e9), ("t", 1e12))
-
-
-def spice_number(text):
-    match = NUMBER.match(text)
-    if not match:
-        raise CharError(f"not a number: {text!r}")
-    value = float(match.group(0))
-    rest = text[match.end():].lower()
-    for suffix, factor in SUFFIXES:
-        if rest.startswith(suffix):
-            return value * factor
-    return value
-
-
-def read_netlist(path):
-    try:
-        data = Path(path).read_bytes()
-    except OSError as error:
-        raise CharError(f"{path}: cannot be read ({error.strerror})") from error
-    if b"\0" in data:
-        raise CharError(f"{path}: holds NUL bytes, so it is no text netlist")
-    try:
-        return data.decode("utf-8")
-    except UnicodeDecodeError as error:
-        raise CharError(f"{path}: byte 0x{data[error.start]:02x} at offset {error.start} is not UTF-8 text") from error
-
-
-def spice_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def evaluate(expression, names):
-    def value(node):
-        if isinstance(node, ast.Expression):
-            return value(node.body)
-        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
-            return float(node.value)
-        if isinstance(node, ast.Name):
-            if node.id not in names:
-                raise CharError(f"unknown parameter {node.id} in {expression!r}")
-            return float(names[node.id])
-        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.UAdd, ast.USub)):
-            operand = value(node.operand)
-            return operand if isinstance(node.op, ast.UAdd) else -operand
-        if isinstance(node, ast.BinOp):
-            left, right = value(node.left), value(node.right)
-            if isinstance(node.op, ast.Add):
-                return left + right
-            if isinstance(node.op, ast.Sub):
-                return left - right
-            if isinstance(node.op, ast.Mult):
-                return left * right
-            if isinstance(node.op, ast.Div):
-                return left / right
-        raise CharError(f"cannot evaluate {expression!r}")
-
-    text = expression.strip().strip("{}")
-    try:
-        tree = ast.parse(text, mode="eval")
-    except SyntaxError as error:
-        raise CharError(f"cannot evaluate {expression!r}") from error
-    return value(tree)
-
-
-# FIGURE FILES
-FIGURE_LINE = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*(.*?)\s*$")
-
-
-def parse_figures(text, names):
-    found = {}
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        match = FIGURE_LINE.match(line)
-        if not match:
-            raise CharError(f"garbled figure line {line!r}")
-        name, value = match.groups()
-        if name not in names:
-            raise CharError(f"unexpected figure {name}")
-        if name in found:
-            raise CharError(f"figure {name} printed twice")
-        if not NUMBER.fullmatch(value):
-            raise CharError(f"figure {name} has no number: {value!r}")
-        found[name] = float(value)
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise CharError("no figure for " + ", ".join(missing))
-    return {name: found[name] for name in names}
-
-
-def check_log(text):
-    for line in text.splitlines():
-        if line.strip().lower().startswith("error"):
-            raise CharError(f"ngspice: {line.strip()}")
-
-
+# FIGURE CHECKS
 def thermal_limit(temp_c):
     return CHARGE / (BOLTZMANN * (temp_c + 273.15))
 
@@ -229,13 +117,13 @@ def thermal_limit(temp_c):
 def check_figures(figures, corner):
     for name, value in figures.items():
         if name in ("vth_v", "vth_lin_v") and not 0.0 < value < SWEEP_END_V:
-            raise CharError(f"{name} = {value} V lies outside the gate sweep, 0 to {SWEEP_END_V} V")
+            raise MeasureError(f"{name} = {value} V lies outside the gate sweep, 0 to {SWEEP_END_V} V")
         if name == "gm_id_per_v":
             limit = thermal_limit(corner.temp_c)
             if not 0.0 < value <= limit:
-                raise CharError(f"{name} = {value} /V is not in (0, q/kT = {limit:.2f} /V]")
+                raise MeasureError(f"{name} = {value} /V is not in (0, q/kT = {limit:.2f} /V]")
         if name.startswith("ron_") and not value > 0.0:
-            raise CharError(f"{name} = {value} Ohm is not positive")
+            raise MeasureError(f"{name} = {value} Ohm is not positive")
 
 
 def read_figures(folder, leaf, corner):
@@ -244,7 +132,7 @@ def read_figures(folder, leaf, corner):
         check_log(log.read_text(errors="replace"))
     path = folder / "figures.txt"
     if not path.exists():
-        raise CharError(f"ngspice printed no figures into {path}")
+        raise MeasureError(f"ngspice printed no figures into {path}")
     figures = parse_figures(path.read_text(errors="replace"), leaf.figures)
     check_figures(figures, corner)
     return figures
@@ -259,7 +147,7 @@ def kit_dut(leaf):
 
 def check_size(name, found, expected):
     if abs(found / expected - 1.0) > SIZE_TOLERANCE:
-        raise CharError(f"{name} is {found:g} um, the leaf is drawn at {expected:g} um")
+        raise MeasureError(f"{name} is {found:g} um, the leaf is drawn at {expected:g} um")
 
 
 def extracted_dut(leaf, text, path):
@@ -269,26 +157,26 @@ def extracted_dut(leaf, text, path):
         tokens = line.split()
         keyword = tokens[0].lower()
         if keyword == ".subckt" and len(tokens) < 2:
-            raise CharError(f"{path}: a .subckt line names no subcircuit")
+            raise MeasureError(f"{path}: a .subckt line names no subcircuit")
         if keyword == ".subckt" and tokens[1] == leaf.array:
             ports = [token for token in tokens[2:] if "=" not in token]
         elif keyword[0] in "xm" and len(tokens) >= 6 and tokens[5] == leaf.device:
             sizes = dict(token.lower().split("=", 1) for token in tokens[6:] if "=" in token)
             devices.append((tokens[1:5], sizes))
     if ports is None:
-        raise CharError(f"{path} holds no subcircuit {leaf.array}")
+        raise MeasureError(f"{path} holds no subcircuit {leaf.array}")
 
     chosen = [device for device in devices if leaf.drain in (device[0][0], device[0][2])]
     if len(chosen) != 1:
-        raise CharError(f"{path}: {len(chosen)} {leaf.device} devices on port {leaf.drain}, "
+        raise MeasureError(f"{path}: {len(chosen)} {leaf.device} devices on port {leaf.drain}, "
                         "exactly one was expected")
     (drain_a, gate, drain_b, bulk), sizes = chosen[0]
     source = drain_b if drain_a == leaf.drain else drain_a
     for role, net in (("gate", gate), ("source", source), ("bulk", bulk)):
         if net not in ports:
-            raise CharError(f"{path}: the {role} of the device on {leaf.drain} is net {net}, not a port")
+            raise MeasureError(f"{path}: the {role} of the device on {leaf.drain} is net {net}, not a port")
     if "w" not in sizes or "l" not in sizes:
-        raise CharError(f"{path}: the device on {leaf.drain} has no w or l")
+        raise MeasureError(f"{path}: the device on {leaf.drain} has no w or l")
     check_size("W", spice_number(sizes["w"]), leaf.w_um)
     check_size("L", spice_number(sizes["l"]), leaf.l_um)
 
@@ -306,7 +194,7 @@ def dut_text(leaf, source, netlists=EXTRACTED):
         return kit_dut(leaf)
     path = Path(netlists) / f"{leaf.array}.spice"
     if not path.exists():
-        raise CharError(f"{path} is missing, extract {leaf.array} first")
+        raise MeasureError(f"{path} is missing, extract {leaf.array} first")
     return extracted_dut(leaf, read_netlist(path), path)
 
 
@@ -316,16 +204,12 @@ def dut_texts(source, netlists=EXTRACTED):
     for leaf in LEAVES:
         try:
             duts[leaf.name] = dut_text(leaf, source, netlists)
-        except CharError as error:
+        except MeasureError as error:
             errors.append(str(error))
     return duts, errors
 
 
 # RUNS
-def library(pdk_root):
-    return Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-
-
 def corner_text(corner, pdk_root):
     return (f".lib {library(pdk_root)} {corner.process}\n"
             f".temp {corner.temp_c:g}\n"
@@ -342,19 +226,13 @@ def run(leaf, corner, source, pdk_root, out=OUT, dut=None, netlists=EXTRACTED):
 
     where = f"{leaf.name} at {corner.name}"
     try:
-        with open(folder / "ngspice.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", leaf.deck.name], cwd=folder, stdin=subprocess.DEVNULL,
-                                    stdout=log, stderr=subprocess.STDOUT, timeout=RUN_TIMEOUT_S)
-    except FileNotFoundError as error:
-        raise CharError(f"{where}: ngspice is not on PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise CharError(f"{where}: ngspice ran past {RUN_TIMEOUT_S} s") from error
-    if result.returncode != 0:
-        raise CharError(f"{where}: ngspice exited with {result.returncode}, see {folder}/ngspice.log")
+        run_deck(folder, leaf.deck.name)
+    except MeasureError as error:
+        raise MeasureError(f"{where}: {error}") from error
     try:
         return read_figures(folder, leaf, corner)
-    except CharError as error:
-        raise CharError(f"{where}: {error}, see {folder}/ngspice.log") from error
+    except MeasureError as error:
+        raise MeasureError(f"{where}: {error}, see {folder}/ngspice.log") from error
 
 
 def run_all(duts, pdk_root, jobs, out=OUT):
@@ -367,7 +245,7 @@ def run_all(duts, pdk_root, jobs, out=OUT):
         for future, (leaf, corner) in futures.items():
             try:
                 results[(leaf.name, corner.name)] = future.result()
-            except CharError as error:
+            except MeasureError as error:
                 errors.append(str(error))
     return results, errors
 
@@ -375,13 +253,13 @@ def run_all(duts, pdk_root, jobs, out=OUT):
 # WORST CASE
 def worst(values, pick):
     if not values:
-        raise CharError("no values to pick from")
+        raise MeasureError("no values to pick from")
     choose = max if pick == "max" else min
     best = choose(value for _, value in values)
     for corner, value in values:
         if value == best:
             return corner, value
-    raise CharError("no worst value")
+    raise MeasureError("no worst value")
 
 
 # HAND CHECK
@@ -395,7 +273,7 @@ def read_parameters(path, names=None):
         if match:
             try:
                 names[match.group(1)] = evaluate(match.group(2), names)
-            except CharError:
+            except MeasureError:
                 continue
     return names
 
@@ -414,7 +292,7 @@ def read_bins(path, device):
             base = tokens[5]
             break
     if base is None:
-        raise CharError(f"{path} has no subcircuit {device} with a transistor")
+        raise MeasureError(f"{path} has no subcircuit {device} with a transistor")
 
     pair = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|[^\s{}]+)")
     bins = []
@@ -425,7 +303,7 @@ def read_bins(path, device):
             card["name"] = tokens[1]
             bins.append(card)
     if not bins:
-        raise CharError(f"{path} has no bins of {base}")
+        raise MeasureError(f"{path} has no bins of {base}")
     return bins
 
 
@@ -441,7 +319,7 @@ def select_bin(bins, w_m, l_m, names=None):
         if inside(l_m, bounds[0], bounds[1]) and inside(w_m, bounds[2], bounds[3]):
             chosen = card
     if chosen is None:
-        raise CharError(f"no bin holds W {w_m} m, L {l_m} m")
+        raise MeasureError(f"no bin holds W {w_m} m, L {l_m} m")
     return chosen
 
 
@@ -459,7 +337,7 @@ def binned(card, name, leff, weff, names):
 def hand_ron(card, names, w_um, l_um, temp_c, vgs, vth):
     # Deep triode with no mobility degradation and no series resistance.
     if vgs <= vth:
-        raise CharError(f"no overdrive: VGS {vgs} V against a threshold of {vth} V")
+        raise MeasureError(f"no overdrive: VGS {vgs} V against a threshold of {vth} V")
     leff = l_um * 1e-6 - 2.0 * evaluate(card.get("lint", "0"), names)
     weff = w_um * 1e-6 - 2.0 * evaluate(card.get("wint", "0"), names)
     u0 = binned(card, "u0", leff, weff, names)
@@ -477,7 +355,7 @@ def hand_ron(card, names, w_um, l_um, temp_c, vgs, vth):
 def hand_error(simulated, hand):
     error = simulated / hand - 1.0
     if abs(error) > HAND_TOLERANCE:
-        raise CharError(f"simulated {simulated:.4g} Ohm against {hand:.4g} Ohm by hand, "
+        raise MeasureError(f"simulated {simulated:.4g} Ohm against {hand:.4g} Ohm by hand, "
                         f"{100 * error:+.1f} % is past {100 * HAND_TOLERANCE:.0f} %")
     return error
 
@@ -504,7 +382,7 @@ def hand_checks(results, pdk_root):
         rows.append((corner, figures["vth_lin_v"], hand, figures[RON_FIGURE]))
         try:
             hand_error(figures[RON_FIGURE], hand["ron_ohm"])
-        except CharError as error:
+        except MeasureError as error:
             errors.append(f"hand check at {corner.name}: {error}")
     return rows, errors
 
@@ -621,7 +499,7 @@ def main(argv=None):
     if not errors:
         try:
             rows, errors = hand_checks(results, pdk_root)
-        except CharError as error:
+        except MeasureError as error:
             errors = [f"hand check: {error}"]
     if errors:
         for error in errors:

@@ -1,11 +1,10 @@
 import argparse
 import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-from mocra.leaf_char import CharError, check_log, library, parse_figures, read_netlist, spice_lines, spice_number
+from mocra.spice import MeasureError, library, parse_figures, read_netlist, run_deck, spice_lines, spice_number
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "passive" / "leaf_values.sp"
@@ -58,9 +57,9 @@ def device(text, path, name):
             if "w" not in sizes and name.endswith("_0p35"):
                 sizes["w"] = "0.35"
             if "w" not in sizes or "l" not in sizes:
-                raise CharError(f"{path}: {name} has no w or l")
+                raise MeasureError(f"{path}: {name} has no w or l")
             return spice_number(sizes["w"]), spice_number(sizes["l"])
-    raise CharError(f"{path} holds no {name}")
+    raise MeasureError(f"{path} holds no {name}")
 
 
 def plate_wiring_ff(text, path="cap", top="TOP", bottom="BOT"):
@@ -70,7 +69,7 @@ def plate_wiring_ff(text, path="cap", top="TOP", bottom="BOT"):
         if tokens[0][0].lower() != "c":
             continue
         if len(tokens) < 4:
-            raise CharError(f"{path}: capacitor line {line!r} has no value")
+            raise MeasureError(f"{path}: capacitor line {line!r} has no value")
         if {tokens[1], tokens[2]} == {top, bottom}:
             total += spice_number(tokens[3]) * 1e15
     return total
@@ -91,14 +90,14 @@ def compare(measured, hand):
             errors.append(f"{name} = {measured[name]:.4g} against {hand[name]:.4g} by hand, "
                           f"{100 * error:+.1f} % is past {100 * TOLERANCE:.0f} %")
     if errors:
-        raise CharError("; ".join(errors))
+        raise MeasureError("; ".join(errors))
 
 
 # RUN
 def run(res_path, cap_path, pdk_root, out=OUT, process="tt", temp_c=27.0):
     for path in (res_path, cap_path):
         if not Path(path).exists():
-            raise CharError(f"{path} is missing, build and extract the 1x1 arrays first")
+            raise MeasureError(f"{path} is missing, build and extract the 1x1 arrays first")
     res_text, cap_text = read_netlist(res_path), read_netlist(cap_path)
     hand = hand_values(res_text, cap_text, temp_c, res_path, cap_path)
     shutil.rmtree(out, ignore_errors=True)
@@ -107,15 +106,10 @@ def run(res_path, cap_path, pdk_root, out=OUT, process="tt", temp_c=27.0):
     shutil.copy(res_path, out / "res_r1c1.spice")
     shutil.copy(cap_path, out / "cap_r1c1.spice")
     shutil.copy(DECK, out / DECK.name)
-    with open(out / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", DECK.name], cwd=out, stdin=subprocess.DEVNULL,
-                                stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise CharError(f"ngspice exited with {result.returncode}, see {out}/ngspice.log")
-    check_log((out / "ngspice.log").read_text(errors="replace"))
+    run_deck(out, DECK.name)
     path = out / "figures.txt"
     if not path.exists():
-        raise CharError(f"ngspice printed no figures into {path}")
+        raise MeasureError(f"ngspice printed no figures into {path}")
     measured = parse_figures(path.read_text(errors="replace"), FIGURES)
     compare(measured, hand)
     return measured, hand
@@ -133,7 +127,7 @@ def main(argv=None):
     try:
         measured, hand = run(args.netlists / "res_r1c1.spice", args.netlists / "cap_r1c1.spice",
                              pdk_root, args.out)
-    except CharError as error:
+    except MeasureError as error:
         print(f"leaf_values: {error}", file=sys.stderr)
         return 1
     for name in FIGURES:

@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 from mocra import leaf_char
-from mocra.leaf_char import CORNERS, LEAVES, CharError
+from mocra.leaf_char import CORNERS, LEAVES
+from mocra.spice import MeasureError
 
 NPAIR = next(leaf for leaf in LEAVES if leaf.name == "npair")
 NMIRROR = next(leaf for leaf in LEAVES if leaf.name == "nmirror")
@@ -23,56 +24,16 @@ vth_lin_v = 0.607459
 
 
 # FIGURE FILES
-def test_every_figure_is_read():
-    figures = leaf_char.parse_figures(GOOD, NPAIR.figures)
-    assert figures == {"vth_v": 0.550937, "gm_id_per_v": 17.1854, "ron_078_ohm": 4239.06,
-                       "ron_054_ohm": 128104.0, "vth_lin_v": 0.607459}
-
-
-@pytest.mark.parametrize("value", ["", "nan", "inf", "1_0", "0.55V", "0.5.5", "Error: &vth: no such variable."])
-def test_a_value_that_is_no_number_fails(value):
-    text = GOOD.replace("vth_v = 0.550937", f"vth_v = {value}")
-    with pytest.raises(CharError, match="vth_v"):
-        leaf_char.parse_figures(text, NPAIR.figures)
-
-
-def test_a_garbled_line_fails():
-    text = GOOD.replace("gm_id_per_v = 17.1854", "gm_id_per_v 17.1854")
-    with pytest.raises(CharError, match="garbled"):
-        leaf_char.parse_figures(text, NPAIR.figures)
-
-
-def test_a_missing_figure_fails():
-    text = GOOD.replace("ron_054_ohm = 128104\n", "")
-    with pytest.raises(CharError, match="ron_054_ohm"):
-        leaf_char.parse_figures(text, NPAIR.figures)
-
-
-def test_an_empty_file_fails():
-    with pytest.raises(CharError, match="no figure"):
-        leaf_char.parse_figures("", NPAIR.figures)
-
-
-def test_a_figure_printed_twice_fails():
-    with pytest.raises(CharError, match="twice"):
-        leaf_char.parse_figures(GOOD + "vth_v = 0.5\n", NPAIR.figures)
-
-
-def test_a_figure_the_leaf_does_not_have_fails():
-    with pytest.raises(CharError, match="unexpected"):
-        leaf_char.parse_figures(GOOD, NMIRROR.figures)
-
-
 def test_a_run_without_figures_fails(tmp_path):
     (tmp_path / "ngspice.log").write_text("Note: Simulation executed from .control section\n")
-    with pytest.raises(CharError, match="no figures"):
+    with pytest.raises(MeasureError, match="no figures"):
         leaf_char.read_figures(tmp_path, NPAIR, TT)
 
 
 def test_an_error_in_the_log_fails_even_with_figures(tmp_path):
     (tmp_path / "ngspice.log").write_text("Error: measure  vth  find(WHEN) : bad syntax.\n")
     (tmp_path / "figures.txt").write_text(GOOD)
-    with pytest.raises(CharError, match="bad syntax"):
+    with pytest.raises(MeasureError, match="bad syntax"):
         leaf_char.read_figures(tmp_path, NPAIR, TT)
 
 
@@ -89,7 +50,7 @@ def test_a_threshold_must_lie_inside_the_sweep(name, value, good):
     if good:
         leaf_char.check_figures({name: value}, TT)
     else:
-        with pytest.raises(CharError, match=name):
+        with pytest.raises(MeasureError, match=name):
             leaf_char.check_figures({name: value}, TT)
 
 
@@ -97,22 +58,22 @@ def test_a_threshold_must_lie_inside_the_sweep(name, value, good):
 def test_gm_over_id_may_not_pass_q_over_kt(corner):
     limit = 1.602176634e-19 / (1.380649e-23 * (corner.temp_c + 273.15))
     leaf_char.check_figures({"gm_id_per_v": limit * 0.999}, corner)
-    with pytest.raises(CharError, match="q/kT"):
+    with pytest.raises(MeasureError, match="q/kT"):
         leaf_char.check_figures({"gm_id_per_v": limit * 1.001}, corner)
-    with pytest.raises(CharError, match="q/kT"):
+    with pytest.raises(MeasureError, match="q/kT"):
         leaf_char.check_figures({"gm_id_per_v": 0.0}, corner)
 
 
 def test_the_cold_limit_is_above_the_hot_one():
     hot = 1.602176634e-19 / (1.380649e-23 * (85 + 273.15))
     leaf_char.check_figures({"gm_id_per_v": hot * 1.01}, SS_COLD)
-    with pytest.raises(CharError):
+    with pytest.raises(MeasureError):
         leaf_char.check_figures({"gm_id_per_v": hot * 1.01}, SS)
 
 
 @pytest.mark.parametrize("value", [0.0, -1.0])
 def test_an_on_resistance_must_be_positive(value):
-    with pytest.raises(CharError, match="ron_078_ohm"):
+    with pytest.raises(MeasureError, match="ron_078_ohm"):
         leaf_char.check_figures({"ron_078_ohm": value}, TT)
 
 
@@ -132,7 +93,7 @@ def test_a_tie_goes_to_the_first_column():
 
 
 def test_no_values_fail():
-    with pytest.raises(CharError):
+    with pytest.raises(MeasureError):
         leaf_char.worst([], "max")
 
 
@@ -162,14 +123,14 @@ def test_the_hand_check_holds_25_percent(error, good):
     if good:
         assert leaf_char.hand_error(simulated, hand) == pytest.approx(error)
     else:
-        with pytest.raises(CharError, match="past 25 %"):
+        with pytest.raises(MeasureError, match="past 25 %"):
             leaf_char.hand_error(simulated, hand)
 
 
 def test_a_factor_of_two_fails_the_hand_check_both_ways():
-    with pytest.raises(CharError):
+    with pytest.raises(MeasureError):
         leaf_char.hand_error(8000.0, 4000.0)
-    with pytest.raises(CharError):
+    with pytest.raises(MeasureError):
         leaf_char.hand_error(2000.0, 4000.0)
 
 
@@ -196,7 +157,7 @@ def test_the_hand_mobility_falls_with_temperature():
 
 
 def test_no_overdrive_fails():
-    with pytest.raises(CharError, match="overdrive"):
+    with pytest.raises(MeasureError, match="overdrive"):
         leaf_char.hand_ron(CARD, {"shift": 0.0}, 2.0, 0.5, 27.0, 0.54, 0.6)
 
 
@@ -208,14 +169,8 @@ def test_a_bin_edge_goes_to_the_last_card():
 
 
 def test_a_size_outside_every_bin_fails():
-    with pytest.raises(CharError, match="no bin"):
+    with pytest.raises(MeasureError, match="no bin"):
         leaf_char.select_bin([CARD], 5e-6, 0.5e-6)
-
-
-def test_an_unknown_parameter_fails():
-    assert leaf_char.evaluate("{1.2025E-8-sw_polycd}", {"sw_polycd": 5.5e-9}) == pytest.approx(6.525e-9)
-    with pytest.raises(CharError, match="sw_activecd"):
-        leaf_char.evaluate("{2.6E-8+sw_activecd}", {})
 
 
 # EXTRACTED NETLISTS
@@ -236,18 +191,18 @@ def test_the_pair_is_wired_with_finger_b_off():
 
 def test_a_drain_that_is_no_port_fails():
     text = PAIR_NETLIST.replace("X0 S GA DA", "X0 S GA n1")
-    with pytest.raises(CharError, match="0 sky130_fd_pr__nfet_01v8_lvt devices on port DA"):
+    with pytest.raises(MeasureError, match="0 sky130_fd_pr__nfet_01v8_lvt devices on port DA"):
         leaf_char.extracted_dut(NPAIR, text, "npair_r1c1.spice")
 
 
 def test_a_gate_that_is_no_port_fails():
     text = PAIR_NETLIST.replace("X0 S GA DA", "X0 S n7 DA")
-    with pytest.raises(CharError, match="gate"):
+    with pytest.raises(MeasureError, match="gate"):
         leaf_char.extracted_dut(NPAIR, text, "npair_r1c1.spice")
 
 
 def test_a_missing_subcircuit_fails():
-    with pytest.raises(CharError, match="no subcircuit"):
+    with pytest.raises(MeasureError, match="no subcircuit"):
         leaf_char.extracted_dut(NMIRROR, PAIR_NETLIST, "npair_r1c1.spice")
 
 
@@ -257,15 +212,8 @@ def test_a_drawn_size_off_by_more_than_1_percent_fails(width, good):
     if good:
         leaf_char.extracted_dut(NPAIR, text, "npair_r1c1.spice")
     else:
-        with pytest.raises(CharError, match="W is"):
+        with pytest.raises(MeasureError, match="W is"):
             leaf_char.extracted_dut(NPAIR, text, "npair_r1c1.spice")
-
-
-def test_a_size_with_a_unit_suffix_is_read():
-    assert leaf_char.spice_number("2u") == pytest.approx(2e-6)
-    assert leaf_char.spice_number("0.5") == 0.5
-    with pytest.raises(CharError):
-        leaf_char.spice_number("w")
 
 
 # NGSPICE RUNS
@@ -289,13 +237,13 @@ def test_a_doubled_finger_is_caught_by_the_hand_check(tmp_path):
     figures = leaf_char.run(NPAIR, TT, "kit", pdk_root(), out=tmp_path,
                             dut=leaf_char.kit_dut(double))
     hand = leaf_char.hand_row(NPAIR, TT, figures, pdk_root())
-    with pytest.raises(CharError, match="past 25 %"):
+    with pytest.raises(MeasureError, match="past 25 %"):
         leaf_char.hand_error(figures["ron_078_ohm"], hand["ron_ohm"])
 
 
 def test_a_run_with_no_transistor_fails(tmp_path):
     dut = ".subckt dut d g s\nr0 d s 1meg\n.ends dut\n"
-    with pytest.raises(CharError, match="npair at tt"):
+    with pytest.raises(MeasureError, match="npair at tt"):
         leaf_char.run(NPAIR, TT, "kit", pdk_root(), out=tmp_path, dut=dut)
 
 

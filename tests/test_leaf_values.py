@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from mocra import leaf_values
-from mocra.leaf_char import CharError
+from mocra.spice import MeasureError
 
 CASES = Path(__file__).resolve().parent / "cases" / "passive"
 
@@ -40,13 +40,13 @@ def test_hand_values_take_the_extracted_wiring():
 
 # NETLIST ERRORS
 def test_a_netlist_without_the_device_fails():
-    with pytest.raises(CharError, match="holds no sky130_fd_pr__cap_mim_m3_1"):
+    with pytest.raises(MeasureError, match="holds no sky130_fd_pr__cap_mim_m3_1"):
         leaf_values.hand_values(case("res_r1c1.spice"), case("res_r1c1.spice"), 27.0)
 
 
 def test_a_capacitor_without_its_size_fails():
     garbled = case("cap_r1c1.spice").replace(" l=7 w=7", "")
-    with pytest.raises(CharError, match="no w or l"):
+    with pytest.raises(MeasureError, match="no w or l"):
         leaf_values.hand_values(case("res_r1c1.spice"), garbled, 27.0)
 
 
@@ -58,7 +58,7 @@ HAND = {"res_kohm": 100.0, "cap_ff": 100.0}
 @pytest.mark.parametrize("value", [102.1, 97.9])
 def test_just_past_the_tolerance_fails(name, value):
     measured = dict(HAND, **{name: value})
-    with pytest.raises(CharError, match=name):
+    with pytest.raises(MeasureError, match=name):
         leaf_values.compare(measured, HAND)
 
 
@@ -83,13 +83,13 @@ def test_a_run_matches_the_hand_values(tmp_path):
 
 
 def test_a_resistor_of_half_the_value_fails(tmp_path):
-    with pytest.raises(CharError, match="res_kohm"):
+    with pytest.raises(MeasureError, match="res_kohm"):
         leaf_values.run(CASES / "res_r1c1_doubled.spice", CASES / "cap_r1c1.spice",
                         pdk_root(), tmp_path / "run")
 
 
 def test_a_missing_netlist_fails(tmp_path):
-    with pytest.raises(CharError, match="missing"):
+    with pytest.raises(MeasureError, match="missing"):
         leaf_values.run(tmp_path / "none.spice", CASES / "cap_r1c1.spice", pdk_root(), tmp_path / "run")
 
 
@@ -114,5 +114,5 @@ def test_a_garbled_netlist_ends_in_one_line_before_ngspice(garbled, message, tmp
 
 def test_a_capacitor_line_without_a_value_fails():
     garbled = case("cap_r1c1.spice").replace("Cw0 BOT TOP 9.3838e-16", "Cw0 BOT TOP")
-    with pytest.raises(CharError, match="cap_r1c1.spice: capacitor line 'Cw0 BOT TOP' has no value"):
+    with pytest.raises(MeasureError, match="cap_r1c1.spice: capacitor line 'Cw0 BOT TOP' has no value"):
         leaf_values.hand_values(case("res_r1c1.spice"), garbled, 27.0, "res_r1c1.spice", "cap_r1c1.spice")

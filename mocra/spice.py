@@ -1,0 +1,139 @@
+import ast
+import re
+import subprocess
+from pathlib import Path
+
+RUN_TIMEOUT_S = 300
+
+
+class MeasureError(Exception):
+    pass
+
+
+def library(pdk_root):
+    return Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+# SPICE TEXT
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+SUFFIXES = (("meg", 1e6), ("mil", 25.4e-6), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9),
+            ("u", 1e-6), ("m", 1e-3), ("k", 1e3), ("g", 1e9), ("t", 1e12))
+
+
+def spice_number(text):
+    match = NUMBER.match(text)
+    if not match:
+        raise MeasureError(f"not a number: {text!r}")
+    value = float(match.group(0))
+    rest = text[match.end():].lower()
+    for suffix, factor in SUFFIXES:
+        if rest.startswith(suffix):
+            return value * factor
+    return value
+
+
+def read_netlist(path):
+    try:
+        data = Path(path).read_bytes()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot be read ({error.strerror})") from error
+    if b"\0" in data:
+        raise MeasureError(f"{path}: holds NUL bytes, so it is no text netlist")
+    try:
+        return data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise MeasureError(f"{path}: byte 0x{data[error.start]:02x} at offset {error.start} is not UTF-8 text") from error
+
+
+def spice_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def evaluate(expression, names):
+    def value(node):
+        if isinstance(node, ast.Expression):
+            return value(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            if node.id not in names:
+                raise MeasureError(f"unknown parameter {node.id} in {expression!r}")
+            return float(names[node.id])
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.UAdd, ast.USub)):
+            operand = value(node.operand)
+            return operand if isinstance(node.op, ast.UAdd) else -operand
+        if isinstance(node, ast.BinOp):
+            left, right = value(node.left), value(node.right)
+            if isinstance(node.op, ast.Add):
+                return left + right
+            if isinstance(node.op, ast.Sub):
+                return left - right
+            if isinstance(node.op, ast.Mult):
+                return left * right
+            if isinstance(node.op, ast.Div):
+                return left / right
+        raise MeasureError(f"cannot evaluate {expression!r}")
+
+    text = expression.strip().strip("{}")
+    try:
+        tree = ast.parse(text, mode="eval")
+    except SyntaxError as error:
+        raise MeasureError(f"cannot evaluate {expression!r}") from error
+    return value(tree)
+
+
+# FIGURE FILES
+FIGURE_LINE = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*(.*?)\s*$")
+
+
+def parse_figures(text, names):
+    found = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = FIGURE_LINE.match(line)
+        if not match:
+            raise MeasureError(f"garbled figure line {line!r}")
+        name, value = match.groups()
+        if name not in names:
+            raise MeasureError(f"unexpected figure {name}")
+        if name in found:
+            raise MeasureError(f"figure {name} printed twice")
+        if not NUMBER.fullmatch(value):
+            raise MeasureError(f"figure {name} has no number: {value!r}")
+        found[name] = float(value)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError("no figure for " + ", ".join(missing))
+    return {name: found[name] for name in names}
+
+
+def check_log(text):
+    for line in text.splitlines():
+        if line.strip().lower().startswith("error"):
+            raise MeasureError(f"ngspice: {line.strip()}")
+
+
+# RUNS
+def run_deck(folder, deck, timeout=RUN_TIMEOUT_S):
+    folder = Path(folder)
+    try:
+        with open(folder / "ngspice.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdin=subprocess.DEVNULL,
+                                    stdout=log, stderr=subprocess.STDOUT, timeout=timeout)
+    except FileNotFoundError as error:
+        raise MeasureError("ngspice is not on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise MeasureError(f"ngspice ran past {timeout} s") from error
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice exited with {result.returncode}, see {folder}/ngspice.log")
+    check_log((folder / "ngspice.log").read_text(errors="replace"))

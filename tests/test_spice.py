@@ -1,0 +1,68 @@
+import pytest
+
+from mocra import spice
+from mocra.spice import MeasureError
+
+FIGURES = ("vth_v", "gm_id_per_v", "ron_078_ohm", "ron_054_ohm", "vth_lin_v")
+MIRROR_FIGURES = ("vth_v", "gm_id_per_v")
+
+GOOD = """vth_v = 0.550937
+gm_id_per_v = 17.1854
+ron_078_ohm = 4239.06
+ron_054_ohm = 128104
+vth_lin_v = 0.607459
+"""
+
+
+# FIGURE FILES
+def test_every_figure_is_read():
+    figures = spice.parse_figures(GOOD, FIGURES)
+    assert figures == {"vth_v": 0.550937, "gm_id_per_v": 17.1854, "ron_078_ohm": 4239.06,
+                       "ron_054_ohm": 128104.0, "vth_lin_v": 0.607459}
+
+
+@pytest.mark.parametrize("value", ["", "nan", "inf", "1_0", "0.55V", "0.5.5", "Error: &vth: no such variable."])
+def test_a_value_that_is_no_number_fails(value):
+    text = GOOD.replace("vth_v = 0.550937", f"vth_v = {value}")
+    with pytest.raises(MeasureError, match="vth_v"):
+        spice.parse_figures(text, FIGURES)
+
+
+def test_a_garbled_line_fails():
+    text = GOOD.replace("gm_id_per_v = 17.1854", "gm_id_per_v 17.1854")
+    with pytest.raises(MeasureError, match="garbled"):
+        spice.parse_figures(text, FIGURES)
+
+
+def test_a_missing_figure_fails():
+    text = GOOD.replace("ron_054_ohm = 128104\n", "")
+    with pytest.raises(MeasureError, match="ron_054_ohm"):
+        spice.parse_figures(text, FIGURES)
+
+
+def test_an_empty_file_fails():
+    with pytest.raises(MeasureError, match="no figure"):
+        spice.parse_figures("", FIGURES)
+
+
+def test_a_figure_printed_twice_fails():
+    with pytest.raises(MeasureError, match="twice"):
+        spice.parse_figures(GOOD + "vth_v = 0.5\n", FIGURES)
+
+
+def test_a_figure_the_leaf_does_not_have_fails():
+    with pytest.raises(MeasureError, match="unexpected"):
+        spice.parse_figures(GOOD, MIRROR_FIGURES)
+
+
+def test_an_unknown_parameter_fails():
+    assert spice.evaluate("{1.2025E-8-sw_polycd}", {"sw_polycd": 5.5e-9}) == pytest.approx(6.525e-9)
+    with pytest.raises(MeasureError, match="sw_activecd"):
+        spice.evaluate("{2.6E-8+sw_activecd}", {})
+
+
+def test_a_size_with_a_unit_suffix_is_read():
+    assert spice.spice_number("2u") == pytest.approx(2e-6)
+    assert spice.spice_number("0.5") == 0.5
+    with pytest.raises(MeasureError):
+        spice.spice_number("w")

@@ -1,11 +1,49 @@
-# Builds the 1x1 array of every leaf into build/.
+# Builds the CI list of arrays into build/, or with MOCRA_ARRAYS=all in the
+# environment every size of every leaf into build/all/.
 lappend auto_path [file join [file dirname [file normalize [info script]]]]
 package require mocra
 
+# Two groups in centroid order from two units up, the smaller one first.
+proc groups_for {rows cols} {
+    set total [expr {$rows * $cols}]
+    if {$total == 1} {
+        return {}
+    }
+    list A [expr {$total / 2}] B [expr {$total - $total / 2}]
+}
+
+set leaves {res_unit cap_unit npair_unit ppair_unit nmirror_finger pmirror_finger}
+set calls {}
+if {[info exists env(MOCRA_ARRAYS)] && $env(MOCRA_ARRAYS) eq "all"} {
+    set out build/all
+    for {set rows 1} {$rows <= 8} {incr rows} {
+        for {set cols 1} {$cols <= 8} {incr cols} {
+            foreach leaf $leaves {
+                lappend calls [list $leaf -rows $rows -cols $cols -groups [groups_for $rows $cols]]
+            }
+            lappend calls [list res_unit -rows $rows -cols $cols -groups [groups_for $rows $cols] \
+                -connect parallel -name res_par_r${rows}c$cols]
+        }
+    }
+} else {
+    set out build
+    foreach size {{1 1} {2 2} {3 3} {8 8} {1 8} {8 1} {3 5}} {
+        lassign $size rows cols
+        foreach leaf $leaves {
+            set call [list $leaf -rows $rows -cols $cols -groups [groups_for $rows $cols]]
+            if {$leaf eq "res_unit" && $size eq {3 5}} {
+                lappend call -connect parallel
+            }
+            lappend calls $call
+        }
+    }
+    lappend calls {ndummy} {pdummy}
+}
+
 set code 0
-foreach leaf [lsort [dict keys $mocra::leaves]] {
-    if {[catch {mocra::tile $leaf -out build} message]} {
-        puts stderr "build: $leaf: $message"
+foreach call $calls {
+    if {[catch {mocra::tile {*}$call -out $out} message]} {
+        puts stderr "build: $call: $message"
         set code 1
     } else {
         puts "build: [dict get $message name]"

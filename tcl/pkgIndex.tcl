@@ -1,1 +1,1 @@
-package ifneeded mocra 0.1 [list source [file join $dir mocra.tcl]]
+package ifneeded mocra 0.2 [list source [file join $dir mocra.tcl]]

@@ -10,8 +10,10 @@ foreach leaf {res_unit cap_unit} {
     set name [dict get $result name]
 
     test $name-placement "one unit at the array origin" -body {
-        lrange [lindex [dict get $result placement] 0] 0 9
-    } -result "leaf $leaf row 0 col 0 x 0 y 0"
+        set unit [lindex [dict get $result placement] 0]
+        list [llength [dict get $result placement]] [dict get $unit leaf] [dict get $unit row] \
+            [dict get $unit col] [dict get $unit x] [dict get $unit y]
+    } -result [list 1 $leaf 0 0 0 0]
 
     test $name-grid "cell size and unit offset on the 0.005 um grid" -body {
         set sizes [concat [dict get $result size] [dict get $result ring offset]]
@@ -69,10 +71,6 @@ test size-nine "a size of 9 is refused, naming the argument" -body {
 test size-word "a size that is no number is refused" -body {
     mocra::tile res_unit -rows two -out $::mocra_out
 } -returnCodes error -match glob -result "*-rows must be an integer*'two'"
-
-test size-not-yet "a size above 1x1 is refused until the full tiler lands" -body {
-    mocra::tile res_unit -rows 2 -out $::mocra_out
-} -returnCodes error -match glob -result "*-rows 2 is not drawn yet*"
 
 test unknown-leaf "an unknown leaf is refused, naming it" -body {
     mocra::tile bogus_unit -out $::mocra_out

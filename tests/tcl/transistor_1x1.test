@@ -23,9 +23,10 @@ foreach {leaf name ring_type body} $transistor_leaves {
     } -result $name
 
     test $name-placement "one unit at the array origin" -body {
-        set placement [dict get $result placement]
-        list [llength $placement] [lrange [lindex $placement 0] 0 9]
-    } -result [list 1 "leaf $leaf row 0 col 0 x 0 y 0"]
+        set unit [lindex [dict get $result placement] 0]
+        list [llength [dict get $result placement]] [dict get $unit leaf] [dict get $unit row] \
+            [dict get $unit col] [dict get $unit x] [dict get $unit y]
+    } -result [list 1 $leaf 0 0 0 0]
 
     test $name-grid "cell size, unit offset and leaf pitch on the 0.005 um grid" -body {
         set sizes [concat [dict get $result size] [dict get $result ring offset]]

@@ -6,7 +6,7 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 STAGE = /usr/bin/time -f "stage $(1): wall %e s, cpu %U s user %S s system, peak %M kB"
 
-.PHONY: all build check requirements test signoff run-tests run-signoff pending misses values char clean
+.PHONY: all build check requirements test signoff run-tests run-signoff pending misses values char arrays-all clean
 
 all: build
 
@@ -59,6 +59,17 @@ values: requirements build
 char: requirements build
 	signoff extract signoff/arrays.toml npair_r1c1 ppair_r1c1 nmirror_r1c1 pmirror_r1c1 --out build/signoff/char_extract
 	$(call STAGE,char) $(PYTHON) -m mocra.leaf_char
+
+# EVERY SIZE OF EVERY LEAF
+# Outside CI: 64 sizes of the six tiled leaves and of the parallel resistor,
+# drawn, extracted and held to the schematic.
+arrays-all:
+	@mkdir -p build/all
+	$(call STAGE,arrays-all build) sh -c 'env MOCRA_ARRAYS=all $(MAGIC) tcl/build.tcl < /dev/null > build/all/build.log 2>&1; code=$$?; grep -c "^build:" build/all/build.log; exit $$code'
+	@{ echo 'include = "signoff/arrays.limits.toml"'; echo '[library]'; \
+	   printf 'cells = ['; ls build/all/gds | sed 's/\.gds$$//' | awk '{printf "%s\"%s\"", (NR > 1 ? ", " : ""), $$0}'; echo ']'; \
+	   echo 'layout = "build/all/gds/{cell}.gds"'; echo 'schematic = "build/all/spice/{cell}.spice"'; } > build/all/arrays_all.toml
+	$(call STAGE,arrays-all signoff) signoff run build/all/arrays_all.toml --only drc,lvs,pex
 
 clean:
 	rm -rf build spec

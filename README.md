@@ -6,12 +6,12 @@ Python (numpy, scipy, pytest, gdstk) measures and checks. It draws nothing.
 
 ## Commands
 
-    make          # builds every leaf's array from source in Magic, into build/
+    make          # builds the CI list of arrays from source in Magic, into build/
     make check    # installs the Python requirements, builds, runs signoff, prints signoff/pending and tests/misses.md, runs the tests
 
 `make check` fails when a build, a sign-off run or a test fails. The tests end with one line, `N passed, N failed`. tests/run.sh empties build/tests first, and every Tcl test file writes into a folder of its own there. A Tcl file that stops before `cleanupTests`, a skipped test and a pytest run that collects nothing each count as a failure. A test that fails on the current design is kept as a strict expected failure and named, with its reason, in tests/misses.md. The runner counts it as a listed miss, and as a failure when the file does not name it or when it passes.
 
-Two more targets make the figures in docs/primitives.md and docs/leaf_characterisation.md. `make values` extracts the 1x1 resistor and capacitor and measures them at tt. `make char` extracts the transistor leaves' 1x1 arrays and characterises them at every corner, then writes docs/leaf_characterisation.md. Both scripts read build/extracted unless `--netlists DIR` names another folder, and both read every netlist before the first ngspice run, so that a missing or garbled netlist ends in one error line that names the file.
+`make arrays-all` builds every size from 1x1 to 8x8 of every tiled leaf into build/all and runs drc, lvs and pex on them, outside CI. Two more targets make the figures in docs/primitives.md and docs/leaf_characterisation.md. `make values` extracts the 1x1 resistor and capacitor and measures them at tt. `make char` extracts the transistor leaves' 1x1 arrays and characterises them at every corner, then writes docs/leaf_characterisation.md. Both scripts read build/extracted unless `--netlists DIR` names another folder, and both read every netlist before the first ngspice run, so that a missing or garbled netlist ends in one error line that names the file.
 
 ## Tools
 
@@ -30,7 +30,7 @@ PDK_ROOT must point at the folder that holds sky130A.
 
 `signoff run signoff/NAME.toml` judges a configuration: DRC in the kit's KLayout deck and in Magic, LVS, extraction, and the benches on the extracted netlists at the tt, ss and ff corners. The last line of its output decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which `make check` prints.
 
-The limits are the locked files signoff/arrays.limits.toml and signoff/dsm.limits.toml, copied unchanged from the project's lock. signoff/pending holds every row, cell and fault that is not met or not built yet.
+The limits are the locked files signoff/arrays.limits.toml, signoff/trim.limits.toml and signoff/dsm.limits.toml, copied unchanged from the project's lock. signoff/pending holds every row, cell and fault that is not met or not built yet.
 
 ## Using the tiler
 
@@ -38,26 +38,29 @@ Inside Magic:
 
     lappend auto_path tcl
     package require mocra
-    mocra::tile res_unit
+    mocra::tile nmirror_finger -rows 2 -cols 4 -groups {A 1 B 7}
 
-This writes build/mag/res_r1c1.mag, build/gds/res_r1c1.gds and build/spice/res_r1c1.spice, all from one placement list. Only the 1x1 array of a leaf, wrapped in its guard ring (ptap for the resistor, the capacitor and the nfet leaves, ntap for the pfet leaves), is drawn so far.
+This writes build/mag/nmirror_r2c4.mag, build/gds/nmirror_r2c4.gds and build/spice/nmirror_r2c4.spice from one placement list and one strap plan, with the units in common-centroid order, each group's nets strapped and labelled once, and the array wrapped in its guard ring (ptap for the resistor, the capacitor and the nfet leaves, ntap for the pfet leaves).
 
 | option | default | accepted |
 | --- | --- | --- |
-| -rows, -cols | 1 | a plain decimal integer from 1 to 8 (only 1 is drawn yet) |
+| -rows, -cols | 1 | a plain decimal integer from 1 to 8 |
+| -groups | one group A | names with unit counts where they differ, filling the array, for example {A 1 B 7} |
+| -order | centroid for two groups or more, else row | centroid, interleave or row |
+| -connect | series | res_unit only: series or parallel |
 | -ring | the leaf's own | ptap, ntap or none, and only the type that suits the leaf |
 | -name | LEAF_rRcC, without _unit or _finger | a letter followed by letters, digits or _, and not the name of a leaf or ring piece |
 | -out | build | the folder that receives mag/, gds/ and spice/ |
 
-A refused argument gives an error that names it, before anything is written. The three views are written into a staging folder and moved in together, so a call that fails leaves none of them behind.
+A refused argument gives an error that names it, before anything is written. The three views are written into a staging folder and moved in together, so a call that fails leaves none of them behind. docs/tiler.md describes the orders, the least centroid residual, the nets and the straps.
 
 ## Layout
 
 | path | content |
 | --- | --- |
 | cells/ | leaf cells drawn by hand, NAME.mag with NAME.spice |
-| tcl/ | the mocra package (tiler, ring, netlist writer) and the build script |
-| mocra/ | Python measurements: leaf values, leaf characterisation, the resistor unit's mismatch study |
+| tcl/ | the mocra package (mocra.tcl loads leaves, place, ring, straps, netlist, layout and tiler) and the build script |
+| mocra/ | Python measurements: the ngspice helpers (spice.py), leaf values, leaf characterisation, the resistor unit's mismatch study |
 | benches/ | ngspice decks |
 | signoff/ | sign-off configurations, the locked limits and pending |
 | tests/ | tcltest and pytest files, the runner tests/run.sh, cases/ (own inputs), faults/ (deliberate test bugs that tests apply to a copy), misses.md |

@@ -1,6 +1,6 @@
 # Review table
 
-Each finding of the design review (DR1 to DR13) is listed with the test or run that answers it and where that stands. A row that says "not built yet" names the part of the work that will answer it. The cases of the second review are in docs/second_review.md.
+Each finding of the design review (DR1 to DR30) is listed with the test or run that answers it and where that stands. A row that says "not built yet" names the part of the work that will answer it. The cases of the second review are in docs/second_review.md.
 
 | id | finding | test or run that answers it | status |
 | --- | --- | --- | --- |
@@ -9,11 +9,28 @@ Each finding of the design review (DR1 to DR13) is listed with the test or run t
 | DR3 | Flicker noise left out, and trnoise does not repeat | static case of the first integrator against .noise, with trrandom sources and a trnoise second simulation | not built yet (noise sizing, with the modulator) |
 | DR4 | The Hann window spreads DC into the noise bins | spectrum.py test with a -40 dBFS DC offset | not built yet (modulator) |
 | DR5 | Quantisation noise is the largest term | loop.py's ideal floor, the loop bench's model_gap row | not built yet (modulator) |
-| DR6 | Block schematics must not come from the tilers, and LVS does not compare resistor bodies | hand-written block schematics, and layout_reader.py's test of a segment one unit short | not built yet (tilers and trim bank); every leaf's netlist in cells/ is written by hand |
+| DR6 | Block schematics must not come from the tilers, and LVS does not compare resistor bodies | hand-written block schematics, and layout_reader.py's test of a segment one unit short | not built yet (layout reader, trim bank); every leaf's netlist in cells/ is written by hand. The tilers' netlists come from the same strap plan as their layouts, so array LVS proves placement and wiring but not the unit count of a series chain, which netgen merges |
 | DR7 | One shared 5-bit code cannot hold 3 % | make spreads, and rc_error_mc over 40 samples at every corner | not built yet (trim bank). A first study of segment mismatch with an own code per time constant, `python3 -m mocra.unit_mismatch`, puts the worst of 4000 banks at 2.84 % for the 0.35 um unit as 2 LSB of 1 MOhm (docs/primitives.md) |
 | DR8 | The trim faults could void runs instead of failing rows | the trim bench run on an open segment and a shorted capacitor, printing a number in both | not built yet (integrators) |
 | DR9 | The locked pending list had no room for phase 2 | none in the project | kept by the lock |
 | DR10 | A one-time calibration does not hold over temperature | rc_drift row at -40, 27 and 85 C | not built yet (trim bank) |
-| DR11 | CI time and memory did not fit | .ci/run prints the wall time, processor time and peak memory of every stage; the resistor unit is sized for 18 to 27 units a resistor | stage lines printed on every run. A CI-equivalent run on a clean clone (bash .ci/run, empty HOME) after the transistor leaves and their characterisation landed took 43 s of wall time and about 47 s of processor time, with a peak of 411 MB in the signoff stage |
-| DR12 | The area plan undercounted capacitors and switches | area row on every landing, per-block area table in the datasheet | cap_unit is 103 fF on an 8.0 um pitch, so C1 of 1.1 pF takes 11 units (704 um2); the area row is not built yet (modulator) |
-| DR13 | The common-centroid rule was stated for odd totals | Tcl test of the residual, layout_reader.py test of an off-centre group | not built yet (tilers) |
+| DR11 | CI time and memory did not fit | .ci/run prints the wall time, processor time and peak memory of every stage; the resistor unit is sized for 18 to 27 units a resistor; a CI list of 7 sizes a tiler | stage lines printed on every run. The CI list holds 7 sizes of each of the six tiled leaves and the two dummy 1x1 arrays, 44 cells, which `signoff run signoff/arrays.toml` takes through drc, lvs, pex and the res_spacing_cut fault in about 15 s of wall time and 40 s of processor time (figures of the closing CI run are in the issue's closing note); all 64 sizes are run by `make arrays-all` outside CI |
+| DR12 | The area plan undercounted capacitors and switches | area row on every landing, per-block area table in the datasheet | cap_unit is 103 fF on an 8.0 um pitch, but a capacitor array cannot abut it: the kit's capm.2b wants 1.2 um between bottom plates and Magic's capm.11 wants 1.34 um from a capm to unrelated metal3, so the tiler sets the cap columns 8.6 um apart and strap channels between the rows. The two-group cap_r8c8 takes 8627 um2 inside its ring for 64 units, 2.1 times the bare units, against the architecture's 5200 um2 for C1's 80 units (docs/tiler.md); the area row is not built yet (modulator) |
+| DR13 | The common-centroid rule was stated for odd totals | Tcl test of the residual, layout_reader.py test of an off-centre group | the tiler places every two-group split to the least residual that parity allows, and tests/tcl/tiler_arrays.test holds 1:7 in 2x4, 4:5 in 3x3, 7:7 in 2x7, 1:1 in 1x2, both orders of 3:5, a swapped pair and every split of nine shapes to it (docs/tiler.md); the layout reader is not built yet |
+| DR14 | No calibration can reach the four trim codes through dsm's pins | the trim bench on the extracted dsm, driving only its pins (TEST, DFORCE, AT1P/N, AT2P/N) | not built yet (integrators, dsm) |
+| DR15 | A DAC time constant can pass in AC while its bank opens under the pulse | the trim bench at every corner and at the ss, -40 C, 1.08 V crossing, taking the larger of the pulse and AC errors | not built yet (trim bank) |
+| DR16 | The noise total of 50 uV sat 0.7 dB, not 10 dB, under the quantisation floor | the static noise case against .noise, and the loop bench's SNDR at ss | not built yet (noise sizing, modulator) |
+| DR17 | OTA2's output common mode and the comparator's input pair did not match | the comparator bench at VCM at every corner and the crossing | not built yet (comparator) |
+| DR18 | The integrator outputs could not swing around VCM | the loop bench prints each OTA's output range against its linear range at every corner and the crossing | not built yet (OTA, modulator) |
+| DR19 | The DAC phase the loop needs was the phase in which test mode parked CLK | a test-mode bench showing both DAC outputs at rest during the AC readings | not built yet (RZ DAC) |
+| DR20 | The static reading of Rin1 C1 differed from the loop | the trim bench's rc_error rows, read at internal nodes with TEST at 00 | not built yet (trim search) |
+| DR21 | Transmission gates in the DAC banks fail at temperatures that CI runs | the trim bench at every corner and temperature of the rc rows, printing the largest closed-switch resistance | not built yet (trim bank); the locked row bank_pulse_excess holds the sum over closed switches under 0.2 % |
+| DR22 | The trim rows did not fit their processor budget | CI's per-stage processor time | not built yet (trim search) |
+| DR23 | The SNDR definition read high | spectrum.py's test against white noise of known power | not built yet (spectrum measurement) |
+| DR24 | The test-mode reading of a time constant is biased by the OTA | the trim bench's rc_error rows, read at internal nodes | not built yet (trim search) |
+| DR25 | The extracted loop run did not fit its time budget | the first extracted integrator transient, then CI's per-stage processor time | not built yet (integrators) |
+| DR26 | Fixed common-mode resistors pulled the second virtual ground off VCM | the loop bench prints each virtual ground's common-mode range at every corner and the crossing | not built yet (OTA2, modulator) |
+| DR27 | VGT had no value in an operating point or an AC analysis | the trim_gate bench at every corner and crossing, and the search's readings through the pins | not built yet (VGT doubler) |
+| DR28 | Nothing held VGT inside its window | the trim_gate bench prints VGT's mean and ripple peak at every corner and crossing, and the bank bench's pulse row at the lowest VGT | not built yet (VGT doubler, trim bank) |
+| DR29 | The instance budget contradicted the banks as described | a test of every resistor's device count against the design table, the timed integrator pair, then CI's per-stage processor time | not built yet (design table, trim bank) |
+| DR30 | OTA2 had no output margin at ss and -4 dBFS, and OTA1 little | the loop bench prints each OTA's output range against its linear range at every corner and the crossing | not built yet (OTA, modulator) |

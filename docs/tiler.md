@@ -1,0 +1,87 @@
+# Tiler
+
+`mocra::tile` builds one array of a leaf, from 1x1 to 8x8, and writes its layout (build/mag, build/gds) and its subcircuit (build/spice) from one placement list and one strap plan. LVS of the array against that subcircuit proves that the placement and the wiring agree.
+
+    mocra::tile nmirror_finger -rows 2 -cols 4 -groups {A 1 B 7} -order centroid
+    mocra::tile res_unit -rows 8 -cols 8 -connect series -name res_string
+
+| option | default | meaning |
+| --- | --- | --- |
+| -rows, -cols | 1 | array size, plain decimal integers from 1 to 8 |
+| -groups | one group A of every unit | group names, each with its unit count where the counts differ, for example {A 1 B 7}; the counts must fill the array |
+| -order | centroid for two groups or more, row for one | centroid, interleave or row |
+| -connect | series | res_unit only: series chains each group's units head to head, parallel puts them between two nets |
+| -ring | the leaf's own | ptap, ntap or none |
+| -name | LEAF_rRcC | a plain cell name that is not a leaf or ring piece |
+| -out | build | the folder that receives mag/, gds/ and spice/ |
+
+The call returns the placement (each unit's group, orientation, nets and lower-left corner in nm), the ports, the ring, and each group's centroid residual beside its least residual in um.
+
+## Nets and ports
+
+With two groups or more a group's own nets take its name as a prefix. A pair leaf's units all share DA, GA, DB, GB and S, and its second group is mirrored, so that the A and B devices swap sides. The ring's net (VSS, or NW for an ntap ring) comes last.
+
+| leaf | ports of a two-group array |
+| --- | --- |
+| res_unit | A_A A_B B_A B_B VSS |
+| cap_unit | A_TOP A_BOT B_TOP B_BOT VSS |
+| npair_unit, ppair_unit | DA GA DB GB S, then VSS or NW |
+| nmirror_finger, pmirror_finger | A_D A_G B_D B_G S, then VSS or NW |
+
+A series group is chained in serpentine order (even rows left to right, odd rows right to left). Its first unit takes the group's A net at its bottom head, each unit passes the chain to the next at alternate heads, and the last unit ends on B. The inner nodes are named s1, s2 and so on. netgen merges series resistors, so array LVS does not see a chain that skips a unit. The layout reader of the next issue counts the units.
+
+## Orders and the centroid residual
+
+Row order fills the rows group after group. Interleave order spreads the groups along the serpentine walk in proportion to their counts.
+
+Centroid order pairs every cell with its point reflection through the array centre. A group that holds both cells of a pair keeps its centroid on the centre. A group of odd count must hold one cell alone: the centre cell if the array has one, otherwise one cell of the pair nearest the centre, whose partner goes to the other odd group. The pairs are then shared out along the serpentine walk in proportion to the groups' counts, the larger group first, so that A 3 B 5 and A 5 B 3 give one pattern with the names swapped.
+
+The least residual follows from parity. In half pitches a cell's x offset from the centre is 2 col - (cols - 1), and a group of n cells sums n such odd or even numbers. Its sum is odd, and so at least 1, whenever n (cols - 1) is odd, which puts its centroid at least 1/(2n) of a pitch off in x. The same holds for rows. The construction above reaches that bound in both axes for every group, which is why centroid order takes at most two groups of odd count: three odd groups in 1x3 cannot all sit on the centre, and their true least is not the parity bound. The tiler checks every centroid placement against the bound and stops with an error naming a bug if any group misses it.
+
+| case | placement, row 0 first | residual of each group (pitches) | least |
+| --- | --- | --- | --- |
+| 1:7 in 2x4 | B B B B / B B A B | A (0.5, 0.5), B (-0.0714, -0.0714) | A (0.5, 0.5), B (0.0714, 0.0714) |
+| 4:5 in 3x3 | B A B / A B A / B A B | both (0, 0) | both (0, 0) |
+| 7:7 in 2x7 | A B A A B A B / B A B B A B A | A (0, -0.0714), B (0, 0.0714) | both (0, 0.0714) |
+| 1:1 in 1x2 | A B | A (-0.5, 0), B (0.5, 0) | both (0.5, 0) |
+| 3:5 in 2x4 | B B A B / B A A B | A (0.1667, 0.1667), B (-0.1, -0.1) | A (0.1667, 0.1667), B (0.1, 0.1) |
+
+These are the expected results of tests/tcl/tiler_arrays.test, which also holds every two-group split of 2x2, 3x3, 8x8, 1x8, 8x1, 3x5, 2x7, 5x5 and 7x8 to its least residual and shows that a hand-written 4:5 placement with one pair swapped misses it. The residual in um is the residual in pitches times the array's x pitch or row pitch, which the strap channels make uniform.
+
+## Straps
+
+Every net with more than one pin is strapped in horizontal channels between the rows. A pin leaves its unit on a vertical stub, up into the channel above its row or down into the channel below, and lands with a via on its net's track there. A channel has a lower half for stubs from the row below and an upper half for stubs from the row above, so that no two stubs meet. A net with tracks in more than one half-channel, or with rails in several rows, is joined by a vertical trunk right of the array. Tracks and trunks are packed by the left-edge method. Every lower half is as tall as the tallest lower half, and likewise every upper half, so the row pitch is uniform and a centroid in pitches is a centroid in um.
+
+| leaf kind | pins leave | stubs and trunks | tracks | vias |
+| --- | --- | --- | --- | --- |
+| res_unit | A down, B up | metal1, continuing the heads | metal2 | via1 |
+| transistor leaves | up, through a via1 on a metal1 pad | metal2 | metal3 | via2 |
+| cap_unit, BOT | down, off the metal3 plate | metal3 | metal4 | via3 |
+| cap_unit, TOP | down, through a via4 beside the leaf's via3 patch | metal5 | metal4, 1.2 um wide | via4 |
+
+The mirror fingers' S rails abut along each row and run on metal1 to a trunk. Each port is labelled once, halfway between the first two vias of its trunk or track, because Magic moves a label drawn on a via onto the via layer.
+
+A capacitor array cannot abut its units. The kit's rule capm.2b wants 1.2 um between bottom plates and Magic's capm.11 wants 1.34 um between a capm and unrelated metal3, while cap_unit leaves 0.5 um around its capm. The tiler therefore sets the cap columns 8.6 um apart, keeps at least 0.6 um between rows, and starts the trunks 1.0 um right of the array. The TOP tracks sit below the BOT tracks in each channel, so that no unrelated metal3 comes near the capm of the row below.
+
+## Area
+
+From `signoff run signoff/arrays.toml` on the tiler's landing (area_um2 is the box of the cell, ring included):
+
+| array | area (um2) | bare units (um2) |
+| --- | --- | --- |
+| res_r8c8, two series groups | 1845 | 864 |
+| cap_r8c8, two groups | 8627 | 4096 |
+| npair_r8c8, mirrored halves | 1354 | 475 |
+| nmirror_r8c8, two groups | 1132 | 414 |
+
+The channels cost most: a two-group cap_r8c8 has a row pitch of 13.5 um for 8.0 um units, and a pair array carries five tracks above every row. The architecture gives C1's 80 units 5200 um2, about the bare units alone, so C1 will need a larger capacitor unit, straps over the plates on metal5, or both (DR12).
+
+## Magic
+
+Magic drops the urpm layer (79/20) of res_unit from every GDS after the first that one session writes, which turns the units into res_generic_po in extraction. The layout writer therefore reads every leaf afresh with `flush` before it places them.
+
+## Checks
+
+`make` builds the CI list: 1x1, 2x2, 3x3, 8x8, 1x8, 8x1 and 3x5 of each of the six tiled leaves, two groups in centroid order from two units up (the smaller group first), res_unit in series except for a parallel 3x5, and the two dummies' 1x1 arrays. signoff/arrays.toml signs them off, with the fault res_spacing_cut (tests/faults/res_spacing_cut.patch), which moves the resistor tiler's second column 0.5 um towards the first and must fail drc.
+
+`make arrays-all` builds every size from 1x1 to 8x8 of the six leaves and of the parallel resistor, 448 arrays, into build/all and runs drc, lvs and pex on them.

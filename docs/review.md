@@ -14,7 +14,7 @@ Each finding of the design review (DR1 to DR30) is listed with the test or run t
 | DR8 | The trim faults could void runs instead of failing rows | the trim bench run on an open segment and a shorted capacitor, printing a number in both | not built yet (integrators) |
 | DR9 | The locked pending list had no room for phase 2 | none in the project | kept by the lock |
 | DR10 | A one-time calibration does not hold over temperature | rc_drift row at -40, 27 and 85 C | not built yet (trim bank) |
-| DR11 | CI time and memory did not fit | .ci/run prints the wall time, processor time and peak memory of every stage; the resistor unit is sized for 18 to 27 units a resistor; a CI list of 7 sizes a tiler | stage lines printed on every run. The CI list holds 7 sizes of each of the six tiled leaves and the two dummy 1x1 arrays, 44 cells, which `signoff run signoff/arrays.toml` takes through drc, lvs, pex and the res_spacing_cut fault in about 15 s of wall time and 40 s of processor time (figures of the closing CI run are in the issue's closing note); all 64 sizes are run by `make arrays-all` outside CI |
+| DR11 | CI time and memory did not fit | .ci/run prints the wall time, processor time and peak memory of every stage; the resistor unit is sized for 18 to 27 units a resistor; a CI list of 7 sizes a tiler | stage lines printed on every run. The CI list holds 7 sizes of each of the six tiled leaves and the two dummy 1x1 arrays, 44 cells. On a clean clone of 6194cae (bash .ci/run, empty HOME) CI took 68 s of wall time, and its signoff arrays stage, with drc, lvs, pex and the res_spacing_cut fault, took 15.7 s of wall time and 42 s of processor time with a peak of 426 MB. All 64 sizes are run by `make arrays-all` outside CI |
 | DR12 | The area plan undercounted capacitors and switches | area row on every landing, per-block area table in the datasheet | cap_unit is 103 fF on an 8.0 um pitch, but a capacitor array cannot abut it: the kit's capm.2b wants 1.2 um between bottom plates and Magic's capm.11 wants 1.34 um from a capm to unrelated metal3, so the tiler sets the cap columns 8.6 um apart and strap channels between the rows. The two-group cap_r8c8 takes 8627 um2 inside its ring for 64 units, 2.1 times the bare units, against the architecture's 5200 um2 for C1's 80 units (docs/tiler.md); the area row is not built yet (modulator) |
 | DR13 | The common-centroid rule was stated for odd totals | Tcl test of the residual, layout_reader.py test of an off-centre group | the tiler places every two-group split to the least residual that parity allows, and tests/tcl/tiler_arrays.test holds 1:7 in 2x4, 4:5 in 3x3, 7:7 in 2x7, 1:1 in 1x2, both orders of 3:5, a swapped pair and every split of nine shapes to it (docs/tiler.md); the layout reader is not built yet |
 | DR14 | No calibration can reach the four trim codes through dsm's pins | the trim bench on the extracted dsm, driving only its pins (TEST, DFORCE, AT1P/N, AT2P/N) | not built yet (integrators, dsm) |

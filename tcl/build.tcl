@@ -38,6 +38,10 @@ if {[info exists env(MOCRA_ARRAYS)] && $env(MOCRA_ARRAYS) eq "all"} {
         }
     }
     lappend calls {ndummy} {pdummy}
+
+    # one group each, for the tile benches
+    lappend calls {res_unit -rows 8 -cols 8 -connect series -name res_string_r8c8}
+    lappend calls {cap_unit -rows 8 -cols 8 -name cap_plate_r8c8}
 }
 
 set code 0

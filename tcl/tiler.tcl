@@ -1,12 +1,12 @@
 # TILER
 namespace eval mocra {
-    variable views {mag mag gds gds spice spice}
+    variable views {mag mag gds gds spice spice place place}
 }
 
 # VIEWS
 # Every view is written into a staging folder beside the outputs and moved in
 # only when all three are written, so that a failed call leaves no view behind.
-proc mocra::write_views {name plan ring ports out} {
+proc mocra::write_views {name plan ring ports request out} {
     variable views
     set made_out [expr {![file exists $out]}]
     set stage [file join $out .stage_$name]
@@ -15,6 +15,7 @@ proc mocra::write_views {name plan ring ports out} {
         file mkdir $stage
         set labelled [write_layout $name $plan $ring $stage]
         write_netlist $name $plan $ports $stage
+        write_place $name $request $stage
         foreach {kind ext} $views {
             set folder [file join $out $kind]
             if {[file exists $folder] && ![file isdirectory $folder]} {
@@ -36,6 +37,33 @@ proc mocra::write_views {name plan ring ports out} {
         error "mocra::tile: $name was not written: $message"
     }
     return $labelled
+}
+
+# PLACEMENT FILE
+# What was asked of an array, for the layout reader to hold the GDS to: the
+# leaf and its pins, the groups with their counts, and the group of every
+# cell of the active grid, row 0 at the bottom.
+proc mocra::write_place {name request folder} {
+    variable leaves
+    dict with request {
+        set lines [list "# $name, written by mocra::tile with its layout" \
+            "cell $name" "leaf $leaf" "kind [dict get $leaves $leaf kind]" "rows $rows" "cols $cols" \
+            "order $order" "connect [expr {$connect eq "" ? "-" : $connect}]" \
+            "ring $ring_type [expr {$ring_net eq "" ? "-" : $ring_net}]" \
+            "shared [dict get $leaves $leaf shared]" "mirrored $mirrored"]
+        dict for {group count} $groups {
+            lappend lines "group $group $count"
+        }
+        foreach pin [dict get $leaves $leaf pins] {
+            lappend lines "pin $leaf [join $pin]"
+        }
+        foreach unit $placement {
+            lappend lines "unit [dict get $unit row] [dict get $unit col] [dict get $unit group]"
+        }
+    }
+    set handle [open [file join $folder $name.place] w]
+    puts $handle [join $lines \n]
+    close $handle
 }
 
 # ARGUMENTS
@@ -203,8 +231,16 @@ proc mocra::tile {args} {
 
     set ports [dict get $connected ports]
     set out [dict get $options -out]
-    set labelled [write_views $name $plan $ring $ports $out]
+    set mirrored [lsort -unique [lmap unit [dict get $connected units] {
+        if {[dict get $unit orient] ne "h"} continue
+        dict get $unit group
+    }]]
+    set request [dict create leaf $leaf rows $rows cols $cols order $order groups $groups \
+        connect [dict get $options -connect] ring_type $ring_type ring_net $ring_net \
+        mirrored [expr {$mirrored eq "" ? "-" : $mirrored}] placement $placement]
+    set labelled [write_views $name $plan $ring $ports $request $out]
     return [dict create name $name placement [dict get $plan units] ring $ring ports $ports \
         labelled $labelled size [dict get $ring size] netlist [file join $out spice $name.spice] \
+        place [file join $out place $name.place] \
         pitch [dict get $plan pitch] order $order groups $groups residual $residual least $least]
 }

@@ -39,6 +39,14 @@ if {[info exists env(MOCRA_ARRAYS)] && $env(MOCRA_ARRAYS) eq "all"} {
     }
     lappend calls {ndummy} {pdummy}
 
+    # one ring of dummies, and shielded nets
+    foreach leaf $leaves {
+        lappend calls [list $leaf -rows 2 -cols 2 -groups {A B} -dummies 1]
+    }
+    lappend calls {cap_unit -rows 2 -cols 2 -groups {A B} -shield {A_TOP B_TOP} -name cap_shield_r2c2}
+    lappend calls {npair_unit -rows 3 -cols 3 -groups {A 4 B 5} -dummies 1 -shield {DA DB} -name npair_shield_r3c3d1}
+    lappend calls {res_unit -rows 2 -cols 4 -groups {A B} -connect parallel -dummies 1 -shield {A_A B_A} -name res_shield_r2c4d1}
+
     # one group each, for the tile benches
     lappend calls {res_unit -rows 8 -cols 8 -connect series -name res_string_r8c8}
     lappend calls {cap_unit -rows 8 -cols 8 -name cap_plate_r8c8}

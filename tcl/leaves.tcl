@@ -1,7 +1,8 @@
 # LEAF TABLE
 # Pitches and pin centres in um, lower-left origin. A pin is {name x y layer}.
-# shared lists the ports that every group of an array shares, and groups the
-# most groups a leaf takes. The routing of each leaf is in tcl/straps.tcl.
+# shared lists the ports that every group of an array shares, groups the most
+# groups a leaf takes and dummy the leaf of its dummy units. The routing of
+# each leaf is in tcl/straps.tcl.
 namespace eval mocra {
     variable leaves [dict create]
 
@@ -9,13 +10,13 @@ namespace eval mocra {
         width 1.0 height 13.5 ring ptap kind res
         pins {{A 0.5 1.5 metal1} {B 0.5 12.0 metal1}}
         ports {A B SUB}
-        shared {} groups 8
+        shared {} groups 8 dummy res_unit
     }
     dict set leaves cap_unit {
         width 8.0 height 8.0 ring ptap kind cap
         pins {{TOP 4.0 4.0 metal4} {BOT 0.45 4.0 metal3}}
         ports {TOP BOT}
-        shared {} groups 8
+        shared {} groups 8 dummy cap_unit
     }
 
     # transistor leaves, 3.3 um high so that rows abut
@@ -24,38 +25,38 @@ namespace eval mocra {
         pins {{DA 0.335 1.5 metal1} {GA 0.73 3.005 metal1} {S 1.125 1.5 metal1}
               {GB 1.52 3.005 metal1} {DB 1.915 1.5 metal1}}
         ports {DA GA DB GB S SUB}
-        shared {DA GA DB GB S} groups 2
+        shared {DA GA DB GB S} groups 2 dummy ndummy
     }
     dict set leaves ppair_unit {
         width 2.25 height 3.3 ring ntap kind mos
         pins {{DA 0.335 1.5 metal1} {GA 0.73 3.005 metal1} {S 1.125 1.5 metal1}
               {GB 1.52 3.005 metal1} {DB 1.915 1.5 metal1}}
         ports {DA GA DB GB S SUB}
-        shared {DA GA DB GB S} groups 2
+        shared {DA GA DB GB S} groups 2 dummy pdummy
     }
     dict set leaves nmirror_finger {
         width 1.96 height 3.3 ring ptap kind mos
         pins {{D 0.335 1.5 metal1} {G 0.98 3.005 metal1} {S 0.98 0.15 metal1}}
         ports {D G S SUB}
-        shared {S} groups 8
+        shared {S} groups 8 dummy ndummy
     }
     dict set leaves pmirror_finger {
         width 1.96 height 3.3 ring ntap kind mos
         pins {{D 0.335 1.5 metal1} {G 0.98 3.005 metal1} {S 0.98 0.15 metal1}}
         ports {D G S SUB}
-        shared {S} groups 8
+        shared {S} groups 8 dummy pdummy
     }
     dict set leaves ndummy {
         width 1.46 height 3.3 ring ptap kind mos
         pins {{TIE 0.73 3.005 metal1}}
         ports {TIE SUB}
-        shared {TIE} groups 1
+        shared {TIE} groups 1 dummy ndummy
     }
     dict set leaves pdummy {
         width 1.46 height 3.3 ring ntap kind mos
         pins {{TIE 0.73 3.005 metal1}}
         ports {TIE SUB}
-        shared {TIE} groups 1
+        shared {TIE} groups 1 dummy pdummy
     }
 
     # ring pieces, drawn as horizontal edges

@@ -24,6 +24,9 @@ proc mocra::write_netlist {name plan ports folder} {
     foreach leaf $used {
         lappend lines [leaf_subckt $leaf] ""
     }
+    dict for {net straps} [dict get $plan shielded] {
+        lappend lines "* $net runs between shields on [lindex $ports end]"
+    }
     lappend lines ".subckt $name [join $ports]"
     foreach unit [dict get $plan units] index [lsearch -all [dict get $plan units] *] {
         lappend lines "X$index [join [dict get $unit nets]] [dict get $unit leaf]"

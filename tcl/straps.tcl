@@ -34,7 +34,7 @@ namespace eval mocra {
         # A cap_unit's metal3 must keep 1.34 um from an unrelated capm
         # (capm.11), hence the gaps between columns and rows and the margins.
         cap {
-            xgap 0.6 ygap 0.6 near 0.3 far 0.9 trunk_margin 1.0 min_track 1.0
+            xgap 0.6 ygap 0.6 near 0.3 far 0.9 trunk_margin 1.0 tie_margin 1.0 min_track 1.0
             tiers {
                 {stub metal3 stub_width 0.34 track metal4 track_width 0.34 via via3 via_size 0.32
                  trunk metal3 trunk_width 0.34}
@@ -159,7 +159,7 @@ proc mocra::unit_nets {leaf ring_net} {
 # {units PLACEMENT ports PORTS}. Ports of their own take the group's name as a
 # prefix when there are two groups or more. The second group of a pair leaf
 # is mirrored, so that its A and B devices swap sides.
-proc mocra::connect {leaf placement groups connect ring_net rows cols} {
+proc mocra::connect {leaf placement groups connect ring_net rows cols {rings 0} {shields {}}} {
     variable leaves
     set shared [dict get $leaves $leaf shared]
     set ports [dict get $leaves $leaf ports]
@@ -223,27 +223,45 @@ proc mocra::connect {leaf placement groups connect ring_net rows cols} {
     if {$ring_net ne "" && $ring_net ni $external} {
         lappend external $ring_net
     }
-    return [dict create units $units ports $external]
+
+    # DUMMIES
+    # Rings of dummy units around the active grid, every terminal on the
+    # ring's net. Their rows and columns run past the active grid's.
+    set dummy ""
+    if {$rings > 0} {
+        set dummy [dict get $leaves $leaf dummy]
+        set nets [lrepeat [llength [dict get $leaves $dummy ports]] $ring_net]
+        for {set row -$rings} {$row < $rows + $rings} {incr row} {
+            for {set col -$rings} {$col < $cols + $rings} {incr col} {
+                if {$row >= 0 && $row < $rows && $col >= 0 && $col < $cols} continue
+                lappend units [dict create leaf $dummy row $row col $col group "" orient 0 dummy 1 nets $nets]
+            }
+        }
+    }
+    return [dict create units $units ports $external ring_net $ring_net dummies $rings dummy $dummy \
+        shields $shields]
 }
 
 # PINS
-# Every routed pin of every unit as {net port x row boundary half tier}, x in
-# nm from the array's left edge, and every rail as {net {port rows}}. Each
-# unit carries its x already.
-proc mocra::route_pins {leaf units} {
+# Every routed pin of every unit as {net port x slot boundary half tier}, x in
+# nm from the array's left edge and slot the unit's row in the grid that
+# dummies widen, and every rail as {net {port rows}}. Each unit carries its x
+# and slot already.
+proc mocra::route_pins {units} {
     variable leaves
     variable stubs
-    set leaf_w [nm [dict get $leaves $leaf width]]
     set pins {}
     set rails [dict create]
     foreach unit $units {
-        set row [dict get $unit row]
+        set leaf [dict get $unit leaf]
+        set leaf_w [nm [dict get $leaves $leaf width]]
+        set slot [dict get $unit slot]
         foreach port [dict get $leaves $leaf ports] net [dict get $unit nets] {
             if {![dict exists $stubs $leaf $port]} continue
             set stub [dict get $stubs $leaf $port]
             if {[dict exists $stub rail]} {
-                set rows [lsort -unique -integer [concat [lookup $rails $net rows] $row]]
-                dict set rails $net [dict create port $port rows $rows]
+                set rows [lsort -unique -integer [concat [lookup $rails $net rows] $slot]]
+                dict set rails $net [dict create port $port leaf $leaf rows $rows]
                 continue
             }
             set x [nm [dict get $stub x]]
@@ -252,19 +270,47 @@ proc mocra::route_pins {leaf units} {
             }
             set x [expr {[dict get $unit x] + $x}]
             if {[dict get $stub dir] eq "up"} {
-                lappend pins [list $net $port $x $row [expr {$row + 1}] lower [dict get $stub tier]]
+                lappend pins [list $net $port $x $slot [expr {$slot + 1}] lower [dict get $stub tier] $leaf]
             } else {
-                lappend pins [list $net $port $x $row $row upper [dict get $stub tier]]
+                lappend pins [list $net $port $x $slot $slot upper [dict get $stub tier] $leaf]
             }
         }
     }
     return [list $pins $rails]
 }
 
+# Packs the straps of one half-channel tier, or the trunks of one tier, into
+# columns. A shielded net takes three columns of its own, its shields on
+# either side, ahead of the rest, which are packed by the left-edge method.
+proc mocra::pack {intervals bundles} {
+    set columns [dict create]
+    set next 0
+    foreach net $bundles {
+        dict set columns $net/lo $next
+        dict set columns $net [expr {$next + 1}]
+        dict set columns $net/hi [expr {$next + 2}]
+        incr next 3
+    }
+    set rest {}
+    foreach interval $intervals {
+        if {![dict exists $columns [lindex $interval 0]]} {
+            lappend rest $interval
+        }
+    }
+    dict for {strap column} [left_edge $rest] {
+        dict set columns $strap [expr {$next + $column}]
+    }
+    return $columns
+}
+
 # GEOMETRY
 # Returns {units PLACEMENT shapes {{LAYER X0 Y0 X1 Y1} ...} labels
-# {{NET LAYER X Y} ...} size {W H} pitch {X Y}}, all in nm, with every unit's
-# lower-left corner in the placement.
+# {{NET LAYER X Y} ...} ties {{LAYER WIDTH Y X TIER} ...} shielded {NET
+# {{LAYER Y_LOW Y Y_HIGH} ...}} size {W H} pitch {X Y}}, all in nm, with every
+# unit's lower-left corner in the placement.
+# A strap is a net's track or trunk, or a shield, which is named NET/lo or
+# NET/hi and belongs to the ring's net. Every strap of the ring's net ends at
+# the array's left edge as a tie, which the tiler joins to the ring.
 proc mocra::strap_plan {leaf connected rows cols} {
     variable leaves
     variable route_kinds
@@ -272,21 +318,51 @@ proc mocra::strap_plan {leaf connected rows cols} {
     variable overhang
     set route [dict get $route_kinds [dict get $leaves $leaf kind]]
     set tiers [dict get $route tiers]
+    set ring_net [dict get $connected ring_net]
+    set shields [dict get $connected shields]
+    set rings [dict get $connected dummies]
+    set dummy [dict get $connected dummy]
     set leaf_w [nm [dict get $leaves $leaf width]]
     set leaf_h [nm [dict get $leaves $leaf height]]
     set gap [nm [dict get $route xgap]]
+    set slot_rows [expr {$rows + 2 * $rings}]
+    set slot_cols [expr {$cols + 2 * $rings}]
+
+    # COLUMNS
+    # Dummy columns take the dummy leaf's width, and a narrower dummy in an
+    # active column is centred in it.
+    set left 0
+    if {($rings > 0 || [llength $shields] > 0) && [dict exists $route tie_margin]} {
+        set left [nm [dict get $route tie_margin]]
+    }
+    set dummy_w [expr {$dummy eq "" ? $leaf_w : [nm [dict get $leaves $dummy width]]}]
+    set col_x {}
+    set x $left
+    for {set col 0} {$col < $slot_cols} {incr col} {
+        lappend col_x $x
+        set width [expr {$col < $rings || $col >= $rings + $cols ? $dummy_w : $leaf_w}]
+        set x [expr {$x + $width + $gap}]
+    }
+    set array_w [expr {$x - $gap}]
+    set active_right [expr {[lindex $col_x [expr {$rings + $cols - 1}]] + $leaf_w}]
     set pitch_x [expr {$leaf_w + $gap}]
-    set array_w [expr {$cols * $pitch_x - $gap}]
+
     set units {}
     foreach unit [dict get $connected units] {
-        dict set unit x [expr {[dict get $unit col] * $pitch_x}]
+        set col [expr {[dict get $unit col] + $rings}]
+        set width [nm [dict get $leaves [dict get $unit leaf] width]]
+        set room [expr {$col < $rings || $col >= $rings + $cols ? $dummy_w : $leaf_w}]
+        set shift [expr {($room - $width) / 2}]
+        dict set unit x [expr {[lindex $col_x $col] + $shift - $shift % 5}]
+        dict set unit slot [expr {[dict get $unit row] + $rings}]
         lappend units $unit
     }
-    lassign [route_pins $leaf $units] pins rails
+    lassign [route_pins $units] pins rails
 
     # NETS TO STRAP
     # A net is strapped when it has more than one pin, or rails in more than
     # one row, and trunked when its straps lie in more than one half-channel.
+    # The ring's net is never trunked, because each of its straps is tied.
     set halves [dict create]
     set pin_count [dict create]
     foreach pin $pins {
@@ -302,8 +378,17 @@ proc mocra::strap_plan {leaf connected rows cols} {
         set rail_rows [llength [lookup $rails $net rows]]
         if {$count + $rail_rows <= 1} continue
         lappend strapped $net
+        if {$net eq $ring_net} continue
         if {[dict size [lookup $halves $net]] > 1 || $rail_rows > 1 || ($rail_rows > 0 && $count > 0)} {
             lappend trunked $net
+        }
+    }
+    foreach net $shields {
+        if {$net eq $ring_net} {
+            error "mocra::tile: -shield: $net is the ring's net, which the shields are tied to"
+        }
+        if {$net ni $strapped || ![dict exists $pin_count $net]} {
+            error "mocra::tile: -shield: $net is no strapped net of this array"
         }
     }
 
@@ -316,6 +401,7 @@ proc mocra::strap_plan {leaf connected rows cols} {
     set zone [expr {$array_w + [nm [dict get $route trunk_margin]]}]
     foreach tier $tiers tier_index [lsearch -all $tiers *] {
         set intervals {}
+        set bundles {}
         foreach net $trunked {
             set levels {}
             foreach key [dict keys [lookup $halves $net]] {
@@ -329,25 +415,31 @@ proc mocra::strap_plan {leaf connected rows cols} {
                     lappend levels [expr {2 * $row + 1.5}]
                 }
             }
-            if {[llength $levels] > 0} {
-                lappend intervals [list $net [tcl::mathfunc::min {*}$levels] [tcl::mathfunc::max {*}$levels]]
-                dict set trunk_tier $net $tier_index
+            if {[llength $levels] == 0} continue
+            lappend intervals [list $net [tcl::mathfunc::min {*}$levels] [tcl::mathfunc::max {*}$levels]]
+            dict set trunk_tier $net $tier_index
+            if {$net in $shields} {
+                lappend bundles $net
+                dict set trunk_tier $net/lo $tier_index
+                dict set trunk_tier $net/hi $tier_index
             }
         }
         if {[llength $intervals] == 0} continue
         set width [nm [dict get $tier trunk_width]]
         set step [step $tier trunk]
-        set columns [left_edge $intervals]
-        dict for {net column} $columns {
-            dict set trunk_x $net [expr {$zone + $column * $step + $width / 2}]
+        set columns [pack $intervals $bundles]
+        dict for {strap column} $columns {
+            dict set trunk_x $strap [expr {$zone + $column * $step + $width / 2}]
         }
         set right [expr {$zone + [tcl::mathfunc::max {*}[dict values $columns]] * $step + $width}]
         set zone [expr {$right + $step - $width}]
     }
 
     # TRACKS
-    # Each half-channel tier, keyed {BOUNDARY HALF TIER}, packs its nets over
-    # their x spans, trunk included, each span at least min_track long.
+    # Each half-channel tier, keyed {BOUNDARY HALF TIER}, packs its straps
+    # over their x spans, trunk included, each span at least min_track long.
+    # A strap of the ring's net starts at the array's left edge, and a shield
+    # runs from there to its net's far shield trunk or track end.
     set spans [dict create]
     foreach pin $pins {
         lassign $pin net - x - boundary half tier
@@ -365,7 +457,7 @@ proc mocra::strap_plan {leaf connected rows cols} {
     dict for {key nets} $spans {
         set tier [lindex $tiers [lindex $key 2]]
         set reach [expr {[nm [dict get $tier via_size]] / 2 + [nm [dict get $overhang [dict get $tier track]]]}]
-        set intervals {}
+        set bundles {}
         dict for {net span} $nets {
             lassign $span low high
             if {[dict exists $trunk_x $net]} {
@@ -378,10 +470,23 @@ proc mocra::strap_plan {leaf connected rows cols} {
                 set low [expr {$low - $low % 5}]
                 set high [expr {$low + $least}]
             }
+            if {$net eq $ring_net} {
+                set low 0
+            }
             dict set spans $key $net [list $low $high]
-            lappend intervals [list $net $low [expr {$high + [step $tier track] - [nm [dict get $tier track_width]]}]]
+            if {$net in $shields} {
+                lappend bundles $net
+                set far [expr {[dict exists $trunk_x $net/hi] ? [dict get $trunk_x $net/hi] + $reach : $high}]
+                dict set spans $key $net/lo [list 0 $far]
+                dict set spans $key $net/hi [list 0 $far]
+            }
         }
-        set columns [left_edge $intervals]
+        set intervals {}
+        dict for {strap span} [dict get $spans $key] {
+            lappend intervals [list $strap {*}[lrange $span 0 0] \
+                [expr {[lindex $span 1] + [step $tier track] - [nm [dict get $tier track_width]]}]]
+        }
+        set columns [pack $intervals $bundles]
         dict set track_index $key $columns
         dict set track_count $key [expr {[tcl::mathfunc::max {*}[dict values $columns]] + 1}]
     }
@@ -396,7 +501,7 @@ proc mocra::strap_plan {leaf connected rows cols} {
     set tier_start [dict create]
     foreach half {lower upper} {
         set tall($half) 0
-        for {set boundary 0} {$boundary <= $rows} {incr boundary} {
+        for {set boundary 0} {$boundary <= $slot_rows} {incr boundary} {
             set height $near
             foreach tier $tiers tier_index [lsearch -all $tiers *] {
                 dict set tier_start [list $boundary $half $tier_index] $height
@@ -410,35 +515,35 @@ proc mocra::strap_plan {leaf connected rows cols} {
             }
         }
     }
-    if {$rows > 1 && [dict exists $route ygap]} {
+    if {$slot_rows > 1 && [dict exists $route ygap]} {
         set tall(upper) [expr {max($tall(upper), [nm [dict get $route ygap]] - $tall(lower))}]
     }
     set bottom $tall(upper)
     set row_pitch [expr {$leaf_h + $tall(lower) + $tall(upper)}]
     set track_y [dict create]
-    dict for {key nets} $spans {
+    dict for {key straps} $spans {
         lassign $key boundary half tier_index
         set tier [lindex $tiers $tier_index]
-        dict for {net span} $nets {
-            set offset [expr {[dict get $tier_start $key] + [dict get $track_index $key $net] * [step $tier track] \
+        dict for {strap span} $straps {
+            set offset [expr {[dict get $tier_start $key] + [dict get $track_index $key $strap] * [step $tier track] \
                 + [nm [dict get $tier track_width]] / 2}]
             if {$half eq "lower"} {
                 set y [expr {$bottom + ($boundary - 1) * $row_pitch + $leaf_h + $offset}]
             } else {
                 set y [expr {$bottom + $boundary * $row_pitch - $offset}]
             }
-            dict set track_y $net $key $y
+            dict set track_y $strap $key $y
         }
     }
 
     # SHAPES
     set shapes {}
     foreach pin $pins {
-        lassign $pin net port x row boundary half tier_index
+        lassign $pin net port x slot boundary half tier_index pin_leaf
         if {$net ni $strapped} continue
         set tier [lindex $tiers $tier_index]
-        set stub [dict get $stubs $leaf $port]
-        set start [expr {$bottom + $row * $row_pitch + [nm [dict get $stub y]]}]
+        set stub [dict get $stubs $pin_leaf $port]
+        set start [expr {$bottom + $slot * $row_pitch + [nm [dict get $stub y]]}]
         set y [dict get $track_y $net [list $boundary $half $tier_index]]
         set sense [expr {$y < $start ? -1 : 1}]
         set stub_layer [dict get $tier stub]
@@ -462,33 +567,49 @@ proc mocra::strap_plan {leaf connected rows cols} {
         lappend shapes {*}[via_pad $stub_layer $width $x $y $via $extra]
         lappend shapes [square [dict get $tier via] $x $y $via]
     }
-    dict for {key nets} $spans {
-        set tier [lindex $tiers [lindex $key 2]]
-        set half [expr {[nm [dict get $tier track_width]] / 2}]
-        dict for {net span} $nets {
-            set y [dict get $track_y $net $key]
+    set ties {}
+    set shielded [dict create]
+    dict for {key straps} $spans {
+        set tier_index [lindex $key 2]
+        set tier [lindex $tiers $tier_index]
+        set width [nm [dict get $tier track_width]]
+        set half [expr {$width / 2}]
+        dict for {strap span} $straps {
+            set y [dict get $track_y $strap $key]
             lappend shapes [rect [dict get $tier track] [lindex $span 0] [expr {$y - $half}] [lindex $span 1] [expr {$y + $half}]]
+            if {$strap eq $ring_net || [string match */lo $strap] || [string match */hi $strap]} {
+                lappend ties [list [dict get $tier track] $width $y [lindex $span 0] $tier_index]
+            }
+            if {$strap in $shields} {
+                dict lappend shielded $strap [list [dict get $tier track] \
+                    [dict get $track_y $strap/lo $key] $y [dict get $track_y $strap/hi $key]]
+            }
         }
     }
 
-    # A trunk has a via at each of its net's tracks and rails.
-    dict for {net x} $trunk_x {
-        set tier [lindex $tiers [dict get $trunk_tier $net]]
+    # A trunk has a via at each of its net's tracks and rails, and a shield
+    # trunk at each of its net's shield tracks.
+    dict for {strap x} $trunk_x {
+        set tier [lindex $tiers [dict get $trunk_tier $strap]]
         set via [nm [dict get $tier via_size]]
         set ends {}
-        foreach {key y} [lookup $track_y $net] {
-            lappend shapes [square [dict get $tier via] $x $y $via]
-            lappend ends $y
+        set net [lindex [split $strap /] 0]
+        set joined [expr {$net eq $strap ? [list $net] : [list $net/lo $net/hi]}]
+        foreach track $joined {
+            foreach {key y} [lookup $track_y $track] {
+                lappend shapes [square [dict get $tier via] $x $y $via]
+                lappend ends $y
+            }
         }
-        if {[dict exists $rails $net]} {
-            set rail [dict get $stubs $leaf [dict get $rails $net port]]
+        if {$net eq $strap && [dict exists $rails $net]} {
+            set rail [dict get $stubs [dict get $rails $net leaf] [dict get $rails $net port]]
             set size [nm [dict get $route rail_via_size]]
             foreach row [dict get $rails $net rows] {
                 set y0 [expr {$bottom + $row * $row_pitch + [nm [dict get $rail y0]]}]
                 set y1 [expr {$bottom + $row * $row_pitch + [nm [dict get $rail y1]]}]
                 set y [expr {($y0 + $y1) / 2}]
                 set layer [dict get $rail rail]
-                lappend shapes [rect $layer $array_w $y0 [expr {$x + $size / 2 + [nm [dict get $overhang $layer]]}] $y1]
+                lappend shapes [rect $layer $active_right $y0 [expr {$x + $size / 2 + [nm [dict get $overhang $layer]]}] $y1]
                 lappend shapes [square [dict get $route rail_via] $x $y $size]
                 lappend ends $y
             }
@@ -505,6 +626,7 @@ proc mocra::strap_plan {leaf connected rows cols} {
     # One label a port: on its trunk, else on its first track, else on a
     # rail or the leaf's own pin. A label on a strap sits halfway between its
     # first two vias, because Magic would put one on a via onto the via layer.
+    # The ring's net is labelled on the ring.
     set via_x [dict create]
     foreach pin $pins {
         lassign $pin net - x - boundary half tier
@@ -513,15 +635,16 @@ proc mocra::strap_plan {leaf connected rows cols} {
     set labels {}
     set placed {}
     foreach unit $units {
-        dict set unit y [expr {$bottom + [dict get $unit row] * $row_pitch}]
+        dict set unit y [expr {$bottom + [dict get $unit slot] * $row_pitch}]
         lappend placed $unit
     }
     foreach net [dict get $connected ports] {
+        if {$net eq $ring_net} continue
         if {[dict exists $trunk_x $net]} {
             set tier [lindex $tiers [dict get $trunk_tier $net]]
             set ys [dict values [lookup $track_y $net]]
             if {[dict exists $rails $net]} {
-                set rail [dict get $stubs $leaf [dict get $rails $net port]]
+                set rail [dict get $stubs [dict get $rails $net leaf] [dict get $rails $net port]]
                 foreach row [dict get $rails $net rows] {
                     lappend ys [expr {$bottom + $row * $row_pitch + ([nm [dict get $rail y0]] + [nm [dict get $rail y1]]) / 2}]
                 }
@@ -535,21 +658,21 @@ proc mocra::strap_plan {leaf connected rows cols} {
             lassign [lsort -integer [dict get $via_x [list $net {*}$key]]] first second
             set x [expr {($first + $second) / 2}]
             lappend labels [list $net [dict get $tier track] [expr {$x - $x % 5}] [dict get $track_y $net $key]]
-        } elseif {[set label [pin_label $leaf $placed $net]] ne ""} {
+        } elseif {[set label [pin_label $placed $net]] ne ""} {
             lappend labels $label
         }
     }
 
-    set height [expr {$bottom + ($rows - 1) * $row_pitch + $leaf_h + $tall(lower)}]
-    return [dict create units $placed shapes $shapes labels $labels size [list $right $height] \
-        pitch [list $pitch_x $row_pitch]]
+    set height [expr {$bottom + ($slot_rows - 1) * $row_pitch + $leaf_h + $tall(lower)}]
+    return [dict create units $placed shapes $shapes labels $labels ties $ties shielded $shielded \
+        size [list $right $height] pitch [list $pitch_x $row_pitch]]
 }
 
 # Label on the leaf's own pin of the first unit that carries the net.
-proc mocra::pin_label {leaf units net} {
+proc mocra::pin_label {units net} {
     variable leaves
-    set leaf_w [nm [dict get $leaves $leaf width]]
     foreach unit $units {
+        set leaf [dict get $unit leaf]
         set index [lsearch -exact [dict get $unit nets] $net]
         if {$index < 0} continue
         set port [lindex [dict get $leaves $leaf ports] $index]
@@ -558,7 +681,7 @@ proc mocra::pin_label {leaf units net} {
             if {$name ne $port} continue
             set x [nm $x]
             if {[dict get $unit orient] eq "h"} {
-                set x [expr {$leaf_w - $x}]
+                set x [expr {[nm [dict get $leaves $leaf width]] - $x}]
             }
             return [list $net $layer [expr {[dict get $unit x] + $x}] [expr {[dict get $unit y] + [nm $y]}]]
         }

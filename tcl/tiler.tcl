@@ -51,11 +51,14 @@ proc mocra::write_place {name request folder} {
             "order $order" "connect [expr {$connect eq "" ? "-" : $connect}]" \
             "ring $ring_type [expr {$ring_net eq "" ? "-" : $ring_net}]" \
             "shared [dict get $leaves $leaf shared]" "mirrored $mirrored"]
+        lappend lines "dummies $dummies [expr {$dummy eq "" ? "-" : $dummy}]"
         dict for {group count} $groups {
             lappend lines "group $group $count"
         }
-        foreach pin [dict get $leaves $leaf pins] {
-            lappend lines "pin $leaf [join $pin]"
+        foreach cell [lsort -unique [concat $leaf $dummy]] {
+            foreach pin [dict get $leaves $cell pins] {
+                lappend lines "pin $cell [join $pin]"
+            }
         }
         foreach unit $placement {
             lappend lines "unit [dict get $unit row] [dict get $unit col] [dict get $unit group]"
@@ -64,6 +67,52 @@ proc mocra::write_place {name request folder} {
     set handle [open [file join $folder $name.place] w]
     puts $handle [join $lines \n]
     close $handle
+}
+
+# RING TIES
+# Every strap of the ring's net ends at the array's left edge. A metal2 bar
+# over the ring's left side, with a via1 in the middle of every edge piece
+# where the piece has no mcon, takes each of them through a stack of vias.
+# Returns the shapes in the plan's coordinates.
+proc mocra::ring_ties {plan ring} {
+    variable overhang
+    set ties [dict get $plan ties]
+    if {[llength $ties] == 0} {
+        return {}
+    }
+    lassign [dict get $ring offset] ox oy
+    set x [expr {[dict get $ring band] / 2 - $ox}]
+    set shapes {}
+    set ends {}
+    foreach piece [dict get $ring pieces] {
+        lassign $piece cell piece_x piece_y orient
+        if {$orient == 90 && $piece_x == 0} {
+            set y [expr {$piece_y + 500 - $oy}]
+            lappend shapes [square via1 $x $y 260]
+            lappend ends $y
+        }
+    }
+    lappend shapes [rect metal2 [expr {$x - 190}] [expr {[tcl::mathfunc::min {*}$ends] - 180}] \
+        [expr {$x + 190}] [expr {[tcl::mathfunc::max {*}$ends] + 180}]]
+
+    set stacks {metal2 {} metal3 {{via2 280}} metal4 {{via3 320} {metal3 340 720} {via2 280}}}
+    foreach tie $ties {
+        lassign $tie layer width y low
+        set top [lindex [dict get $stacks $layer] 0 1]
+        set reach [expr {($top eq "" ? 190 : $top / 2) + [nm [dict get $overhang $layer]]}]
+        lappend shapes [rect $layer [expr {$x - $reach}] [expr {$y - $width / 2}] \
+            [expr {$low + $width}] [expr {$y + $width / 2}]]
+        foreach part [dict get $stacks $layer] {
+            if {[llength $part] == 2} {
+                lappend shapes [square {*}[lrange $part 0 0] $x $y [lindex $part 1]]
+            } else {
+                lassign $part pad pad_w pad_h
+                lappend shapes [rect $pad [expr {$x - $pad_w / 2}] [expr {$y - $pad_h / 2}] \
+                    [expr {$x + $pad_w / 2}] [expr {$y + $pad_h / 2}]]
+            }
+        }
+    }
+    return $shapes
 }
 
 # ARGUMENTS
@@ -118,7 +167,7 @@ proc mocra::tile_arguments {args} {
     variable sizes
     variable ring_pieces
     lassign [tile_options $args [dict create -rows 1 -cols 1 -groups "" -order "" -connect "" \
-        -name "" -ring "" -out build]] leaf options
+        -dummies 0 -shield "" -name "" -ring "" -out build]] leaf options
     if {![dict exists $leaves $leaf]} {
         error "mocra::tile: unknown leaf '$leaf', known leaves are [lsort [dict keys $leaves]]"
     }
@@ -174,11 +223,25 @@ proc mocra::tile_arguments {args} {
         error "mocra::tile: -ring $ring_type does not suit leaf $leaf, which needs a $own_ring ring"
     }
 
+    set rings [dict get $options -dummies]
+    if {![regexp {^[0-9]$} $rings] || $rings > 3} {
+        error "mocra::tile: -dummies must be an integer from 0 to 3, not '$rings'"
+    }
+    if {[catch {llength [dict get $options -shield]}]} {
+        error "mocra::tile: -shield '[dict get $options -shield]' is not a list"
+    }
+    if {$ring_type eq "none" && ($rings > 0 || [llength [dict get $options -shield]] > 0)} {
+        error "mocra::tile: -dummies and -shield need a ring, whose net they are tied to"
+    }
+
     set name [dict get $options -name]
     if {$name ne ""} {
         check_name $name
     } else {
         set name [regsub {_(unit|finger)$} $leaf ""]_r[dict get $options -rows]c[dict get $options -cols]
+        if {$rings > 0} {
+            append name d$rings
+        }
     }
     dict set options -order $order
     dict set options -connect $connect
@@ -215,9 +278,11 @@ proc mocra::tile {args} {
     }
     set ring_type [dict get $options -ring]
     set ring_net [expr {$ring_type eq "none" ? "" : [dict get $ring_pieces $ring_type net]}]
-    set connected [connect $leaf $placement $groups [dict get $options -connect] $ring_net $rows $cols]
+    set connected [connect $leaf $placement $groups [dict get $options -connect] $ring_net $rows $cols \
+        [dict get $options -dummies] [dict get $options -shield]]
     set plan [strap_plan $leaf $connected $rows $cols]
     set ring [ring $ring_type {*}[dict get $plan size]]
+    dict lappend plan shapes {*}[ring_ties $plan $ring]
 
     lassign [dict get $plan pitch] pitch_x pitch_y
     set residual [dict create]
@@ -237,10 +302,12 @@ proc mocra::tile {args} {
     }]]
     set request [dict create leaf $leaf rows $rows cols $cols order $order groups $groups \
         connect [dict get $options -connect] ring_type $ring_type ring_net $ring_net \
-        mirrored [expr {$mirrored eq "" ? "-" : $mirrored}] placement $placement]
+        mirrored [expr {$mirrored eq "" ? "-" : $mirrored}] placement $placement \
+        dummies [dict get $options -dummies] dummy [dict get $connected dummy]]
     set labelled [write_views $name $plan $ring $ports $request $out]
     return [dict create name $name placement [dict get $plan units] ring $ring ports $ports \
         labelled $labelled size [dict get $ring size] netlist [file join $out spice $name.spice] \
         place [file join $out place $name.place] \
-        pitch [dict get $plan pitch] order $order groups $groups residual $residual least $least]
+        pitch [dict get $plan pitch] order $order groups $groups residual $residual least $least \
+        shielded [dict get $plan shielded]]
 }

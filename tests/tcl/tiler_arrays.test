@@ -190,6 +190,74 @@ test grid-every-size "cell sizes and unit corners lie on the 5 nm grid" -body {
     set bad
 } -result {}
 
+# DUMMIES
+set dummy_leaves {
+    res_unit res_unit VSS
+    cap_unit cap_unit VSS
+    npair_unit ndummy VSS
+    ppair_unit pdummy NW
+    nmirror_finger ndummy VSS
+    pmirror_finger pdummy NW
+}
+foreach {leaf dummy ring_net} $dummy_leaves {
+    set result [mocra::tile $leaf -rows 2 -cols 2 -groups {A B} -dummies 1 -out $::mocra_out]
+    set name [dict get $result name]
+
+    test $name-dummies "one ring of $dummy dummies around the 2x2 active units, every terminal on $ring_net" -body {
+        set dummies [lmap unit [dict get $result placement] {
+            if {![dict exists $unit dummy]} continue
+            list [dict get $unit leaf] [lsort -unique [dict get $unit nets]]
+        }]
+        list $name [llength [dict get $result placement]] [lsort -unique $dummies] [llength $dummies]
+    } -result [list [string map {_unit "" _finger ""} $leaf]_r2c2d1 16 [list [list $dummy $ring_net]] 12]
+
+    test $name-dummies-netlist "the dummies are instances of the emitted netlist" -body {
+        set circuits [subckts [dict get $result netlist]]
+        set instances [dict get $circuits $name instances]
+        list [llength $instances] [llength [lsearch -all -index end $instances $dummy]]
+    } -result [list 16 [expr {$dummy eq $leaf ? 16 : 12}]]
+
+    test $name-dummies-place "the placement file names the dummies and their pins" -body {
+        set text [read_text [dict get $result place]]
+        list [regexp -line "^dummies 1 $dummy\$" $text] [regexp -line "^pin $dummy " $text] \
+            [llength [regexp -all -inline -line {^unit .*$} $text]]
+    } -result {1 1 4}
+}
+
+test dummies-residual "with dummies the active units still sit at their least residual" -body {
+    set ringed [mocra::tile nmirror_finger -rows 2 -cols 4 -groups {A 1 B 7} -dummies 2 -out $::mocra_out]
+    lassign [dict get $ringed pitch] pitch_x pitch_y
+    expr {[dict get $ringed residual A] eq [list [mocra::um [expr {$pitch_x / 2}]] [mocra::um [expr {$pitch_y / 2}]]]}
+} -result 1
+
+# SHIELDS
+test shield-cap "a shielded top plate runs between two shield tracks on its own metal, one pitch either side" -body {
+    set result [mocra::tile cap_unit -rows 2 -cols 2 -groups {A B} -shield {A_TOP} -out $::mocra_out -name cap_shielded]
+    set wrong {}
+    foreach track [dict get $result shielded A_TOP] {
+        lassign $track layer low y high
+        if {$layer ne "metal4" || abs($y - $low) != 1500 || abs($high - $y) != 1500 || ($y - $low) * ($high - $y) <= 0} {
+            lappend wrong $track
+        }
+    }
+    list [llength [dict get $result shielded A_TOP]] $wrong [dict keys [dict get $result shielded]]
+} -result {2 {} A_TOP}
+
+test shield-netlist "the emitted netlist names the shielded net and the shields' net" -body {
+    regexp -line {^\* A_TOP runs between shields on VSS$} [read_text [file join $::mocra_out spice cap_shielded.spice]]
+} -result 1
+
+test shield-pair "shielded pair drains with dummies get three columns each in every channel" -body {
+    set result [mocra::tile npair_unit -rows 3 -cols 3 -groups {A 4 B 5} -dummies 1 -shield {DA DB} \
+        -out $::mocra_out -name npair_shielded]
+    lmap net {DA DB} {
+        set steps [lsort -unique [lmap track [dict get $result shielded $net] {
+            lassign $track layer low y high
+            list $layer [expr {abs($y - $low)}] [expr {abs($high - $y)}] [expr {($y - $low) * ($high - $y) > 0}]
+        }]]
+    }
+} -result {{{metal3 640 640 1}} {{metal3 640 640 1}}}
+
 # ERRORS
 proc refused {args} {
     set out [file join $::mocra_out refused]
@@ -245,6 +313,30 @@ test connect-not-res "-connect is refused for a leaf other than res_unit" -body 
 test ring-unsuited "a ring that does not suit the leaf is refused at any size" -body {
     refused ppair_unit -rows 2 -cols 2 -groups {A B} -ring ptap
 } -result {1 {mocra::tile: -ring ptap does not suit leaf ppair_unit, which needs a ntap ring} 0}
+
+test dummies-range "more than three dummy rings are refused" -body {
+    refused res_unit -rows 2 -cols 2 -dummies 4
+} -result {1 {mocra::tile: -dummies must be an integer from 0 to 3, not '4'} 0}
+
+test dummies-word "a dummy count that is no plain integer is refused" -body {
+    refused res_unit -rows 2 -cols 2 -dummies one
+} -result {1 {mocra::tile: -dummies must be an integer from 0 to 3, not 'one'} 0}
+
+test dummies-no-ring "dummies without a ring are refused" -body {
+    refused res_unit -rows 2 -cols 2 -dummies 1 -ring none
+} -result {1 {mocra::tile: -dummies and -shield need a ring, whose net they are tied to} 0}
+
+test shield-unknown "a shield on a net the array does not have is refused" -body {
+    refused cap_unit -rows 2 -cols 2 -groups {A B} -shield {C_TOP}
+} -result {1 {mocra::tile: -shield: C_TOP is no strapped net of this array} 0}
+
+test shield-lone-pin "a shield on a net of one pin, which has no strap, is refused" -body {
+    refused nmirror_finger -rows 2 -cols 4 -groups {A 1 B 7} -shield {A_D}
+} -result {1 {mocra::tile: -shield: A_D is no strapped net of this array} 0}
+
+test shield-ring-net "a shield on the ring's own net is refused" -body {
+    refused res_unit -rows 2 -cols 2 -dummies 1 -shield {VSS}
+} -result {1 {mocra::tile: -shield: VSS is the ring's net, which the shields are tied to} 0}
 
 test kit-missing "a PDK_ROOT without the kit is refused and leaves no file" -body {
     set saved $::env(PDK_ROOT)

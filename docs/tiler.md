@@ -11,8 +11,10 @@
 | -groups | one group A of every unit | group names, each with its unit count where the counts differ, for example {A 1 B 7}; the counts must fill the array |
 | -order | centroid for two groups or more, row for one | centroid, interleave or row |
 | -connect | series | res_unit only: series chains each group's units head to head, parallel puts them between two nets |
-| -ring | the leaf's own | ptap, ntap or none |
-| -name | LEAF_rRcC | a plain cell name that is not a leaf or ring piece |
+| -dummies | 0 | rings of dummy units around the active units, 0 to 3 |
+| -shield | none | nets to run between grounded shield lines |
+| -ring | the leaf's own | ptap, ntap or none (dummies and shields need a ring) |
+| -name | LEAF_rRcC, with dN for N dummy rings | a plain cell name that is not a leaf or ring piece |
 | -out | build | the folder that receives mag/, gds/ and spice/ |
 
 The call returns the placement (each unit's group, orientation, nets and lower-left corner in nm), the ports, the ring, and each group's centroid residual beside its least residual in um.
@@ -48,6 +50,14 @@ The least residual follows from parity. In half pitches a cell's x offset from t
 
 These are the expected results of tests/tcl/tiler_arrays.test, which also holds every two-group split of 2x2, 3x3, 8x8, 1x8, 8x1, 3x5, 2x7, 5x5 and 7x8 to its least residual and shows that a hand-written 4:5 placement with one pair swapped misses it. The residual in um is the residual in pitches times the array's x pitch or row pitch, which the strap channels make uniform.
 
+## Dummies and shields
+
+`-dummies N` surrounds the active units with N rings of dummies: ndummy or pdummy for the transistor leaves, and a unit of the same leaf for res_unit and cap_unit. Every dummy terminal is on the ring's net, in the layout and in the emitted netlist, where LVS drops them as shorted devices. Dummy columns of a transistor array take the dummy leaf's width (1.46 um), and a dummy in an active column is centred in it, so the active units keep a uniform pitch and their residual in pitches. The mirror fingers' S rails run under the dummies' free bottom band to their trunk.
+
+`-shield {NETS}` runs each named net's tracks and trunk between two lines of the ring's net on the same metal, one track pitch away on either side. The emitted netlist names each shielded net in a comment, because shields add no device. A net of one pin has no strap to shield and is refused, and so is the ring's net itself.
+
+Every strap of the ring's net, dummy ties and shields alike, runs to the array's left edge, where a metal2 bar over the ring's left side takes it through a stack of vias. The bar reaches the ring through a via1 in the middle of every left edge piece, between the piece's two mcons, because Magic refuses a contact that overlaps one of a subcell. A capacitor array with ties starts 1.0 um further right, to keep the via stacks' metal3 away from the first column's capm.
+
 ## Straps
 
 Every net with more than one pin is strapped in horizontal channels between the rows. A pin leaves its unit on a vertical stub, up into the channel above its row or down into the channel below, and lands with a via on its net's track there. A channel has a lower half for stubs from the row below and an upper half for stubs from the row above, so that no two stubs meet. A net with tracks in more than one half-channel, or with rails in several rows, is joined by a vertical trunk right of the array. Tracks and trunks are packed by the left-edge method. Every lower half is as tall as the tallest lower half, and likewise every upper half, so the row pitch is uniform and a centroid in pitches is a centroid in um.
@@ -82,6 +92,6 @@ Magic drops the urpm layer (79/20) of res_unit from every GDS after the first th
 
 ## Checks
 
-`make` builds the CI list: 1x1, 2x2, 3x3, 8x8, 1x8, 8x1 and 3x5 of each of the six tiled leaves, two groups in centroid order from two units up (the smaller group first), res_unit in series except for a parallel 3x5, and the two dummies' 1x1 arrays. signoff/arrays.toml signs them off, with the fault res_spacing_cut (tests/faults/res_spacing_cut.patch), which moves the resistor tiler's second column 0.5 um towards the first and must fail drc.
+`make` builds the CI list: 1x1, 2x2, 3x3, 8x8, 1x8, 8x1 and 3x5 of each of the six tiled leaves, two groups in centroid order from two units up (the smaller group first), res_unit in series except for a parallel 3x5, a 2x2 of each leaf with one ring of dummies, three arrays with shielded nets, one-group 8x8 arrays of res_unit (res_string_r8c8) and cap_unit (cap_plate_r8c8) for the tile benches, and the two dummies' 1x1 arrays, 55 cells. signoff/arrays.toml signs them off, with the fault res_spacing_cut (tests/faults/res_spacing_cut.patch), which moves the resistor tiler's second column 0.5 um towards the first and must fail drc.
 
 `make arrays-all` builds every size from 1x1 to 8x8 of the six leaves and of the parallel resistor, 448 arrays, into build/all and runs drc, lvs and pex on them.

@@ -15,7 +15,8 @@ TOLERANCE = 0.02
 
 # MODEL CARD AT TT
 # sky130_fd_pr__res_xhigh_po and sky130_fd_pr__cap_mim_m3_1 in the kit's
-# combined library, typical corner, tnom 25 C for the resistor.
+# combined library, typical corner, tnom 25 C for the resistor. The combined
+# MIM model is area only, on the drawn sides grown by sw_cap_mim_dw.
 RSHEET = 2000.0
 ETCH_UM = 0.056
 CROWDING_UM = 0.0672
@@ -29,8 +30,7 @@ HEAD_TC1 = -4.3e-4
 HEAD_TC2 = -1.3e-5
 RES_TNOM_C = 25.0
 MIM_AREA_FF = 2.00
-MIM_PERIMETER_FF = 0.19
-MIM_BIAS_UM = -0.025
+MIM_GROWTH_UM = 0.15  # sw_cap_mim_dw, added to both sides
 
 
 def hand_resistance_kohm(w_um, l_um, temp_c):
@@ -43,9 +43,7 @@ def hand_resistance_kohm(w_um, l_um, temp_c):
 
 
 def hand_capacitance_ff(w_um, l_um, wiring_ff=0.0):
-    w = w_um + MIM_BIAS_UM
-    l = l_um + MIM_BIAS_UM
-    return MIM_AREA_FF * w * l + MIM_PERIMETER_FF * 2 * (w + l) + wiring_ff
+    return MIM_AREA_FF * (w_um + MIM_GROWTH_UM) * (l_um + MIM_GROWTH_UM) + wiring_ff
 
 
 # NETLISTS

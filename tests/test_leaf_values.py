@@ -25,7 +25,7 @@ def test_hand_resistance_falls_with_temperature():
 
 
 def test_hand_capacitance_of_the_unit():
-    assert leaf_values.hand_capacitance_ff(7.0, 7.0) == pytest.approx(102.60, abs=0.01)
+    assert leaf_values.hand_capacitance_ff(7.0, 7.0) == pytest.approx(102.245, abs=0.01)
 
 
 def test_plate_wiring_is_read_in_either_order():
@@ -35,7 +35,7 @@ def test_plate_wiring_is_read_in_either_order():
 
 def test_hand_values_take_the_extracted_wiring():
     hand = leaf_values.hand_values(case("res_r1c1.spice"), case("cap_r1c1.spice"), 27.0)
-    assert hand["cap_ff"] == pytest.approx(102.60 + 0.938, abs=0.01)
+    assert hand["cap_ff"] == pytest.approx(102.245 + 0.938, abs=0.01)
 
 
 # NETLIST ERRORS

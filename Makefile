@@ -6,7 +6,7 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 STAGE = /usr/bin/time -f "stage $(1): wall %e s, cpu %U s user %S s system, peak %M kB"
 
-.PHONY: all build check requirements test signoff run-tests run-signoff pending misses values char arrays-all clean
+.PHONY: all build check requirements test signoff run-tests run-signoff pending misses values char arrays-all reader run-reader ring-check tiles area run-area clean
 
 all: build
 
@@ -34,6 +34,24 @@ run-tests:
 run-signoff:
 	$(call STAGE,signoff arrays) signoff run signoff/arrays.toml
 
+# LAYOUT READER AND AREA REPORT
+reader: requirements build
+	$(MAKE) --no-print-directory run-reader
+
+run-reader:
+	$(call STAGE,reader) $(PYTHON) -m mocra.layout_reader build/gds/*.gds
+
+# The guard_ring_edge_deleted fault's command, quiet where the rings are closed.
+ring-check:
+	@$(PYTHON) -m mocra.layout_reader --check ring --quiet build/gds/*.gds
+
+# Printed against Magic's own generated resistor, not gated.
+area: requirements build
+	$(MAKE) --no-print-directory run-area
+
+run-area:
+	$(call STAGE,area) env MAGIC="$(MAGIC)" $(PYTHON) -m mocra.area_report
+
 pending:
 	@echo "signoff/pending, the items not met yet:"
 	@cat signoff/pending
@@ -45,6 +63,8 @@ check:
 	$(call STAGE,requirements) $(MAKE) --no-print-directory requirements
 	$(MAKE) --no-print-directory build
 	$(MAKE) --no-print-directory run-signoff
+	$(MAKE) --no-print-directory run-reader
+	$(MAKE) --no-print-directory run-area
 	$(MAKE) --no-print-directory pending
 	$(MAKE) --no-print-directory misses
 	$(MAKE) --no-print-directory run-tests
@@ -53,6 +73,12 @@ check:
 values: requirements build
 	signoff extract signoff/arrays.toml res_r1c1 cap_r1c1 --out build/signoff/values_extract
 	$(PYTHON) -m mocra.leaf_values
+
+# TILE BENCHES AT TT
+tiles: requirements build
+	signoff extract signoff/arrays.toml res_string_r8c8 cap_plate_r8c8 --out build/signoff/tiles_extract
+	$(PYTHON) -m mocra.tile_bench res_tiles
+	$(PYTHON) -m mocra.tile_bench cap_tiles
 
 # LEAF CHARACTERISATION
 # The extraction goes to its own folder, because signoff extract empties the one it writes.
@@ -70,6 +96,7 @@ arrays-all:
 	   printf 'cells = ['; ls build/all/gds | sed 's/\.gds$$//' | awk '{printf "%s\"%s\"", (NR > 1 ? ", " : ""), $$0}'; echo ']'; \
 	   echo 'layout = "build/all/gds/{cell}.gds"'; echo 'schematic = "build/all/spice/{cell}.spice"'; } > build/all/arrays_all.toml
 	$(call STAGE,arrays-all signoff) signoff run build/all/arrays_all.toml --only drc,lvs,pex
+	$(call STAGE,arrays-all reader) $(PYTHON) -m mocra.layout_reader build/all/gds/*.gds
 
 clean:
 	rm -rf build spec

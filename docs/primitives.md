@@ -30,7 +30,7 @@ The kit's mismatch term for this device is 4.64 % um divided by the square root 
 
 A matched bank leaves 2.43 %, so the 0.35 um unit holds the 3 % window as 2 LSB of a 1 MOhm resistor, with the worst of 4000 banks at 2.84 %. As 4 LSB of a 0.5 MOhm resistor it does not, because the 16-LSB segment is then only four units and the worst bank reaches 3.34 %. A resistor of 0.5 MOhm or less therefore needs a wider unit, for which 0.69 um at about 62 kOhm holds the window with room to spare at about 2.7 times the cell area. This study runs over every p rather than at the corners' own values, so it is pessimistic. The trim bank's rc_error_mc row will settle it.
 
-Hand calculation at tt, 27 C, from the model card (tnom 25 C): the effective width is 0.35 - 0.056 - 0.0672 (0.69 - 0.35) = 0.2712 um and the effective length 8.5 - 0.0592 = 8.4408 um. The body is 2000 x 8.4408 / 0.2712 = 62.25 kOhm at 25 C, and with tc1 = -2.47e-3 per K it is 61.95 kOhm at 27 C. Each head adds 188.2 / (0.2712 + 1.41) = 112 Ohm. The total is 62.18 kOhm. The extracted value, 0.5 % higher, includes the body's voltage coefficient at the 0.1 V the bench applies.
+Hand calculation at tt, 27 C, from the model card (tnom 25 C): the effective width is 0.35 - 0.056 - 0.0672 (0.69 - 0.35) = 0.2712 um and the effective length 8.5 - 0.0592 = 8.4408 um. The body is 2000 x 8.4408 / 0.2712 = 62.25 kOhm at 25 C, and with tc1 = -2.47e-3 per K it is 61.95 kOhm at 27 C. Each head adds 188.2 / (0.2712 + 1.41) = 112 Ohm. The total is 62.18 kOhm. The extracted value is 0.5 % higher because ngspice applies no tc1 to the kit's body, whose value is an expression, so the simulated unit keeps its 25 C value of 62.47 kOhm at every temperature (google/skywater-pdk issue 169, and the listed miss in tests/misses.md). Simulated resistor figures away from 25 C therefore miss the body's temperature term of about -0.25 % per K.
 
 ## cap_unit
 
@@ -43,11 +43,11 @@ Hand calculation at tt, 27 C, from the model card (tnom 25 C): the effective wid
 | pitch | 8.0 um by 8.0 um |
 | pins | TOP (met4), BOT (met3) |
 | capacitance plate to plate, extracted, tt | 103.18 fF |
-| hand calculation | 103.54 fF |
+| hand calculation | 103.18 fF |
 
 About 100 fF per unit puts C1 (at least 1.1 pF) at 11 units and C2 (about 0.5 pF) at 5. The top plate is reached through a small patch rather than a met4 plate over the whole capm. Magic counts met4 over met3 as wiring capacitance even where the capm lies between them, which with a full met4 plate added 4.5 fF (4.4 %) between the plates. The patch cuts that to 0.94 fF and keeps the cap_tile_error row's +5 % limit in reach.
 
-Hand calculation at tt: the model widens both sides by the met3 bias (-0.025 um), so the plate is 6.975 um square. Area 2.00 fF/um2 x 48.65 um2 = 97.30 fF, perimeter 0.19 fF/um x 27.9 um = 5.30 fF, plus 0.94 fF of extracted wiring between the plates, 103.54 fF in all. The bench reads 0.35 % less.
+Hand calculation at tt: the kit's combined model, which ngspice runs, is an area capacitance of 2.00 fF/um2 on the drawn sides grown by sw_cap_mim_dw = 0.15 um, with no perimeter term. The plate is 7.15 um square, 2.00 x 51.12 = 102.25 fF, plus 0.94 fF of extracted wiring between the plates, 103.18 fF in all, which the bench reads to within 0.01 %. An earlier form of this calculation took the met3 bias and a perimeter term from another model file and came to 103.54 fF.
 
 The two extracted values come from `make values`, which extracts res_r1c1 and cap_r1c1 with `signoff extract` and runs benches/passive/leaf_values.sp at tt (0.1 V DC across the resistor, plate-to-plate current at 100 kHz for the capacitor) through mocra/leaf_values.py. The script works the same hand calculation from the extracted sizes and wiring and fails when a figure departs from it by more than 2 %.
 

@@ -9,14 +9,14 @@ Each finding of the design review (DR1 to DR30) is listed with the test or run t
 | DR3 | Flicker noise left out, and trnoise does not repeat | static case of the first integrator against .noise, with trrandom sources and a trnoise second simulation | not built yet (noise sizing, with the modulator) |
 | DR4 | The Hann window spreads DC into the noise bins | spectrum.py test with a -40 dBFS DC offset | not built yet (modulator) |
 | DR5 | Quantisation noise is the largest term | loop.py's ideal floor, the loop bench's model_gap row | not built yet (modulator) |
-| DR6 | Block schematics must not come from the tilers, and LVS does not compare resistor bodies | hand-written block schematics, and layout_reader.py's test of a segment one unit short | not built yet (layout reader, trim bank); every leaf's netlist in cells/ is written by hand. The tilers' netlists come from the same strap plan as their layouts, so array LVS proves placement and wiring but not the unit count of a series chain, which netgen merges |
-| DR7 | One shared 5-bit code cannot hold 3 % | make spreads, and rc_error_mc over 40 samples at every corner | not built yet (trim bank). A first study of segment mismatch with an own code per time constant, `python3 -m mocra.unit_mismatch`, puts the worst of 4000 banks at 2.84 % for the 0.35 um unit as 2 LSB of 1 MOhm (docs/primitives.md) |
+| DR6 | Block schematics must not come from the tilers, and LVS does not compare resistor bodies | hand-written block schematics, layout_reader.py's test of a segment one unit short, and the res_tiles bench | the layout reader counts every group's units along its series chain from the GDS and its test removes one unit of a chain and names the break; res_tiles holds the extracted 8x8 string to the emitted one at tt, ss and ff (0 %) and to 64 units by hand within 1 % at tt (docs/tiler.md). Block schematics are not built yet (trim bank) |
+| DR7 | One shared 5-bit code cannot hold 3 % | make spreads, and rc_error_mc over 40 samples at every corner | not built yet (trim bank). A first study of segment mismatch with an own code per time constant, `python3 -m mocra.unit_mismatch`, puts the worst of 4000 banks at 2.84 % for the 0.35 um unit as 2 LSB of 1 MOhm (docs/primitives.md). ngspice applies no tc1 to the kit's res_xhigh_po body (tests/misses.md), so the spreads over temperature must take the body's coefficient from the model card |
 | DR8 | The trim faults could void runs instead of failing rows | the trim bench run on an open segment and a shorted capacitor, printing a number in both | not built yet (integrators) |
 | DR9 | The locked pending list had no room for phase 2 | none in the project | kept by the lock |
 | DR10 | A one-time calibration does not hold over temperature | rc_drift row at -40, 27 and 85 C | not built yet (trim bank) |
 | DR11 | CI time and memory did not fit | .ci/run prints the wall time, processor time and peak memory of every stage; the resistor unit is sized for 18 to 27 units a resistor; a CI list of 7 sizes a tiler | stage lines printed on every run. The CI list holds 7 sizes of each of the six tiled leaves and the two dummy 1x1 arrays, 44 cells. On a clean clone of 6194cae (bash .ci/run, empty HOME) CI took 68 s of wall time, and its signoff arrays stage, with drc, lvs, pex and the res_spacing_cut fault, took 15.7 s of wall time and 42 s of processor time with a peak of 426 MB. All 64 sizes are run by `make arrays-all` outside CI |
 | DR12 | The area plan undercounted capacitors and switches | area row on every landing, per-block area table in the datasheet | cap_unit is 103 fF on an 8.0 um pitch, but a capacitor array cannot abut it: the kit's capm.2b wants 1.2 um between bottom plates and Magic's capm.11 wants 1.34 um from a capm to unrelated metal3, so the tiler sets the cap columns 8.6 um apart and strap channels between the rows. The two-group cap_r8c8 takes 8627 um2 inside its ring for 64 units, 2.1 times the bare units, against the architecture's 5200 um2 for C1's 80 units (docs/tiler.md); the area row is not built yet (modulator) |
-| DR13 | The common-centroid rule was stated for odd totals | Tcl test of the residual, layout_reader.py test of an off-centre group | the tiler places every two-group split to the least residual that parity allows, and tests/tcl/tiler_arrays.test holds 1:7 in 2x4, 4:5 in 3x3, 7:7 in 2x7, 1:1 in 1x2, both orders of 3:5, a swapped pair and every split of nine shapes to it (docs/tiler.md); the layout reader is not built yet |
+| DR13 | The common-centroid rule was stated for odd totals | Tcl test of the residual, layout_reader.py test of an off-centre group | the tiler places every two-group split to the least residual that parity allows, and tests/tcl/tiler_arrays.test holds 1:7 in 2x4, 4:5 in 3x3, 7:7 in 2x7, 1:1 in 1x2, both orders of 3:5, a swapped pair and every split of nine shapes to it; the layout reader holds every CI array's traced groups to the same bound, and its tests fail a swapped pair and an off-centre group (docs/tiler.md) |
 | DR14 | No calibration can reach the four trim codes through dsm's pins | the trim bench on the extracted dsm, driving only its pins (TEST, DFORCE, AT1P/N, AT2P/N) | not built yet (integrators, dsm) |
 | DR15 | A DAC time constant can pass in AC while its bank opens under the pulse | the trim bench at every corner and at the ss, -40 C, 1.08 V crossing, taking the larger of the pulse and AC errors | not built yet (trim bank) |
 | DR16 | The noise total of 50 uV sat 0.7 dB, not 10 dB, under the quantisation floor | the static noise case against .noise, and the loop bench's SNDR at ss | not built yet (noise sizing, modulator) |

@@ -86,6 +86,35 @@ From `signoff run signoff/arrays.toml` on the tiler's landing (area_um2 is the b
 
 The channels cost most: a two-group cap_r8c8 has a row pitch of 13.5 um for 8.0 um units, and a pair array carries five tracks above every row. The architecture gives C1's 80 units 5200 um2, about the bare units alone, so C1 will need a larger capacitor unit, straps over the plates on metal5, or both (DR12).
 
+## Layout reader
+
+mocra/layout_reader.py holds a GDS to what the placement file (build/place/NAME.place, written with every array) asked, on three points that extraction cannot see:
+
+| check | how it is read from the GDS |
+| --- | --- |
+| guard ring | every corner and edge piece present, in line and abutting around the array |
+| unit order | each unit's group traced from its pin through metal and vias to a labelled net (for the pair leaves, from its mirroring), against the requested pattern, and each group's centroid against its least residual in centroid order |
+| unit count | each group's units counted along its series chain from the A label to the B label, or by their nets, with dummies left out and each dummy pin traced to the ring's net |
+
+Poly and licon are not traced, so a resistor's heads and a transistor's terminals stay apart, and a via3 inside a capm joins the capm to metal4 only. `make check` runs it on every array of the CI list, and the fault guard_ring_edge_deleted (tests/faults/guard_ring_edge_deleted.patch, which leaves out the second edge piece of the top side) must make its ring check fail with "guard ring". DRC and LVS pass on that fault.
+
+The reader does not catch a unit or dummy moved off its place when no other active unit is there to compare it with (a lone 1x1 unit), it tells a pair unit's group by its mirroring alone, and it accepts a series chain whatever order it takes through its group's units.
+
+## Tile benches
+
+signoff/arrays.toml runs two benches through mocra/tile_bench.py at tt, ss and ff, each with the extracted array and a renamed copy of its emitted netlist side by side in one deck (benches/tiles). From `signoff run signoff/arrays.toml` in `make check` on the landing of this work:
+
+| figure | tt | ss | ff | limit |
+| --- | --- | --- | --- | --- |
+| res_tiles.error_pct, res_string_r8c8 | 0 | 0 | 0 | -1 % to 1 % |
+| cap_tiles.error_pct, cap_plate_r8c8 | 2.83 | 2.47 | 3.27 | -1 % to 5 % |
+
+The string simulates to 3998.78 kOhm at tt against 3998.89 kOhm by hand (64 units of 62.48 kOhm from the model card, with the body at its 25 C value because ngspice applies no tc1 to it, see tests/misses.md). The driver fails at tt beyond 1 % from the hand value, so a string one unit short (-1.56 %) is caught. Because resistor bodies are simulated from the same drawn l and w on both sides, the resistor row sees only an error shared by every unit; lengthening every extracted unit by 0.1 um reads +1.18 % and fails it. The plate's error is its extracted wiring between TOP and BOT, 185.3 fF on 6543.7 fF at tt. The units' own via3 patches account for 64 x 0.94 = 60 fF of it (docs/primitives.md), and the straps, the metal4 pads of the top-plate vias and the metal5 stubs over the plates for the rest.
+
+## Area against Magic's resistor
+
+mocra/area_report.py, in `make check`, prints each resistor group of the CI list against one straight sky130_fd_pr__res_xhigh_po_0p35 of the same value drawn by Magic's device generator in the same run, with the generator's own guard ring. A group's tiled area is its share, by unit count, of the array's box with its ring and any dummies. The figure is not gated. On the landing of this work the series arrays take 1.3 to 2.3 times the generated resistor (res_r8c8 1.75, res_string_r8c8 1.51), because of the strap channels, the trunks and a ring sized in whole pieces, and parallel groups of a few units are far larger than a low-value strip (18 to 32 times). The generated box is held to its hand value, 0.35 + 2 (0.48 + 0.17 + 0.125) um wide and l + 5.71 um tall (1.90 um by 14.21 um at l = 8.5 um).
+
 ## Magic
 
 Magic drops the urpm layer (79/20) of res_unit from every GDS after the first that one session writes, which turns the units into res_generic_po in extraction. The layout writer therefore reads every leaf afresh with `flush` before it places them.

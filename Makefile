@@ -6,12 +6,13 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 STAGE = /usr/bin/time -f "stage $(1): wall %e s, cpu %U s user %S s system, peak %M kB"
 
-.PHONY: all build check requirements test signoff run-tests run-signoff pending misses values char arrays-all reader run-reader ring-check tiles area run-area clean
+.PHONY: all build check requirements test signoff run-tests run-signoff pending misses values char arrays-all reader run-reader ring-check tiles area run-area loop-doc loop-spice clean
 
 all: build
 
 build:
-	@mkdir -p build
+	@mkdir -p build/design
+	tclsh design/export.tcl > build/design/dsm.values
 	$(call STAGE,build) sh -c '$(MAGIC) tcl/build.tcl < /dev/null > build/build.log 2>&1; code=$$?; grep "^build:" build/build.log; exit $$code'
 
 requirements: $(VENV)/done
@@ -79,6 +80,14 @@ tiles: requirements build
 	signoff extract signoff/arrays.toml res_string_r8c8 cap_plate_r8c8 --out build/signoff/tiles_extract
 	$(PYTHON) -m mocra.tile_bench res_tiles
 	$(PYTHON) -m mocra.tile_bench cap_tiles
+
+# LOOP STUDIES
+loop-doc: requirements build
+	$(call STAGE,loop-doc) $(PYTHON) -m mocra.loop --doc docs/loop.md
+
+# The ideal loop in ngspice against the numpy loop, at tt and -4 dBFS.
+loop-spice: requirements build
+	$(call STAGE,loop-spice) $(PYTHON) -m mocra.loop_spice
 
 # LEAF CHARACTERISATION
 # The extraction goes to its own folder, because signoff extract empties the one it writes.

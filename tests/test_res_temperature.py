@@ -15,10 +15,11 @@ set num_threads=1
 option temp=27
 op
 let cool = 0.1 / abs(i(va))
+echo "cool = $&cool" > figures.txt
 option temp=85
 op
 let hot = 0.1 / abs(i(va))
-echo "ratio = $&(hot / cool)" > figures.txt
+echo "hot = $&hot" >> figures.txt
 .endc
 .end
 """
@@ -33,5 +34,6 @@ def test_the_simulated_unit_follows_the_body_tc1(tmp_path):
     assert root and shutil.which("ngspice"), "PDK_ROOT and ngspice are needed"
     (tmp_path / "tc.sp").write_text(DECK.format(library=library(root)))
     run_deck(tmp_path, "tc.sp")
-    ratio = parse_figures((tmp_path / "figures.txt").read_text(), ("ratio",))["ratio"]
-    assert ratio == pytest.approx(1 + BODY_TC1 * 58, rel=0.02)
+    figures = parse_figures((tmp_path / "figures.txt").read_text(), ("cool", "hot"))
+    assert figures["cool"] == pytest.approx(62.48e3, rel=0.01)
+    assert figures["hot"] / figures["cool"] == pytest.approx(1 + BODY_TC1 * 58, rel=0.02)

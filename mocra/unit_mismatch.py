@@ -44,9 +44,9 @@ def bank(rng, sigma, lsb_per_unit, fixed_units):
     return resistance
 
 
-def worst_error(resistance, nominal, points):
+def worst_error(resistance, nominal, points, p_least=P_LEAST, p_most=P_MOST):
     # The best code at each p, as a search that finds the nearest code would.
-    p = np.linspace(P_LEAST, P_MOST, points)
+    p = np.linspace(p_least, p_most, points)
     error = p[:, None] * resistance[None, :] / nominal - 1.0
     return float(np.max(np.min(np.abs(error), axis=1)))
 
@@ -62,14 +62,62 @@ def study(sigma, lsb_per_unit, samples, seed, points=2001):
     return np.array(worst)
 
 
+# ONE DEVICE A SEGMENT
+# The chosen arrangement: a plain series bank, fixed part and segments of 1 to
+# 16 LSB sized by mocra.arrangement's closed form, each one device of the
+# unit's width and its own length.
+ETCH_UM = 0.056
+CROWDING_UM = 0.0672
+CROWDING_BELOW_UM = 0.69
+SHEET = 2000.0
+
+
+def ohm_per_um(w_um):
+    return SHEET / (w_um - ETCH_UM - CROWDING_UM * max(CROWDING_BELOW_UM - w_um, 0.0))
+
+
+def device_bank(resistance, w_um, p_least=P_LEAST, p_most=P_MOST):
+    """Fixed part and segment values in Ohm, lengths in um and sigmas of the
+    series bank for a resistor of the given nominal value."""
+    from mocra.arrangement import series_closed_form
+    _, fixed, lsb = series_closed_form(p_least, p_most)
+    values = np.array([fixed] + [lsb * 2 ** bit for bit in range(5)]) * resistance
+    lengths = values / ohm_per_um(w_um)
+    return values, lengths, unit_sigma(w_um, lengths)
+
+
+# The bank is sized for a range that holds 3 sigma of the resistor's own
+# mismatch, and each drawn bank is then held to the range without it, so
+# that the mismatch counts once.
+def device_study(resistance, w_um, samples, seed, sized=(P_LEAST, P_MOST), held=(P_LEAST, P_MOST), points=2001):
+    if w_um <= ETCH_UM:
+        raise ValueError(f"a width of {w_um} um leaves no resistor after the etch bias")
+    values, _, sigmas = device_bank(resistance, w_um, *sized)
+    rng = np.random.default_rng(seed)
+    codes = np.arange(CODES)
+    worst = []
+    for _ in range(samples):
+        drawn = values * (1.0 + sigmas * rng.standard_normal(values.size))
+        level = np.full(CODES, drawn[0])
+        for bit in range(5):
+            level += ((codes >> bit) & 1 == 0) * drawn[bit + 1]
+        worst.append(worst_error(level, resistance, points, *held))
+    return np.array(worst)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mocra.unit_mismatch")
     parser.add_argument("--samples", type=int, default=4000)
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--device", action="store_true", help="study one device a segment")
+    parser.add_argument("--held", type=float, nargs=2, default=(0.644, 1.564), metavar=("P_LEAST", "P_MOST"),
+                        help="p range the drawn banks are held to, without the resistor's own mismatch")
     args = parser.parse_args(argv)
     if args.samples < 1:
         print("unit_mismatch: --samples must be at least 1", file=sys.stderr)
         return 1
+    if args.device:
+        return device_table(args.samples, args.seed, args.held)
     print("| width (um) | unit length (um) | unit sigma | unit in LSB | median | 99th percentile | worst |")
     print("| --- | --- | --- | --- | --- | --- | --- |")
     for w_um, l_um in ((0.35, 8.5), (0.69, 19.9)):
@@ -77,6 +125,26 @@ def main(argv=None):
         for lsb_per_unit in (2, 4):
             worst = study(sigma, lsb_per_unit, args.samples, args.seed)
             print(f"| {w_um} | {l_um} | {100 * sigma:.2f} % | {lsb_per_unit} "
+                  f"| {100 * np.median(worst):.2f} % | {100 * np.percentile(worst, 99):.2f} % "
+                  f"| {100 * worst.max():.2f} % |")
+    return 0
+
+
+# The first integrator's 330 kOhm and the second's two resistors of the
+# design table, at each width.
+DEVICE_CASES = (("Rin1, Rdac1", 330e3), ("R2", 1.25e6), ("Rdac2", 1.99e6))
+DEVICE_WIDTHS = (0.35, 0.69, 1.0, 1.41)
+
+
+def device_table(samples, seed, held):
+    print("| resistor | width (um) | LSB device length (um) | LSB sigma | poly area (um2) | median | "
+          "99th percentile | worst |")
+    print("| --- | --- | --- | --- | --- | --- | --- | --- |")
+    for name, resistance in DEVICE_CASES:
+        for w_um in DEVICE_WIDTHS:
+            _, lengths, sigmas = device_bank(resistance, w_um)
+            worst = device_study(resistance, w_um, samples, seed, held=tuple(held))
+            print(f"| {name} | {w_um} | {lengths[1]:.2f} | {100 * sigmas[1]:.2f} % | {w_um * lengths.sum():.0f} "
                   f"| {100 * np.median(worst):.2f} % | {100 * np.percentile(worst, 99):.2f} % "
                   f"| {100 * worst.max():.2f} % |")
     return 0

@@ -46,3 +46,30 @@ def test_an_unknown_unit_fails():
 
 def test_no_samples_fails():
     assert unit_mismatch.main(["--samples", "0"]) == 1
+
+
+# ONE DEVICE A SEGMENT
+def test_a_device_bank_holds_the_closed_form_values():
+    values, lengths, sigmas = unit_mismatch.device_bank(330e3, 0.69)
+    assert values[0] == pytest.approx(0.6391 * 330e3, rel=1e-3)
+    assert values[1:] / values[1] == pytest.approx([1, 2, 4, 8, 16])
+    # 2000 Ohm a square on 0.634 um of effective width
+    assert lengths[1] == pytest.approx(values[1] / (2000 / 0.634), rel=1e-6)
+    assert sigmas[1] == pytest.approx(0.0464 / np.sqrt(0.69 * lengths[1]), rel=1e-6)
+
+
+def test_a_nearly_matched_device_bank_leaves_the_closed_form_error():
+    # a width of 1 mm leaves about 0.01 % of mismatch on the LSB
+    worst = unit_mismatch.device_study(330e3, 1000.0, 1, 0)
+    assert worst[0] == pytest.approx(0.0225, abs=5e-4)
+
+
+def test_a_narrower_unit_widens_the_worst_error():
+    narrow = unit_mismatch.device_study(330e3, 0.35, 200, 1, held=(0.644, 1.564)).max()
+    wide = unit_mismatch.device_study(330e3, 1.41, 200, 1, held=(0.644, 1.564)).max()
+    assert narrow > wide
+
+
+def test_a_width_inside_the_etch_bias_fails():
+    with pytest.raises(ValueError, match="etch"):
+        unit_mismatch.device_study(330e3, 0.05, 1, 0)

@@ -6,7 +6,7 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 STAGE = /usr/bin/time -f "stage $(1): wall %e s, cpu %U s user %S s system, peak %M kB"
 
-.PHONY: all build check requirements test signoff run-tests run-signoff pending misses values char arrays-all reader run-reader ring-check tiles area run-area loop-doc loop-spice clean
+.PHONY: all build check requirements test signoff run-tests run-signoff pending misses values char arrays-all reader run-reader ring-check tiles area run-area loop-doc loop-spice spreads clean
 
 all: build
 
@@ -80,6 +80,12 @@ tiles: requirements build
 	signoff extract signoff/arrays.toml res_string_r8c8 cap_plate_r8c8 --out build/signoff/tiles_extract
 	$(PYTHON) -m mocra.tile_bench res_tiles
 	$(PYTHON) -m mocra.tile_bench cap_tiles
+
+# TIME CONSTANT SPREADS OVER CORNERS
+spreads:
+	@mkdir -p build/design
+	tclsh design/export.tcl > build/design/dsm.values
+	$(call STAGE,spreads) tclsh design/spreads_gen.tcl
 
 # LOOP STUDIES
 loop-doc: requirements build

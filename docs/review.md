@@ -10,7 +10,7 @@ Each finding of the design review (DR1 to DR30) is listed with the test or run t
 | DR4 | The Hann window spreads DC into the noise bins | spectrum.py test with a -40 dBFS DC offset | tests/test_spectrum.py: a -40 dBFS offset moves the SNDR of a tone in white noise by less than 0.1 dB, because bins 0 to 2 are left out |
 | DR5 | Quantisation noise is the largest term | loop.py's ideal floor, the loop bench's model_gap row | with the resonator's zeros at 1/sqrt(3) of the band edge, `python3 -m mocra.loop --doc docs/loop.md` puts the median of 64 records at 74.3 dB at ss and -4 dBFS with ideal OTAs, and 72.6 dB with 27 uV of circuit noise in band (least record 67.9 dB); the loop bench is not built yet (modulator) |
 | DR6 | Block schematics must not come from the tilers, and LVS does not compare resistor bodies | hand-written block schematics, layout_reader.py's test of a segment one unit short, and the res_tiles bench | the layout reader counts every group's units along its series chain from the GDS and its test removes one unit of a chain and names the break; res_tiles holds the extracted 8x8 string to the emitted one at tt, ss and ff (0 %) and to 64 units by hand within 1 % at tt (docs/tiler.md). Block schematics are not built yet (trim bank) |
-| DR7 | One shared 5-bit code cannot hold 3 % | make spreads, and rc_error_mc over 40 samples at every corner | not built yet (trim bank). A first study of segment mismatch with an own code per time constant, `python3 -m mocra.unit_mismatch`, puts the worst of 4000 banks at 2.84 % for the 0.35 um unit as 2 LSB of 1 MOhm (docs/primitives.md). ngspice applies no tc1 to the kit's res_xhigh_po body (tests/misses.md), so the spreads over temperature must take the body's coefficient from the model card |
+| DR7 | One shared 5-bit code cannot hold 3 % | make spreads, and rc_error_mc over 40 samples at every corner | `make spreads` puts p of the four time constants between 0.633 and 1.591, with the body's temperature term taken from the model card because ngspice applies none (tests/misses.md). Over that range the best plain series 5-bit bank leaves 2.2 % of quantisation, and shunt arrangements under 0.1 % less at five to thirty times the resistor area (`python3 -m mocra.arrangement`); with one device a segment, segment mismatch brings the worst of 4000 banks to about 2.4 % on 1.0 um segments (`python3 -m mocra.unit_mismatch --device`, docs/trim_bank.md). The banks and rc_error_mc are not built yet |
 | DR8 | The trim faults could void runs instead of failing rows | the trim bench run on an open segment and a shorted capacitor, printing a number in both | not built yet (integrators) |
 | DR9 | The locked pending list had no room for phase 2 | none in the project | kept by the lock |
 | DR10 | A one-time calibration does not hold over temperature | rc_drift row at -40, 27 and 85 C | not built yet (trim bank) |

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from mocra import spice
+
 try:
     import gdstk
 except ImportError:
@@ -116,18 +118,7 @@ ARITY = {"cell": 1, "leaf": 1, "kind": 1, "rows": 1, "cols": 1, "order": 1, "con
 
 
 def read_text(path, what):
-    try:
-        data = Path(path).read_bytes()
-    except FileNotFoundError as error:
-        raise ReaderError(f"{path}: no such {what}") from error
-    except OSError as error:
-        raise ReaderError(f"{path}: cannot be read ({error.strerror})") from error
-    if b"\0" in data:
-        raise ReaderError(f"{path}: holds NUL bytes, so it is no text {what}")
-    try:
-        return data.decode("utf-8")
-    except UnicodeDecodeError as error:
-        raise ReaderError(f"{path}: byte 0x{data[error.start]:02x} at offset {error.start} is not UTF-8 text") from error
+    return spice.read_text(path, what, ReaderError)
 
 
 def parse_place(text, path):

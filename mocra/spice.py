@@ -32,17 +32,23 @@ def spice_number(text):
     return value
 
 
-def read_netlist(path):
+def read_text(path, what="netlist", error_class=MeasureError):
     try:
         data = Path(path).read_bytes()
+    except FileNotFoundError as error:
+        raise error_class(f"{path}: no such {what}") from error
     except OSError as error:
-        raise MeasureError(f"{path}: cannot be read ({error.strerror})") from error
+        raise error_class(f"{path}: cannot be read ({error.strerror})") from error
     if b"\0" in data:
-        raise MeasureError(f"{path}: holds NUL bytes, so it is no text netlist")
+        raise error_class(f"{path}: holds NUL bytes, so it is no text {what}")
     try:
         return data.decode("utf-8")
     except UnicodeDecodeError as error:
-        raise MeasureError(f"{path}: byte 0x{data[error.start]:02x} at offset {error.start} is not UTF-8 text") from error
+        raise error_class(f"{path}: byte 0x{data[error.start]:02x} at offset {error.start} is not UTF-8 text") from error
+
+
+def read_netlist(path):
+    return read_text(path, "netlist")
 
 
 def spice_lines(text):

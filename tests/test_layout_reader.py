@@ -1,5 +1,4 @@
 import math
-import os
 import shutil
 import subprocess
 import sys
@@ -8,6 +7,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from magic_command import magic
 from mocra import layout_reader
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -87,15 +87,6 @@ if {{$code}} {{
 }}
 quit -noprompt
 """
-
-
-def magic():
-    command = os.environ.get("MAGIC")
-    if command:
-        return command
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT must be set to start Magic"
-    return f"magic -dnull -noconsole -rcfile {root}/sky130A/libs.tech/magic/sky130A.magicrc"
 
 
 @pytest.fixture(scope="module")

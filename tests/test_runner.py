@@ -5,7 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-import pytest
+
+from magic_command import magic
 
 ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
@@ -18,15 +19,6 @@ cleanupTests
 """
 
 PASSING_PY = "def test_one():\n    assert 1 + 1 == 2\n"
-
-
-def magic():
-    command = os.environ.get("MAGIC")
-    if command:
-        return command
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT must be set to start Magic"
-    return f"magic -dnull -noconsole -rcfile {root}/sky130A/libs.tech/magic/sky130A.magicrc"
 
 
 # COPY OF THE PROJECT

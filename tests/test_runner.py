@@ -5,7 +5,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-
 from magic_command import magic
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -1,5 +1,6 @@
-# Prints every value of design/dsm.tcl as "name = value", SI units in the names.
-source [file join [file dirname [info script]] dsm.tcl]
+# Prints every value of design/dsm.tcl and design/banks.tcl as
+# "name = value", SI units in the names.
+source [file join [file dirname [info script]] banks.tcl]
 
 set values [list \
     fs_hz $dsm::fs osr $dsm::osr band_hz [dsm::band] vdd_sizing_v $dsm::vdd_sizing \
@@ -17,6 +18,27 @@ dict for {name count} $dsm::devices {
     lappend values devices_$name $count
 }
 lappend values devices_total [dsm::device_total]
+
+# Trim banks: sizes, parts far end first, and the drawn resistance at every
+# code at tt, 27 C. A DAC bank carries the pulse.
+foreach name [banks::names] {
+    set resistor [banks::resistor $name]
+    lappend values bank_${name}_dac [expr {$resistor in {rdac1 rdac2}}] \
+        bank_${name}_width_um [banks::width $name] bank_${name}_switch_w_um [banks::switch_w $name] \
+        bank_${name}_switch_l_um $banks::switch_l bank_${name}_value_ohm [banks::value $name] \
+        bank_${name}_fixed_ohm [banks::fixed_ohm $name] bank_${name}_lsb_ohm [banks::lsb_ohm $name] \
+        bank_${name}_quantisation [banks::worst_quantisation $name] \
+        bank_${name}_nominal_code [banks::nominal_code $name] bank_${name}_devices [banks::devices $name]
+    foreach part [banks::parts $name] {
+        lassign $part label weight ohm length
+        lappend values bank_${name}_${label}_weight $weight bank_${name}_${label}_length_um $length \
+            bank_${name}_${label}_ohm [banks::drawn_ohm $name $label]
+    }
+    for {set code 0} {$code < 32} {incr code} {
+        lappend values bank_${name}_code${code}_ohm [banks::code_ohm $name $code]
+    }
+}
+lappend values bank_devices_total [banks::device_total]
 
 puts "# design/dsm.tcl, printed by design/export.tcl"
 foreach {name value} $values {

@@ -61,6 +61,20 @@ foreach call $calls {
         puts "build: [dict get $message name]"
     }
 }
+# The four trim banks of one side, from design/banks.tcl.
+if {![info exists env(MOCRA_ARRAYS)] || $env(MOCRA_ARRAYS) ne "all"} {
+    source [file join $mocra::root design banks.tcl]
+    foreach name [banks::names] {
+        if {[catch {mocra::bank $name [banks::width $name] [banks::switch_w $name] $banks::switch_l \
+                [banks::parts $name] -out $out} message]} {
+            puts stderr "build: $name: $message"
+            set code 1
+        } else {
+            puts "build: $name, [banks::devices $name] resistor devices"
+        }
+    }
+}
+
 if {$code} {
     puts stderr "build: failed"
     exit 1

@@ -43,7 +43,7 @@ proc mocra::um {nm} {
     return [format %.3f [expr {$nm / 1000.0}]]
 }
 
-foreach part {leaves place ring straps netlist layout tiler} {
+foreach part {leaves place ring straps netlist layout tiler bank} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 unset part

@@ -6,7 +6,7 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 STAGE = /usr/bin/time -f "stage $(1): wall %e s, cpu %U s user %S s system, peak %M kB"
 
-.PHONY: all build check requirements test signoff run-tests run-signoff pending misses values char arrays-all reader run-reader ring-check tiles area run-area loop-doc loop-spice spreads clean
+.PHONY: all build check requirements test signoff run-tests run-signoff pending misses values char arrays-all reader run-reader ring-check bank-check tiles area run-area loop-doc loop-spice spreads clean
 
 all: build
 
@@ -34,6 +34,7 @@ run-tests:
 
 run-signoff:
 	$(call STAGE,signoff arrays) signoff run signoff/arrays.toml
+	$(call STAGE,signoff trim) signoff run signoff/trim.toml
 
 # LAYOUT READER AND AREA REPORT
 reader: requirements build
@@ -45,6 +46,10 @@ run-reader:
 # The guard_ring_edge_deleted fault's command, quiet where the rings are closed.
 ring-check:
 	@$(PYTHON) -m mocra.layout_reader --check ring --quiet build/gds/*.gds
+
+# The bank_segment_short fault's command, quiet where every part is as the table asks.
+bank-check:
+	@$(PYTHON) -m mocra.layout_reader --check count --quiet build/gds/trim_*.gds
 
 # Printed against Magic's own generated resistor, not gated.
 area: requirements build

@@ -160,11 +160,12 @@ proc banks::drawn_device_ohm {w length} {
 
 # Parts from the far end to the virtual-ground end: the fixed part, then the
 # segments from 16 LSB down to 1 LSB. Each is {part weight ohm length}, the
-# weight in LSB (0 for the fixed part).
+# weight in LSB (0 for the fixed part). The fixed part gives up the five
+# closed switches, so that code 31 lands on the table's lowest value.
 proc banks::parts {name} {
     variable bits
     set w [width $name]
-    set fixed [fixed_ohm $name]
+    set fixed [expr {[fixed_ohm $name] - $bits * [switch_ohm $name]}]
     set parts [list [list f 0 $fixed [length_for $w $fixed]]]
     for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
         set weight [expr {1 << $bit}]

@@ -17,7 +17,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from mocra.spice import MeasureError, library, read_netlist, read_text, run_deck, spice_lines
+from mocra.leaf_values import RES_TNOM_C, hand_resistance_kohm
+from mocra.spice import MeasureError, library, read_netlist, read_text, run_deck, spice_lines, spice_number
 
 ROOT = Path(__file__).resolve().parents[1]
 VALUES = ROOT / "build" / "design" / "dsm.values"
@@ -32,6 +33,8 @@ VGT_OVER_VDD_V = 0.35
 VCM_OF_VDD = 0.25
 OPEN_RATIO = 0.999   # a closed pair at this share of its open segment is an open switch
 OPEN_SWITCH_OHM = 1e12
+HAND_TOLERANCE = 0.005   # a 1 LSB segment is 1.9 % of code 0
+RESISTOR = re.compile(r"^sky130_fd_pr__res_xhigh_po_(\d)p(\d\d)$")
 
 
 # DESIGN TABLE
@@ -238,14 +241,53 @@ def table(banks, results):
     return "\n".join(lines) + "\n"
 
 
+# HAND CALCULATION
+# Code 0 opens every switch, so the bank is the sum of its six devices. The
+# kit's body carries its temperature term in an expression that ngspice 45
+# does not evaluate (skywater-pdk issue 169), so the hand value is taken at
+# tnom, as the simulated body is.
+def hand_code0_ohm(text, path, cell):
+    inside, total, devices = False, 0.0, 0
+    for line in spice_lines(text):
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            inside = len(tokens) > 1 and tokens[1] == cell
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword[0] == "x":
+            plain = [token for token in tokens if "=" not in token]
+            match = RESISTOR.match(plain[-1])
+            if not match:
+                continue
+            sizes = dict(token.lower().split("=", 1) for token in tokens if "=" in token)
+            if "l" not in sizes:
+                raise MeasureError(f"{path}: {tokens[0]} in {cell} has no l")
+            width = float(f"{match.group(1)}.{match.group(2)}")
+            total += 1e3 * hand_resistance_kohm(width, spice_number(sizes["l"]), RES_TNOM_C)
+            devices += 1
+    if devices == 0:
+        raise MeasureError(f"{path}: {cell} holds no res_xhigh_po device")
+    return total
+
+
+def check_hand(name, simulated, hand):
+    error = simulated / hand - 1.0
+    if abs(error) > HAND_TOLERANCE:
+        raise MeasureError(f"{name} reads {simulated / 1e3:.3f} kOhm at code 0 against {hand / 1e3:.3f} kOhm by hand "
+                           f"from its extracted devices, {100 * error:+.2f} % is past {100 * HAND_TOLERANCE:g} %")
+    return error
+
+
 # RUN
 def netlist_cells(text):
     return {line.split()[1] for line in spice_lines(text) if line.lower().startswith(".subckt") and len(line.split()) > 1}
 
 
-def run(banks, netlist, header, vdd, temp_c, folder):
+def run(banks, netlist, header, vdd, temp_c, folder, typical=False):
     netlist = Path(netlist)
-    cells = netlist_cells(read_netlist(netlist))
+    text = read_netlist(netlist)
+    cells = netlist_cells(text)
     missing = [bank.name for bank in banks if bank.name not in cells]
     if missing:
         raise MeasureError(f"{netlist} holds no subcircuit " + ", ".join(missing))
@@ -260,6 +302,12 @@ def run(banks, netlist, header, vdd, temp_c, folder):
     points = read_points(read_text(path, "point file"), banks)
     results = {bank.name: bank_figures(bank, points) for bank in banks}
     (folder / "bank_table.txt").write_text(table(banks, results))
+    if typical:
+        for bank in banks:
+            hand = hand_code0_ohm(text, netlist, bank.name)
+            error = check_hand(bank.name, results[bank.name].resistance_ohm[0], hand)
+            print(f"{bank.name} at code 0: {results[bank.name].resistance_ohm[0] / 1e3:.3f} kOhm simulated, "
+                  f"{hand / 1e3:.3f} kOhm by hand, {100 * error:+.3f} %")
     return results
 
 
@@ -293,6 +341,9 @@ def main(argv=None, environment=None):
             vdd, temp_c = number(environment, "SIGNOFF_VDD"), number(environment, "SIGNOFF_TEMP")
             netlist, folder = Path(environment["SIGNOFF_NETLIST"]), Path(environment["SIGNOFF_DIR"])
             where = f"{environment['SIGNOFF_CORNER']}, {temp_c:g} C"
+            typical = (environment.get("SIGNOFF_PROCESS") == "tt" and temp_c == 27.0
+                       and environment.get("SIGNOFF_RES", "typ") in ("typ", "nom")
+                       and environment.get("SIGNOFF_CAP", "typ") in ("typ", "nom"))
         else:
             if not environment.get("PDK_ROOT"):
                 raise MeasureError("PDK_ROOT is not set")
@@ -304,7 +355,8 @@ def main(argv=None, environment=None):
             folder = args.out or OUT
             shutil.rmtree(folder, ignore_errors=True)
             where = "tt, 27 C"
-        results = run(banks, netlist, header, vdd, temp_c, folder)
+            typical = True
+        results = run(banks, netlist, header, vdd, temp_c, folder, typical)
     except MeasureError as error:
         print(f"bank_bench: {error}", file=sys.stderr)
         return 1

@@ -2,7 +2,7 @@
 * segments of 16 to 1 LSB from FAR to VG, each segment shorted by an nfet_01v8_lvt
 * when its bit is high. Written by design/schematics.tcl from design/banks.tcl; do not edit.
 .subckt trim_2 FAR VG B0 B1 B2 B3 B4 VSS
-XRF FAR N1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=109.430
+XRF FAR N1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=109.135
 XRS16 N1 N2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=79.465
 XM4 N1 B4 N2 VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15
 XRS8 N2 N3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=39.775

@@ -2,7 +2,7 @@
 * segments of 16 to 1 LSB from FAR to VG, each segment shorted by an nfet_01v8_lvt
 * when its bit is high. Written by design/schematics.tcl from design/banks.tcl; do not edit.
 .subckt trim_dac1 FAR VG B0 B1 B2 B3 B4 VSS
-XRF FAR N1 VSS sky130_fd_pr__res_xhigh_po_0p69 l=67.640
+XRF FAR N1 VSS sky130_fd_pr__res_xhigh_po_0p69 l=67.525
 XRS16 N1 N2 VSS sky130_fd_pr__res_xhigh_po_0p69 l=48.835
 XM4 N1 B4 N2 VSS sky130_fd_pr__nfet_01v8_lvt w=12.0 l=0.15
 XRS8 N2 N3 VSS sky130_fd_pr__res_xhigh_po_0p69 l=24.430

@@ -278,9 +278,10 @@ proc mocra::bank_plan {name w_um switch_w_um switch_l_um parts} {
 # What the bank was built from, for the layout reader: each part's cell,
 # weight in LSB, drawn width and body length.
 proc mocra::write_bank_place {name switch_w_um switch_l_um devices folder} {
-    set lines [list "# $name, written by mocra::bank with its layout" "bank $name" \
+    set lines [list "# $name, written by mocra::bank with its layout" "bank $name" "ring ptap VSS" \
         "switch $switch_w_um $switch_l_um"]
-    foreach item $devices {
+    foreach label {f s16 s8 s4 s2 s1} {
+        set item [lsearch -inline -index 0 $devices $label]
         lassign $item label cell weight length width_um
         lappend lines "part $label $cell $weight $width_um $length"
     }

@@ -87,10 +87,14 @@ tiles: requirements build
 	$(PYTHON) -m mocra.tile_bench cap_tiles
 
 # TIME CONSTANT SPREADS OVER CORNERS
-spreads:
+# It ends with the drawn banks' worst quantisation, matched and over 4000
+# banks of segment mismatch.
+spreads: requirements
 	@mkdir -p build/design
 	tclsh design/export.tcl > build/design/dsm.values
 	$(call STAGE,spreads) tclsh design/spreads_gen.tcl
+	tclsh design/export.tcl > build/design/dsm.values
+	$(PYTHON) -m mocra.unit_mismatch --banks
 
 # LOOP STUDIES
 loop-doc: requirements build

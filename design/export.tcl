@@ -27,7 +27,7 @@ foreach name [banks::names] {
         bank_${name}_width_um [banks::width $name] bank_${name}_switch_w_um [banks::switch_w $name] \
         bank_${name}_switch_l_um $banks::switch_l bank_${name}_value_ohm [banks::value $name] \
         bank_${name}_fixed_ohm [banks::fixed_ohm $name] bank_${name}_lsb_ohm [banks::lsb_ohm $name] \
-        bank_${name}_quantisation [banks::worst_quantisation $name] \
+        bank_${name}_quantisation [banks::worst_quantisation $name] bank_${name}_switch_ohm [banks::switch_ohm $name] \
         bank_${name}_nominal_code [banks::nominal_code $name] bank_${name}_devices [banks::devices $name]
     foreach part [banks::parts $name] {
         lassign $part label weight ohm length

@@ -12,7 +12,6 @@ import argparse
 import math
 import os
 import re
-import shutil
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -48,6 +47,7 @@ class Bank:
 
 
 VALUE_LINE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
+CODE = re.compile(r"[0-9]+")
 
 
 def read_values(path=VALUES):
@@ -58,10 +58,16 @@ def read_values(path=VALUES):
         match = VALUE_LINE.match(line)
         if not match:
             raise MeasureError(f"{path}: garbled line {line!r}")
+        name = match.group(1)
         try:
-            values[match.group(1)] = float(match.group(2))
+            value = float(match.group(2))
         except ValueError as error:
-            raise MeasureError(f"{path}: {match.group(1)} is no number") from error
+            raise MeasureError(f"{path}: {name} is no number") from error
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}: {name} is not finite")
+        if name in values:
+            raise MeasureError(f"{path}: {name} is given twice")
+        values[name] = value
     return values
 
 
@@ -74,10 +80,16 @@ def banks_from(values, path=VALUES):
         prefix = f"bank_{name}_"
         try:
             codes = tuple(values[f"{prefix}code{code}_ohm"] for code in range(CODES))
-            banks.append(Bank(name, values[prefix + "dac"] == 1.0, values[prefix + "value_ohm"],
-                              int(values[prefix + "nominal_code"]), codes))
+            dac, nominal, value = values[prefix + "dac"], values[prefix + "nominal_code"], values[prefix + "value_ohm"]
         except KeyError as error:
             raise MeasureError(f"{path}: {error.args[0]} is missing") from error
+        if dac not in (0.0, 1.0):
+            raise MeasureError(f"{path}: {prefix}dac is {dac:g}, not 0 or 1")
+        if not (nominal.is_integer() and 0 <= nominal < CODES):
+            raise MeasureError(f"{path}: {prefix}nominal_code is {nominal:g}, not a code from 0 to {CODES - 1}")
+        if value <= 0.0 or min(codes) <= 0.0:
+            raise MeasureError(f"{path}: {name} has a resistance that is not positive")
+        banks.append(Bank(name, dac == 1.0, value, int(nominal), codes))
     return banks
 
 
@@ -130,7 +142,7 @@ def read_points(text, banks):
         if len(tokens) != 11 or tokens[0] != "point":
             raise MeasureError(f"garbled point line {line!r}")
         bank, code, drive = tokens[1], tokens[2], tokens[3]
-        if bank not in names or drive not in DRIVES or not code.isdigit() or int(code) >= CODES:
+        if bank not in names or drive not in DRIVES or not CODE.fullmatch(code) or int(code) >= CODES:
             raise MeasureError(f"point line for no bench point: {line!r}")
         try:
             numbers = [float(token) for token in tokens[4:]]
@@ -195,8 +207,7 @@ def bank_figures(bank, points):
         resistance.append(sum(volts) / current)
     steps = [100.0 * (resistance[code] / resistance[code + 1] - 1.0) for code in range(CODES - 1)]
 
-    open_point = {drive: points[(name, 0, drive)] for drive in DRIVES}
-    segment = {bit: pair_ohm(open_point["ac"], part_index(bit)) for bit in range(5)}
+    segment = {bit: pair_ohm(points[(name, 0, "ac")], part_index(bit)) for bit in range(5)}
     pulse_drives = ("high", "low") if bank.dac else ()
     switch_max = 0.0
     excess_max = -math.inf
@@ -353,7 +364,6 @@ def main(argv=None, environment=None):
                 raise MeasureError("alone, give --netlist with the four banks' extracted subcircuits")
             netlist = args.netlist
             folder = args.out or OUT
-            shutil.rmtree(folder, ignore_errors=True)
             where = "tt, 27 C"
             typical = True
         results = run(banks, netlist, header, vdd, temp_c, folder, typical)

@@ -110,6 +110,8 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, default=4000)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--device", action="store_true", help="study one device a segment")
+    parser.add_argument("--banks", action="store_true", help="study the drawn banks of design/banks.tcl")
+    parser.add_argument("--values", default=VALUES, help="design values with the banks (with --banks)")
     parser.add_argument("--held", type=float, nargs=2, default=(0.644, 1.564), metavar=("P_LEAST", "P_MOST"),
                         help="p range the drawn banks are held to, without the resistor's own mismatch")
     args = parser.parse_args(argv)
@@ -118,6 +120,12 @@ def main(argv=None):
         return 1
     if args.device:
         return device_table(args.samples, args.seed, args.held)
+    if args.banks:
+        try:
+            return banks_table(args.samples, args.seed, tuple(args.held), args.values)
+        except ValueError as error:
+            print(f"unit_mismatch: {error}", file=sys.stderr)
+            return 1
     print("| width (um) | unit length (um) | unit sigma | unit in LSB | median | 99th percentile | worst |")
     print("| --- | --- | --- | --- | --- | --- | --- |")
     for w_um, l_um in ((0.35, 8.5), (0.69, 19.9)):
@@ -147,6 +155,73 @@ def device_table(samples, seed, held):
             print(f"| {name} | {w_um} | {lengths[1]:.2f} | {100 * sigmas[1]:.2f} % | {w_um * lengths.sum():.0f} "
                   f"| {100 * np.median(worst):.2f} % | {100 * np.percentile(worst, 99):.2f} % "
                   f"| {100 * worst.max():.2f} % |")
+    return 0
+
+
+# THE DRAWN BANKS
+# Each bank of design/banks.tcl as drawn: the parts' values and sizes from
+# build/design/dsm.values, a closed switch at its on-resistance in parallel
+# with its segment.
+VALUES = "build/design/dsm.values"
+PARTS = ("f", "s16", "s8", "s4", "s2", "s1")
+EXTRACTED_EXTRA_UM = 0.16
+
+
+def read_banks(path=VALUES):
+    from mocra.bank_reader import read_values, table
+    from mocra.layout_reader import ReaderError
+    try:
+        values = read_values(path)
+        names = sorted({key[5:-4] for key in values if key.startswith("bank_") and key.endswith("_dac")})
+        if not names:
+            raise ValueError(f"{path} holds no bank; write it with make build")
+        banks = []
+        for name in names:
+            parts = table(values, name)
+            prefix = f"bank_{name}_"
+            banks.append({
+                "name": name, "value": values[prefix + "value_ohm"], "switch": values[prefix + "switch_ohm"],
+                "devices": int(values[prefix + "devices"]),
+                "ohm": np.array([values[f"{prefix}{part}_ohm"] for part in PARTS]),
+                "width": np.array([parts[part][1] for part in PARTS]),
+                "length": np.array([parts[part][2] for part in PARTS])})
+    except (ReaderError, KeyError) as error:
+        raise ValueError(str(error)) from error
+    return banks
+
+
+def drawn_levels(ohm, switch):
+    codes = np.arange(CODES)
+    level = np.full(CODES, ohm[0])
+    for bit in range(5):
+        segment = ohm[5 - bit]
+        closed = segment * switch / (segment + switch)
+        level += np.where((codes >> bit) & 1, closed, segment)
+    return level
+
+
+def drawn_study(bank, samples, seed, held, points=2001):
+    sigmas = unit_sigma(bank["width"], bank["length"] + EXTRACTED_EXTRA_UM)
+    rng = np.random.default_rng(seed)
+    worst = [worst_error(drawn_levels(bank["ohm"] * (1.0 + sigmas * rng.standard_normal(len(PARTS))),
+                                      bank["switch"]), bank["value"], points, *held)
+             for _ in range(samples)]
+    return np.array(worst), sigmas
+
+
+def banks_table(samples, seed, held, path=VALUES):
+    print("| bank | width (um) | devices | LSB sigma | poly area (um2) | matched | median | 99th percentile | worst |")
+    print("| --- | --- | --- | --- | --- | --- | --- | --- | --- |")
+    total = 0
+    for bank in read_banks(path):
+        matched = worst_error(drawn_levels(bank["ohm"], bank["switch"]), bank["value"], 2001, *held)
+        worst, sigmas = drawn_study(bank, samples, seed, held)
+        area = float(np.sum(bank["width"] * bank["length"]))
+        total += bank["devices"]
+        print(f"| {bank['name']} | {bank['width'][0]:g} | {bank['devices']} | {100 * sigmas[-1]:.2f} % | {area:.0f} "
+              f"| {100 * matched:.2f} % | {100 * np.median(worst):.2f} % | {100 * np.percentile(worst, 99):.2f} % "
+              f"| {100 * worst.max():.2f} % |")
+    print(f"res_xhigh_po devices in the four banks of one side: {total}")
     return 0
 
 

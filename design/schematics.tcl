@@ -1,6 +1,6 @@
 # Writes netlist/NAME.spice for every trim bank of design/banks.tcl: the
 # block schematics at device level, from the design table alone (DR6).
-# Run from the project's root: tclsh design/schematics.tcl
+# tclsh design/schematics.tcl [FOLDER], netlist/ by default
 source [file join [file dirname [info script]] banks.tcl]
 
 namespace eval schematics {
@@ -44,6 +44,9 @@ proc schematics::bank {name} {
 }
 
 set folder [file join [file dirname [file normalize [info script]]] .. netlist]
+if {$argc > 0} {
+    set folder [lindex $argv 0]
+}
 file mkdir $folder
 foreach name [banks::names] {
     set handle [open [file join $folder $name.spice] w]

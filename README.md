@@ -6,12 +6,12 @@ Python (numpy, scipy, pytest, gdstk) measures and checks. It draws nothing.
 
 ## Commands
 
-    make          # builds the CI list of arrays from source in Magic, into build/
-    make check    # installs the Python requirements, builds, runs signoff, prints signoff/pending and tests/misses.md, runs the tests
+    make          # builds the CI list of arrays and the four trim banks of one side from source in Magic, into build/
+    make check    # installs the Python requirements, builds, runs signoff on arrays and trim, prints signoff/pending and tests/misses.md, runs the tests
 
 `make check` fails when a build, a sign-off run or a test fails. The tests end with one line, `N passed, N failed`. tests/run.sh empties build/tests first, and every Tcl test file writes into a folder of its own there. A Tcl file that stops before `cleanupTests`, a skipped test and a pytest run that collects nothing each count as a failure. A test that fails on the current design is kept as a strict expected failure and named, with its reason, in tests/misses.md. The runner counts it as a listed miss, and as a failure when the file does not name it or when it passes.
 
-`make check` also runs the layout reader (`make reader`, mocra/layout_reader.py) on every array it builds and prints the resistor area report (`make area`). `make tiles` runs the two tile benches at tt outside signoff. `make spreads` measures the time constants' spread over corners and temperature into design/spreads.tcl. `make loop-doc` runs the behavioural loop's studies and writes docs/loop.md. `make arrays-all` builds every size from 1x1 to 8x8 of every tiled leaf into build/all and runs drc, lvs and pex on them, outside CI. Two more targets make the figures in docs/primitives.md and docs/leaf_characterisation.md. `make values` extracts the 1x1 resistor and capacitor and measures them at tt. `make char` extracts the transistor leaves' 1x1 arrays and characterises them at every corner, then writes docs/leaf_characterisation.md. Both scripts read build/extracted unless `--netlists DIR` names another folder, and both read every netlist before the first ngspice run, so that a missing or garbled netlist ends in one error line that names the file.
+`make check` also runs the layout reader (`make reader`, mocra/layout_reader.py) on every array and bank it builds and prints the resistor area report (`make area`). `make tiles` runs the two tile benches at tt outside signoff. `make spreads` measures the time constants' spread over corners and temperature into design/spreads.tcl and ends with the drawn banks' quantisation over 4000 mismatch samples. `make loop-doc` runs the behavioural loop's studies and writes docs/loop.md. `make arrays-all` builds every size from 1x1 to 8x8 of every tiled leaf into build/all and runs drc, lvs and pex on them, outside CI. Two more targets make the figures in docs/primitives.md and docs/leaf_characterisation.md. `make values` extracts the 1x1 resistor and capacitor and measures them at tt. `make char` extracts the transistor leaves' 1x1 arrays and characterises them at every corner, then writes docs/leaf_characterisation.md. Both scripts read build/extracted unless `--netlists DIR` names another folder, and both read every netlist before the first ngspice run, so that a missing or garbled netlist ends in one error line that names the file.
 
 ## Tools
 
@@ -54,14 +54,23 @@ This writes build/mag/nmirror_r2c4.mag, build/gds/nmirror_r2c4.gds and build/spi
 
 A refused argument gives an error that names it, before anything is written. The three views are written into a staging folder and moved in together, so a call that fails leaves none of them behind. docs/tiler.md describes the orders, the least centroid residual, the nets and the straps.
 
+## Trim banks
+
+Inside Magic, after `source design/banks.tcl`:
+
+    mocra::bank trim_in1 [banks::width trim_in1] [banks::switch_w trim_in1] $banks::switch_l [banks::parts trim_in1]
+
+This writes build/mag/trim_in1.mag, build/gds/trim_in1.gds, build/place/trim_in1.place and the device cells into build/bank_cells. signoff/trim.toml signs off the four banks against netlist/ and runs the bank bench at every code, corner and temperature. docs/trim_bank.md gives the arrangement, the sizes and the figures.
+
 ## Layout
 
 | path | content |
 | --- | --- |
 | cells/ | leaf cells drawn by hand, NAME.mag with NAME.spice |
-| design/ | the modulator's design table dsm.tcl, and export.tcl, which `make` runs to write build/design/dsm.values |
-| tcl/ | the mocra package (mocra.tcl loads leaves, place, ring, straps, netlist, layout and tiler) and the build script |
-| mocra/ | Python measurements: the ngspice helpers (spice.py), leaf values, leaf characterisation, the resistor unit's mismatch study, the layout reader, the tile bench driver, the area report, the SNDR measurement (spectrum.py) and the behavioural loop (loop.py) |
+| design/ | the modulator's design table dsm.tcl, the banks' table banks.tcl, the generated spreads.tcl with its generator, schematics.tcl, which writes netlist/, and export.tcl, which `make` runs to write build/design/dsm.values |
+| netlist/ | block schematics at device level, written by design/schematics.tcl from the design tables |
+| tcl/ | the mocra package (mocra.tcl loads leaves, place, ring, straps, netlist, layout, tiler and bank) and the build script |
+| mocra/ | Python measurements: the ngspice helpers (spice.py), leaf values, leaf characterisation, the resistor unit's and the banks' mismatch study, the layout reader and its bank reader, the tile and bank benches, the area report, the SNDR measurement (spectrum.py) and the behavioural loop (loop.py) |
 | benches/ | ngspice decks |
 | signoff/ | sign-off configurations, the locked limits and pending |
 | tests/ | tcltest and pytest files, the runner tests/run.sh, cases/ (own inputs), fixtures/ (copies of emitted netlists), faults/ (deliberate test bugs applied to copies), misses.md |

@@ -33,7 +33,7 @@ VCM_OF_VDD = 0.25
 OPEN_RATIO = 0.999   # a closed pair at this share of its open segment is an open switch
 OPEN_SWITCH_OHM = 1e12
 HAND_TOLERANCE = 0.005   # a 1 LSB segment is 1.9 % of code 0
-RESISTOR = re.compile(r"^sky130_fd_pr__res_xhigh_po_(\d)p(\d\d)$")
+RESISTOR = re.compile(r"^sky130_fd_pr__res_xhigh_po(?:_(\d)p(\d\d))?$", re.IGNORECASE)
 
 
 # DESIGN TABLE
@@ -260,10 +260,13 @@ def table(banks, results):
 def hand_code0_ohm(text, path, cell):
     inside, total, devices = False, 0.0, 0
     for line in spice_lines(text):
+        line = re.sub(r"\s*=\s*", "=", line.split("$", 1)[0])
         tokens = line.split()
+        if not tokens:
+            continue
         keyword = tokens[0].lower()
         if keyword == ".subckt":
-            inside = len(tokens) > 1 and tokens[1] == cell
+            inside = len(tokens) > 1 and tokens[1].lower() == cell.lower()
         elif keyword == ".ends":
             inside = False
         elif inside and keyword[0] == "x":
@@ -272,10 +275,13 @@ def hand_code0_ohm(text, path, cell):
             if not match:
                 continue
             sizes = dict(token.lower().split("=", 1) for token in tokens if "=" in token)
-            if "l" not in sizes:
-                raise MeasureError(f"{path}: {tokens[0]} in {cell} has no l")
-            width = float(f"{match.group(1)}.{match.group(2)}")
-            total += 1e3 * hand_resistance_kohm(width, spice_number(sizes["l"]), RES_TNOM_C)
+            if "l" not in sizes or (match.group(1) is None and "w" not in sizes):
+                raise MeasureError(f"{path}: {tokens[0]} in {cell} has no w or l")
+            width = spice_number(sizes["w"]) if match.group(1) is None else float(f"{match.group(1)}.{match.group(2)}")
+            count = spice_number(sizes.get("m", "1"))
+            if count <= 0:
+                raise MeasureError(f"{path}: {tokens[0]} in {cell} has m={sizes['m']}")
+            total += 1e3 * hand_resistance_kohm(width, spice_number(sizes["l"]), RES_TNOM_C) / count
             devices += 1
     if devices == 0:
         raise MeasureError(f"{path}: {cell} holds no res_xhigh_po device")
@@ -284,7 +290,7 @@ def hand_code0_ohm(text, path, cell):
 
 def check_hand(name, simulated, hand):
     error = simulated / hand - 1.0
-    if abs(error) > HAND_TOLERANCE:
+    if not math.isfinite(error) or abs(error) > HAND_TOLERANCE:
         raise MeasureError(f"{name} reads {simulated / 1e3:.3f} kOhm at code 0 against {hand / 1e3:.3f} kOhm by hand "
                            f"from its extracted devices, {100 * error:+.2f} % is past {100 * HAND_TOLERANCE:g} %")
     return error

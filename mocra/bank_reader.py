@@ -3,6 +3,7 @@ fixed part and for each segment, each of the drawn width and body length
 that design/banks.tcl gives, the segments stacked with the LSB nearest VG,
 and the ring closed. LVS merges no segment here, but it does not compare
 resistor bodies, so a segment drawn one LSB short passes it (DR6)."""
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -100,21 +101,27 @@ def read_values(path=VALUES):
         match = re.match(r"^([a-z0-9_]+) = (\S+)$", line)
         if not match:
             raise ReaderError(f"{path}: garbled line {line!r}")
+        name = match.group(1)
         try:
-            values[match.group(1)] = float(match.group(2))
+            value = float(match.group(2))
         except ValueError:
-            raise ReaderError(f"{path}: {match.group(1)} is no number") from None
+            raise ReaderError(f"{path}: {name} is no number") from None
+        if not math.isfinite(value):
+            raise ReaderError(f"{path}: {name} is not finite")
+        if name in values:
+            raise ReaderError(f"{path}: {name} is given twice")
+        values[name] = value
     return values
 
 
 # BODIES
-def bodies(layout, library_cell):
-    """The resistor bodies of a part's cell, as (width, length) in um, in the cell's own frame."""
+def bodies(cell):
+    """The resistor bodies in a cell and all below it, paths included, as
+    (width, length) in um in the cell's own frame."""
     found = []
-    for polygon in library_cell.polygons:
-        if (polygon.layer, polygon.datatype) == BODY:
-            (x0, y0), (x1, y1) = polygon.bounding_box()
-            found.append((x1 - x0, y1 - y0))
+    for polygon in cell.get_polygons(include_paths=True, depth=None, layer=BODY[0], datatype=BODY[1]):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        found.append((x1 - x0, y1 - y0))
     return found
 
 
@@ -136,11 +143,12 @@ def check_count(layout, place, values):
     asked = table(values, name)
     instances = part_instances(layout, place)
     library = {reference.cell.name: reference.cell for reference in layout.top.references}
-    lsb = asked["s1"][2]
+    # one LSB of body, free of the heads and the switch that every segment carries
+    lsb = asked["s2"][2] - asked["s1"][2]
     lines = []
     for label in PARTS:
         weight, width, length = asked[label]
-        found = bodies(layout, library[instances[label].cell])
+        found = bodies(library[instances[label].cell])
         if len(found) != 1:
             raise ReaderError(f"{name}: the {label} part holds {len(found)} resistor bodies, the table asks one")
         drawn_width, marker_length = found[0]
@@ -152,8 +160,7 @@ def check_count(layout, place, values):
             raise ReaderError(f"{name}: the {label} part is {um(drawn_length)} um long, the table asks "
                               f"{um(length)} um, {abs(short):.2f} LSB {'short' if short > 0 else 'long'}")
         lines.append(f"{label} {um(drawn_length)} um" + (f" ({weight} LSB)" if weight else ""))
-    total = len(bodies(layout, layout.top)) + sum(len(bodies(layout, reference.cell))
-                                                   for reference in layout.top.references)
+    total = len(bodies(layout.top))
     if total != len(PARTS):
         raise ReaderError(f"{name} holds {total} resistor bodies, the table asks {len(PARTS)}")
     return f"{name} has one device a part, as the table asks: " + ", ".join(lines)

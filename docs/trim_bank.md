@@ -138,7 +138,7 @@ The table comes from `signoff run signoff/trim.toml` at a064d65. The ss corner h
 
 ## Unit counts
 
-LVS does not compare resistor bodies, so a segment drawn short would pass it. The layout reader (mocra/bank_reader.py, called by `python3 -m mocra.layout_reader` on every build/gds file) finds one resistor body in each part's cell and holds its width and length to the table in build/design/dsm.values. It also checks that the stacked segments fall from 8 LSB to 1 LSB towards VG and that the ring is closed. The fault bank_segment_short (tests/faults/bank_segment_short.patch) draws every 16 LSB segment one LSB short. DRC and LVS pass it, and the reader's count, run as `make bank-check`, fails with "the s16 part is ... long, the table asks ..., 1.00 LSB short".
+LVS does not compare resistor bodies, so a segment drawn short would pass it. The layout reader (mocra/bank_reader.py, called by `python3 -m mocra.layout_reader` on every build/gds file) finds one resistor body in each part's cell and holds its width and length to the table in build/design/dsm.values. It also checks that the stacked segments fall from 8 LSB to 1 LSB towards VG and that the ring is closed. The fault bank_segment_short (tests/faults/bank_segment_short.patch) draws every 16 LSB segment one LSB short. DRC and LVS pass it, and the reader's count, run as `make bank-check`, fails with "the s16 part is 45.67 um long, the table asks 48.72 um, 1.00 LSB short" for trim_in1.
 
 ## Where this leaves the window
 

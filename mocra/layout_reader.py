@@ -917,7 +917,7 @@ def default_place(gds):
 
 def read_array(gds, place_path, checks):
     from mocra import bank_reader
-    if bank_reader.is_bank(read_text(place_path, "placement file")):
+    if Path(gds).exists() and Path(place_path).exists() and bank_reader.is_bank(read_text(place_path, "placement file")):
         return bank_reader.read_bank(gds, place_path, checks)
     name = Path(gds).stem
     layout = Layout(gds, name)

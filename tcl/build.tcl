@@ -50,6 +50,10 @@ if {[info exists env(MOCRA_ARRAYS)] && $env(MOCRA_ARRAYS) eq "all"} {
     # one group each, for the tile benches
     lappend calls {res_unit -rows 8 -cols 8 -connect series -name res_string_r8c8}
     lappend calls {cap_unit -rows 8 -cols 8 -name cap_plate_r8c8}
+
+    # wide resistor unit
+    lappend calls {res_unit_wide -name res_wide_r1c1}
+    lappend calls {res_unit_wide -rows 2 -cols 2 -groups {A B} -name res_wide_r2c2}
 }
 
 set code 0

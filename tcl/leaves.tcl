@@ -12,6 +12,12 @@ namespace eval mocra {
         ports {A B SUB}
         shared {} groups 8 dummy res_unit
     }
+    dict set leaves res_unit_wide {
+        width 1.34 height 8.12 ring ptap kind res
+        pins {{A 0.67 1.5 metal1} {B 0.67 6.62 metal1}}
+        ports {A B SUB}
+        shared {} groups 8 dummy res_unit_wide
+    }
     dict set leaves cap_unit {
         width 8.0 height 8.0 ring ptap kind cap
         pins {{TOP 4.0 4.0 metal4} {BOT 0.45 4.0 metal3}}

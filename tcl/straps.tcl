@@ -54,6 +54,10 @@ namespace eval mocra {
             A {x 0.5 y 0.42 dir down tier 0}
             B {x 0.5 y 13.08 dir up tier 0}
         }
+        res_unit_wide {
+            A {x 0.67 y 0.42 dir down tier 0}
+            B {x 0.67 y 7.70 dir up tier 0}
+        }
         cap_unit {
             BOT {x 1.0 y 0.5 dir down tier 0}
             TOP {x 4.0 y 2.0 dir down tier 1 via via4 via_size 1.18 pad {metal4 -0.59 -0.59 0.59 1.0}}

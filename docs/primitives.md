@@ -32,6 +32,27 @@ A matched bank leaves 2.43 %, so the 0.35 um unit holds the 3 % window as 2 LSB 
 
 Hand calculation at tt, 27 C, from the model card (tnom 25 C): the effective width is 0.35 - 0.056 - 0.0672 (0.69 - 0.35) = 0.2712 um and the effective length 8.5 - 0.0592 = 8.4408 um. The body is 2000 x 8.4408 / 0.2712 = 62.25 kOhm at 25 C, and with tc1 = -2.47e-3 per K it is 61.95 kOhm at 27 C. Each head adds 188.2 / (0.2712 + 1.41) = 112 Ohm. The total is 62.18 kOhm. The extracted value is 0.5 % higher because ngspice applies no tc1 to the kit's body, whose value is an expression, so the simulated unit keeps its 25 C value of 62.47 kOhm at every temperature (google/skywater-pdk issue 169, and the listed miss in tests/misses.md). Simulated resistor figures away from 25 C therefore miss the body's temperature term of about -0.25 % per K.
 
+## res_unit_wide
+
+| quantity | value |
+| --- | --- |
+| device | sky130_fd_pr__res_xhigh_po_0p69 |
+| drawn width | 0.69 um |
+| drawn body between the heads | 2.96 um (model length l = 3.12 um, as Magic extracts it) |
+| heads | xpc 0.69 um by 2.16 um at each end, li1 and met1 over a 0.51 um by 1.6 um mcon area |
+| pitch | 1.34 um by 8.12 um |
+| pins | A (bottom head) and B (top head), both met1, with the body on the substrate |
+| resistance, extracted, tt, 27 C | 9.84 kOhm |
+| hand calculation | 9.79 kOhm |
+
+This is the wider, shorter unit for the first integrator's resistors. It is the trim bank's device cell (mocra::device_shapes in tcl/bank.tcl) at 0.69 um by 2.96 um, with the heads, margins and contacts of res_unit. tests/tcl/res_wide.test holds both resistor leaves to that cell rect for rect. It tiles in a ptap ring like res_unit, and the CI list builds it as res_wide_r1c1 and as a two-group 2x2 centroid, res_wide_r2c2.
+
+It is drawn exactly as Rin1's and Rdac1's 1 LSB segment in design/banks.tcl.
+
+Hand calculation at tt, 27 C: at 0.69 um there is no crowding term, so the effective width is 0.69 - 0.056 = 0.634 um and the effective length 3.12 - 0.0592 = 3.0608 um. The body is 2000 x 3.0608 / 0.634 = 9.66 kOhm at 25 C and 9.61 kOhm at 27 C. Each head adds 188.2 / (0.634 + 1.41) = 92 Ohm, for 9.79 kOhm in all. The extracted value is 0.5 % higher for the reason given under res_unit, and it equals the 25 C hand value of 9.84 kOhm.
+
+The extracted value comes from `signoff extract signoff/arrays.toml res_wide_r1c1`, whose build/extracted/res_wide_r1c1.spice was run in ngspice against the kit's combined library at tt and 27 C, with 0.1 V across the unit and one thread. `make values` does not cover this leaf.
+
 ## cap_unit
 
 | quantity | value |

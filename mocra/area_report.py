@@ -309,20 +309,25 @@ def read_arrays(gds, place, spice):
     paths = sorted(Path(gds).glob("res_*.gds"))
     if not paths:
         raise MeasureError(f"{gds} holds no res_*.gds, build the arrays first")
-    arrays = []
+    arrays, others = [], []
     for path in paths:
         name = path.stem
         placement = read_place(Path(place) / f"{name}.place")
-        if placement.cell != name or placement.leaf != "res_unit":
-            raise MeasureError(f"{Path(place) / f'{name}.place'} is for {placement.leaf} array {placement.cell}, "
-                               f"not res_unit array {name}")
+        if placement.cell != name:
+            raise MeasureError(f"{Path(place) / f'{name}.place'} is for array {placement.cell}, not {name}")
+        # the reference is drawn at res_unit's width, so other resistor leaves are named and left out
+        if placement.leaf != "res_unit":
+            others.append(f"{name} ({placement.leaf})")
+            continue
         emitted = Path(spice) / f"{name}.spice"
         if not emitted.exists():
             raise MeasureError(f"{emitted} is missing")
         unit = unit_kohm(read_netlist(emitted), emitted)
         whole, bare = array_boxes(path, placement)
         arrays.append((placement, unit, whole, bare))
-    return arrays
+    if not arrays:
+        raise MeasureError(f"{gds} holds no res_unit array, build the arrays first")
+    return arrays, others
 
 
 def reference_name(placement, group):
@@ -362,7 +367,7 @@ def main(argv=None, environment=None):
     parser.add_argument("--out", type=Path, default=OUT)
     args = parser.parse_args(argv)
     try:
-        arrays = read_arrays(args.gds, args.place, args.spice)
+        arrays, others = read_arrays(args.gds, args.place, args.spice)
         rows, references, boxes = report(arrays, args.out, environment)
     except MeasureError as error:
         print(f"area_report: {error}", file=sys.stderr)
@@ -378,6 +383,8 @@ def main(argv=None, environment=None):
     hand_width, hand_height = hand_box_um(length)
     print(f"{name}, l {length:.2f} um: generated {width:.3f} um by {height:.3f} um, "
           f"by hand {hand_width:.3f} um by {hand_height:.3f} um")
+    if others:
+        print(f"Not in the table, as the reference is drawn {WIDTH_UM:g} um wide: {', '.join(others)}.")
     return 0
 
 

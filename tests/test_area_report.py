@@ -235,7 +235,8 @@ def folders(tmp_path):
 
 def test_the_report_shares_the_array_by_units(tmp_path):
     folders(tmp_path)
-    arrays = area_report.read_arrays(tmp_path / "gds", tmp_path / "place", tmp_path / "spice")
+    arrays, others = area_report.read_arrays(tmp_path / "gds", tmp_path / "place", tmp_path / "spice")
+    assert others == []
     rows, _, _ = area_report.report(arrays, tmp_path / "area", environment())
     whole = 5.25 * 15.75
     assert [row.group for row in rows] == ["A", "B"]
@@ -244,6 +245,16 @@ def test_the_report_shares_the_array_by_units(tmp_path):
     assert rows[0].generated_um2 == pytest.approx(1.9 * 14.21)
     assert rows[1].generated_um2 == pytest.approx(1.9 * (area_report.reference_length(2 * UNIT) + 5.71))
     assert rows[0].ratio == pytest.approx(whole / 3 / (1.9 * 14.21))
+
+
+def test_an_array_of_another_resistor_leaf_is_named_and_left_out(tmp_path, capsys):
+    arguments = folders(tmp_path)
+    array_gds(tmp_path / "gds" / "res_wide_r1c3.gds")
+    (tmp_path / "place" / "res_wide_r1c3.place").write_text(
+        (CASES / "res_r1c3.place").read_text().replace("res_r1c3", "res_wide_r1c3").replace("leaf res_unit", "leaf res_unit_wide"))
+    assert area_report.main(arguments, environment()) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == \
+        "Not in the table, as the reference is drawn 0.35 um wide: res_wide_r1c3 (res_unit_wide)."
 
 
 def test_main_prints_the_table(tmp_path, capsys):

@@ -6,9 +6,9 @@ design/banks.tcl holds the banks' table and tcl/bank.tcl draws them. design/sche
 
 | bank | resistor | value (kOhm) | width (um) | switch W/L (um) | fixed part (kOhm) | LSB (kOhm) | devices | area in its ring (um2) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| trim_in1 | Rin1 | 330 | 0.69 | 4 / 0.15 | 211.2 | 9.58 | 6 | 604 |
+| trim_in1 | Rin1 | 330 | 0.69 | 4 / 0.15 | 211.2 | 9.58 | 6 | 596 |
 | trim_dac1 | Rdac1 | 330 | 0.69 | 12 / 0.15 | 212.0 | 9.58 | 6 | 662 |
-| trim_2 | R2 | 1250 | 0.35 | 2 / 0.15 | 800.8 | 36.4 | 6 | 770 |
+| trim_2 | R2 | 1250 | 0.35 | 2 / 0.15 | 800.8 | 36.4 | 6 | 764 |
 | trim_dac2 | Rdac2 | 1993 | 0.35 | 8 / 0.15 | 1283.9 | 57.6 | 6 | 1214 |
 
 | pin | use |
@@ -24,7 +24,7 @@ The fixed part is the nominal value times (1 + e)/p_max less the five closed swi
 
 The devices stand in three columns on a level foot. The fixed part fills the first column with FAR on its top head, the 16 LSB segment the second, and the 8, 4, 2 and 1 LSB segments are stacked head to head in the third, with VG on the 1 LSB segment's lower head. Every node between two parts drops on its own metal2 line to a row of five series switches on one diffusion below the columns, whose six contacts are the nodes in chain order at a pitch of 0.6 um. The gates come out below the row as B4 to B0 on metal1. The whole block sits in a ptap ring. Each device is a cell of its own (NAME_f, NAME_s16 and so on), drawn from the same shapes as cells/res_unit.mag at the part's width and length.
 
-Magic's DRC, the kit's KLayout deck, LVS against netlist/ and extraction pass on all four (`signoff run signoff/trim.toml`, 65fd09c onwards). The areas in the table are signoff's. The four banks of one side take 3250 um2, and both sides 6500 um2. The plan gave 2500 um2 to the first integrator's resistors, resonator and leak resistors together, against 2530 um2 here for the two first-integrator banks of both sides alone, and the second integrator's two banks of both sides take 3970 um2 of its 5000 um2 with C2. Most of the excess is packing. The poly of trim_dac2 is 146 um2 in a block of 1214 um2, because the fixed part sets the height of all three columns and the ring adds 2 um to a block 4 um wide. Inside the modulator the banks share one ring, which takes back about a third of each block.
+Magic's DRC, the kit's KLayout deck, LVS against netlist/ and extraction pass on all four (`signoff run signoff/trim.toml`, 65fd09c onwards). The areas in the table are signoff's, from `make check` at ab40fa9. The four banks of one side take 3236 um2, and both sides 6472 um2. The plan gave 2500 um2 to the first integrator's resistors, resonator and leak resistors together, against 2516 um2 here for the two first-integrator banks of both sides alone, and the second integrator's two banks of both sides take 3956 um2 of its 5000 um2 with C2. Most of the excess is packing. The poly of trim_dac2 is 146 um2 in a block of 1214 um2, because the fixed part sets the height of all three columns and the ring adds 2 um to a block 4 um wide. Inside the modulator the banks share one ring, which takes back about a third of each block.
 
 ## Spreads
 

@@ -73,3 +73,69 @@ def test_a_narrower_unit_widens_the_worst_error():
 def test_a_width_inside_the_etch_bias_fails():
     with pytest.raises(ValueError, match="etch"):
         unit_mismatch.device_study(330e3, 0.05, 1, 0)
+
+
+# DRAWN BANKS
+PARTS_OHM = np.array([600.0, 160.0, 80.0, 40.0, 20.0, 10.0])
+
+
+def sized_parts():
+    from mocra.arrangement import series_closed_form
+    _, fixed, lsb = series_closed_form(0.65, 1.55)
+    return 1000.0 * np.array([fixed, 16 * lsb, 8 * lsb, 4 * lsb, 2 * lsb, lsb])
+
+
+def values_file(tmp_path, switch=5.0, parts=PARTS_OHM):
+    lines = []
+    for name in ("trim_a", "trim_b"):
+        prefix = f"bank_{name}_"
+        lines += [f"{prefix}dac = 0", f"{prefix}value_ohm = 1000", f"{prefix}switch_ohm = {switch}",
+                  f"{prefix}devices = 6", f"{prefix}width_um = 0.69"]
+        for part, ohm in zip(unit_mismatch.PARTS, parts):
+            lines += [f"{prefix}{part}_ohm = {ohm}", f"{prefix}{part}_length_um = {ohm / 100}",
+                      f"{prefix}{part}_weight = {int(ohm / 10) if part != 'f' else 0}"]
+    path = tmp_path / "dsm.values"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_drawn_levels_by_hand():
+    levels = unit_mismatch.drawn_levels(PARTS_OHM, 10.0)
+    assert levels[0] == pytest.approx(PARTS_OHM.sum())
+    # code 1 closes the 1 LSB segment, 10 Ohm in parallel with 10 Ohm
+    assert levels[1] == pytest.approx(PARTS_OHM.sum() - 10.0 + 5.0)
+    # code 16 closes the 16 LSB segment, 160 Ohm with 10 Ohm
+    assert levels[16] == pytest.approx(PARTS_OHM.sum() - 160.0 + 160.0 * 10.0 / 170.0)
+
+
+def test_the_drawn_study_reads_the_values_file(tmp_path, capsys):
+    assert unit_mismatch.banks_table(200, 1, (0.65, 1.55), values_file(tmp_path)) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert [line.split(" | ")[0] for line in out[2:4]] == ["| trim_a", "| trim_b"]
+    assert out[-1] == "res_xhigh_po devices in the four banks of one side: 12"
+
+
+def test_mismatch_widens_the_drawn_banks_error(tmp_path):
+    bank = unit_mismatch.read_banks(values_file(tmp_path, 0.001, sized_parts()))[0]
+    matched = unit_mismatch.worst_error(unit_mismatch.drawn_levels(bank["ohm"], bank["switch"]), 1000.0, 2001,
+                                        0.65, 1.55)
+    worst, _ = unit_mismatch.drawn_study(bank, 200, 1, (0.65, 1.55))
+    assert matched == pytest.approx(0.0198, abs=0.001)
+    assert worst.min() >= matched - 0.005 and worst.max() > matched + 0.001
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("bank_trim_a_switch_ohm", "bank_trim_a_switch"), "bank_trim_a_switch_ohm"),
+    (lambda text: text + "bank_trim_a_devices 6\n", "garbled line"),
+    (lambda text: "fs_hz = 1\n", "holds no bank"),
+])
+def test_a_bad_values_file_fails(tmp_path, capsys, edit, message):
+    path = values_file(tmp_path)
+    path.write_text(edit(path.read_text()))
+    assert unit_mismatch.main(["--banks", "--values", str(path), "--samples", "10"]) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_a_missing_values_file_fails(tmp_path, capsys):
+    assert unit_mismatch.main(["--banks", "--values", str(tmp_path / "none.values")]) == 1
+    assert "no such design value file" in capsys.readouterr().err

@@ -217,3 +217,48 @@ proc banks::nominal_code {name} {
 
 proc banks::devices {name} {llength [parts $name]}
 proc banks::device_total {} {tcl::mathop::+ {*}[lmap name [names] {devices $name}]}
+
+# CAPACITOR ARRAYS
+# C1 and C2 of both sides from cap_unit, P and N in centroid order. C1 takes
+# more units than one 8x8 array holds, so it is split over two arrays whose
+# P groups are joined, and N groups likewise. Each entry: name, capacitor,
+# rows, cols, units per side.
+namespace eval banks {
+    variable caps {
+        c1_a c1 6 7 21
+        c1_b c1 5 8 20
+        c2   c2 6 6 18
+    }
+}
+
+proc banks::cap_names {} {
+    variable caps
+    lmap {name cap rows cols units} $caps {set name}
+}
+
+proc banks::cap_row {name} {
+    variable caps
+    foreach {array cap rows cols units} $caps {
+        if {$array eq $name} {
+            if {$rows * $cols != 2 * $units} {
+                error "banks: $name is $rows by $cols, which does not hold $units units a side"
+            }
+            return [list $cap $rows $cols $units]
+        }
+    }
+    error "banks: no capacitor array $name, the arrays are [cap_names]"
+}
+
+# Units a side of C1 or C2 over all its arrays, against design/dsm.tcl.
+proc banks::cap_units {cap} {
+    variable caps
+    set total 0
+    foreach {array name rows cols units} $caps {
+        if {$name eq $cap} {incr total $units}
+    }
+    set asked [expr {$cap eq "c1" ? $::dsm::c1_units : [dsm::c2_units]}]
+    if {$total != $asked} {
+        error "banks: the arrays hold $total units of $cap a side, design/dsm.tcl asks $asked"
+    }
+    return $total
+}

@@ -40,6 +40,13 @@ foreach name [banks::names] {
 }
 lappend values bank_devices_total [banks::device_total]
 
+# Single devices of 0.35 um that the trim benches place around the banks until
+# the integrators are drawn: the leak resistors and the resonator's T.
+foreach {name ohm} [list leak1 [dsm::leak1] leak2 [dsm::leak2] arm [dsm::arm] shunt [dsm::shunt]] {
+    lappend values bench_${name}_length_um [banks::length_for 0.35 $ohm] \
+        bench_${name}_ohm [banks::drawn_device_ohm 0.35 [banks::length_for 0.35 $ohm]]
+}
+
 puts "# design/dsm.tcl, printed by design/export.tcl"
 foreach {name value} $values {
     puts "$name = [format %.15g $value]"

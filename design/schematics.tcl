@@ -43,6 +43,22 @@ proc schematics::bank {name} {
     return [join $lines \n]
 }
 
+# Both sides' units of one capacitor array, P and N, each unit one MIM plate
+# with its top plate first.
+proc schematics::cap_array {name} {
+    lassign [banks::cap_row $name] cap rows cols units
+    set lines [list "* $name: $units cap_unit plates of [string toupper $cap] for each side, P and N, in a" \
+        "* ${rows}x$cols centroid array in a ptap ring. Written by design/schematics.tcl from design/banks.tcl;" \
+        "* do not edit." ".subckt $name P_TOP P_BOT N_TOP N_BOT VSS"]
+    foreach side {P N} {
+        for {set index 0} {$index < $units} {incr index} {
+            lappend lines "XC$side$index ${side}_TOP ${side}_BOT sky130_fd_pr__cap_mim_m3_1 w=7 l=7"
+        }
+    }
+    lappend lines ".ends $name"
+    return [join $lines \n]
+}
+
 set folder [file join [file dirname [file normalize [info script]]] .. netlist]
 if {$argc > 0} {
     set folder [lindex $argv 0]
@@ -51,5 +67,10 @@ file mkdir $folder
 foreach name [banks::names] {
     set handle [open [file join $folder $name.spice] w]
     puts $handle [schematics::bank $name]
+    close $handle
+}
+foreach name [banks::cap_names] {
+    set handle [open [file join $folder $name.spice] w]
+    puts $handle [schematics::cap_array $name]
     close $handle
 }

@@ -77,6 +77,19 @@ if {![info exists env(MOCRA_ARRAYS)] || $env(MOCRA_ARRAYS) ne "all"} {
             puts "build: $name, [banks::devices $name] resistor devices"
         }
     }
+    foreach cap {c1 c2} {
+        banks::cap_units $cap
+    }
+    foreach name [banks::cap_names] {
+        lassign [banks::cap_row $name] cap rows cols units
+        if {[catch {mocra::tile cap_unit -rows $rows -cols $cols -groups [list P $units N $units] \
+                -order centroid -name $name -out $out} message]} {
+            puts stderr "build: $name: $message"
+            set code 1
+        } else {
+            puts "build: $name, $units units of [string toupper $cap] a side"
+        }
+    }
 }
 
 if {$code} {

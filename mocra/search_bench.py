@@ -47,6 +47,9 @@ POINTS_A_PERIOD = 70
 PERIODS = 10
 SEARCH_TEMP_C = 27.0
 READINGS_MOST = 8
+# Added to every divisor of the deck, so that an open path or a shorted
+# integrator reads as a large but finite error and never stops the run (DR8).
+TINY = 1e-30
 
 # RESISTOR BODY OVER TEMPERATURE
 # sky130_fd_pr__res_xhigh_po__base at the typical sheet, tnom 25 C
@@ -144,7 +147,7 @@ def ac_lines(design, ota_a, names):
         out, far, vg, sense = f"out{integrator}", f"far_{tag}", f"vg{integrator}", f"vcs{integrator}"
         k0 = design.k0[integrator]
         lines += [
-            f"let inv = v({far}) / v({out})",
+            f"let inv = v({far}) / (v({out}) + {TINY})",
             f"let w1 = {2 * math.pi * f1:.10g}",
             f"let w2 = {2 * math.pi * f2:.10g}",
             "let slope = (real(inv[2]) - real(inv[0])) / (w2 * w2 - w1 * w1)",
@@ -172,12 +175,12 @@ def pulse_lines(design, names, vdd):
             samples.append(f"x{index}")
         lines += [
             "let d1 = x1 - x0", "let d2 = x2 - x1", "let d3 = x3 - x2",
-            "let stepped = abs(d2 - (d1 + d3) / 2) / 2",
-            f"let leak = $tau_{leak_tag} / abs($re0_{leak_tag})",
+            f"let stepped = abs(d2 - (d1 + d3) / 2) / 2 + {TINY}",
+            f"let leak = abs($tau_{leak_tag}) / (abs($re0_{leak_tag}) + {TINY}) + {TINY}",
             f"let decay = exp(-{period:.9g} / leak)",
             f"let gather = leak * exp(-{period / 4:.9g} / leak) * (1 - exp(-{period / 2:.9g} / leak))",
             f"let raw = {vdd:.6g} * gather / ((1 + decay) * stepped)",
-            f"let taud_{tag} = raw - {design.k0[integrator]:.10g} * $slope_{leak_tag} / $tau_{leak_tag}",
+            f"let taud_{tag} = raw - {design.k0[integrator]:.10g} * $slope_{leak_tag} / (abs($tau_{leak_tag}) + {TINY})",
             f"set taud_{tag} = \"$&taud_{tag}\"",
         ]
     return lines
@@ -235,7 +238,7 @@ def read_lines(vcm, vdd, label):
     lines = [f"alter vfar_in1 dc={vcm + DC_STEP_V:.6g}", f"alter vfar_2 dc={vdd / 2 + DC_STEP_V:.6g}",
              f"alter vstatic_dac1 dc={DC_STEP_V:.6g}", f"alter vstatic_dac2 dc={DC_STEP_V:.6g}", "op"]
     for tag, integrator in (("in1", "1"), ("dac1", "1"), ("2", "2"), ("dac2", "2")):
-        lines += [f"let r = (v(far_{tag}) - v(vg{integrator})) / abs(i(v{'far' if tag in ('in1', '2') else 'static'}_{tag}))",
+        lines += [f"let r = (v(far_{tag}) - v(vg{integrator})) / (abs(i(v{'far' if tag in ('in1', '2') else 'static'}_{tag})) + {TINY})",
                   f"echo \"resistance {label} {tag} dc $&r\" >> search.txt"]
     lines += [f"alter vfar_in1 dc={vcm:.6g}", f"alter vfar_2 dc={vdd / 2:.6g}"]
     for level, name in ((vdd, "high"), (0.0, "low")):
@@ -244,7 +247,7 @@ def read_lines(vcm, vdd, label):
             lines += [f"let current_{name}_{tag} = -i(vstatic_{tag})", f"let vg_{name}_{tag} = v(vg{integrator})",
                       f"set current_{name}_{tag} = \"$&current_{name}_{tag}\"", f"set vg_{name}_{tag} = \"$&vg_{name}_{tag}\""]
     for tag in ("dac1", "dac2"):
-        lines += [f"let r = ({vdd:.6g} - ($vg_high_{tag} - $vg_low_{tag})) / ($current_high_{tag} - $current_low_{tag})",
+        lines += [f"let r = ({vdd:.6g} - ($vg_high_{tag} - $vg_low_{tag})) / (abs($current_high_{tag} - $current_low_{tag}) + {TINY})",
                   f"echo \"resistance {label} {tag} pulse $&r\" >> search.txt"]
     lines += ["alter vstatic_dac1 dc=0", "alter vstatic_dac2 dc=0"]
     lines += ac_lines_caps()
@@ -257,7 +260,7 @@ def ac_lines_caps():
     f1 = FREQUENCIES_HZ[0]
     lines = [f"ac lin 1 {f1:g} {f1:g}"]
     for integrator in ("1", "2"):
-        lines += [f"let admittance = i(vcs{integrator}) / (v(vg{integrator}) - v(out{integrator}))",
+        lines += [f"let admittance = i(vcs{integrator}) / (v(vg{integrator}) - v(out{integrator}) + {TINY})",
                   f"let cap_{integrator} = abs(imag(admittance)) / {2 * math.pi * f1:.10g}",
                   f"set cap_{integrator} = \"$&cap_{integrator}\""]
     return lines

@@ -6,7 +6,7 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 STAGE = /usr/bin/time -f "stage $(1): wall %e s, cpu %U s user %S s system, peak %M kB"
 
-.PHONY: all build check requirements test signoff run-tests run-signoff pending misses values char arrays-all reader run-reader ring-check bank-check tiles area run-area loop-doc loop-spice spreads clean
+.PHONY: all build check requirements test signoff run-tests run-signoff pending misses values char arrays-all reader run-reader ring-check bank-check tiles area run-area loop-doc loop-spice spreads mc crossings clean
 
 all: build
 
@@ -95,6 +95,19 @@ spreads: requirements
 	$(call STAGE,spreads) tclsh design/spreads_gen.tcl
 	tclsh design/export.tcl > build/design/dsm.values
 	$(PYTHON) -m mocra.unit_mismatch --banks
+
+# TRIM SEARCH OUTSIDE CI
+# SAMPLES mismatch samples of the search at every corner of the mc row, and
+# the search at the plan's crossings, each run once with its own log folder.
+SAMPLES ?= 300
+mc: requirements build
+	$(call STAGE,mc) signoff sim signoff/trim.toml search --samples $(SAMPLES) --out build/signoff/mc
+
+crossings: requirements build
+	$(call STAGE,crossing ff 85 C 1.08 V) signoff sim signoff/trim.toml search --samples 0 --corner ff --at temp=85 --at vdd=1.08 --out build/signoff/crossing_ff_hot_low
+	$(call STAGE,crossing ss -40 C 1.08 V) signoff sim signoff/trim.toml search --samples 0 --corner ss --at temp=-40 --out build/signoff/crossing_ss_cold
+	$(call STAGE,crossing ss res cap low) signoff sim signoff/trim_crossings.toml search --samples 0 --corner ss_rc_low --at temp=-40,27,85 --out build/signoff/crossing_ss_rc_low
+	$(call STAGE,crossing ff res cap high) signoff sim signoff/trim_crossings.toml search --samples 0 --corner ff_rc_high --at temp=-40,27,85 --out build/signoff/crossing_ff_rc_high
 
 # LOOP STUDIES
 loop-doc: requirements build

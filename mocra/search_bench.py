@@ -71,6 +71,12 @@ class Design:
 
 
 def design_from(values, path=VALUES):
+    needed = ("fs_hz", "c1_f", "c2_f", "rin1_ohm", "rdac1_ohm", "r2_ohm", "rdac2_ohm", "bench_leak1_ohm",
+              "bench_leak2_ohm", "bench_arm_ohm", "bench_shunt_ohm") + tuple(
+        f"bench_{name}_length_um" for name in ("leak1", "leak2", "arm", "shunt"))
+    for key in needed:
+        if key in values and not values[key] > 0.0:
+            raise MeasureError(f"{path}: {key} is {values[key]:g}, not positive")
     try:
         c1, c2 = values["c1_f"], values["c2_f"]
         rin1, rdac1, r2, rdac2 = (values[f"{name}_ohm"] for name in ("rin1", "rdac1", "r2", "rdac2"))
@@ -88,7 +94,7 @@ def design_from(values, path=VALUES):
 
 
 def nominal_code(value, tag):
-    if not (value.is_integer() and 0 <= value <= 31):
+    if not (float(value).is_integer() and 0 <= value <= 31):
         raise MeasureError(f"the nominal code of {NAMES[tag]} is {value:g}, not a code from 0 to 31")
     return int(value)
 
@@ -117,7 +123,7 @@ def at_temperature(text, temp_c, path="netlist"):
                         length = float(token[2:])
                     except ValueError as error:
                         raise MeasureError(f"{path}: {tokens[0]} has l={token[2:]}, not a number in um") from error
-                    tokens[index] = f"l={stretched_length(length, temp_c):.6g}"
+                    tokens[index] = f"l={stretched_length(length, temp_c):.10g}"
                     bodies += 1
                     break
             else:
@@ -296,7 +302,7 @@ def deck_text(design, header, netlist, vdd, temp_c, fixed_codes=None, search=Tru
             f"xbank_{dac} far_{dac} vg{integrator} " + " ".join(f"b{bit}_{dac}" for bit in range(5)) + f" 0 trim_{dac}",
             f"vcs{integrator} vg{integrator} plate{integrator} dc 0",
             f"xleak{integrator} out{integrator} leak{integrator} 0 sky130_fd_pr__res_xhigh_po_0p35 "
-            f"l={design.lengths['leak' + integrator]:.6g}",
+            f"l={stretched_length(design.lengths['leak' + integrator], temp_c):.10g}",
             f"xswitch{integrator} leak{integrator} vgt vg{integrator} 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15",
             f"xota{integrator} vg{integrator} vcm out{integrator} {ocm} ota_model",
         ]
@@ -304,9 +310,9 @@ def deck_text(design, header, netlist, vdd, temp_c, fixed_codes=None, search=Tru
             lines += [f"vb{bit}_{far_in} b{bit}_{far_in} 0 dc 0", f"vb{bit}_{dac} b{bit}_{dac} 0 dc 0"]
     lines += ["xc1a plate1 out1 vcm vcm 0 c1_a", "xc1b plate1 out1 vcm vcm 0 c1_b", "xc2 plate2 out2 vcm vcm 0 c2",
               "* the resonator's T from OTA2's output, at VCM in test mode",
-              f"xarm_far vcm tee 0 sky130_fd_pr__res_xhigh_po_0p35 l={design.lengths['arm']:.6g}",
-              f"xarm_near tee vg1 0 sky130_fd_pr__res_xhigh_po_0p35 l={design.lengths['arm']:.6g}",
-              f"xshunt tee vcm 0 sky130_fd_pr__res_xhigh_po_0p35 l={design.lengths['shunt']:.6g}"]
+              f"xarm_far vcm tee 0 sky130_fd_pr__res_xhigh_po_0p35 l={stretched_length(design.lengths['arm'], temp_c):.10g}",
+              f"xarm_near tee vg1 0 sky130_fd_pr__res_xhigh_po_0p35 l={stretched_length(design.lengths['arm'], temp_c):.10g}",
+              f"xshunt tee vcm 0 sky130_fd_pr__res_xhigh_po_0p35 l={stretched_length(design.lengths['shunt'], temp_c):.10g}"]
     lines += [".control", "set num_threads=1"]
     if search:
         # the DAC banks wait at their nominal codes, so that the noise gain at
@@ -346,9 +352,14 @@ def read_results(text):
                 codes[tokens[1]] = code_of(tokens[2])
             elif (tokens[0] == "resistance" and len(tokens) == 5 and tokens[1] in ("found", "fixed")
                   and tokens[2] in CONSTANTS and tokens[3] in ("dc", "pulse")):
-                resistance[(tokens[1], tokens[2], tokens[3])] = positive(tokens[4])
+                key = (tokens[1], tokens[2], tokens[3])
+                if key in resistance:
+                    raise MeasureError("a second reading of that resistance")
+                resistance[key] = positive(tokens[4])
             elif tokens[0] == "capacitance" and len(tokens) == 4 and tokens[1] in ("found", "fixed") \
                     and tokens[2] in ("1", "2"):
+                if (tokens[1], tokens[2]) in capacitance:
+                    raise MeasureError("a second reading of that capacitance")
                 capacitance[(tokens[1], tokens[2])] = positive(tokens[3])
             else:
                 raise MeasureError("not a result line")
@@ -433,7 +444,14 @@ def subcircuit_text(text, cell):
 
 
 def hand_tau(text, values, code, temp_c):
-    from mocra.leaf_values import hand_capacitance_ff, hand_resistance_kohm, plate_wiring_ff
+    try:
+        return hand_tau_of(text, values, code, temp_c)
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"the hand value of Rin1 C1 lacks {error}") from None
+
+
+def hand_tau_of(text, values, code, temp_c):
+    from mocra.leaf_values import device, hand_capacitance_ff, hand_resistance_kohm, plate_wiring_ff
     bank = subcircuit_text(text, "trim_in1")
     devices = []
     for line in bank.splitlines():
@@ -459,15 +477,19 @@ def hand_tau(text, values, code, temp_c):
     wiring = 0.0
     for cell in ("c1_a", "c1_b"):
         array = subcircuit_text(text, cell)
-        units += sum(1 for line in array.splitlines() if "cap_mim_m3_1" in line and " P_TOP " in f" {line} ")
+        plates = [line for line in array.splitlines() if "cap_mim_m3_1" in line and " P_TOP " in f" {line} "]
+        for plate in plates:
+            units += hand_capacitance_ff(*device(plate, cell, "sky130_fd_pr__cap_mim_m3_1"))
         wiring += plate_wiring_ff(array, cell, "P_TOP", "P_BOT")
     if units == 0:
         raise MeasureError("the C1 arrays hold no P unit")
-    capacitance = 1e-15 * (units * hand_capacitance_ff(7.0, 7.0) + wiring)
+    capacitance = 1e-15 * (units + wiring)
     return resistance * capacitance, resistance, capacitance
 
 
 def check_hand(measured, hand):
+    if not hand > 0.0:
+        raise MeasureError(f"the hand value of Rin1 C1 is {hand:g} s, not positive")
     error = measured / hand - 1.0
     if not math.isfinite(error) or abs(error) > HAND_TOLERANCE:
         raise MeasureError(f"Rin1 C1 reads {measured * 1e6:.5f} us at its code against {hand * 1e6:.5f} us by hand, "

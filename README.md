@@ -11,7 +11,7 @@ Python (numpy, scipy, pytest, gdstk) measures and checks. It draws nothing.
 
 `make check` fails when a build, a sign-off run or a test fails. The tests end with one line, `N passed, N failed`. tests/run.sh empties build/tests first, and every Tcl test file writes into a folder of its own there. A Tcl file that stops before `cleanupTests`, a skipped test and a pytest run that collects nothing each count as a failure. A test that fails on the current design is kept as a strict expected failure and named, with its reason, in tests/misses.md. The runner counts it as a listed miss, and as a failure when the file does not name it or when it passes.
 
-`make check` also runs the layout reader (`make reader`, mocra/layout_reader.py) on every array and bank it builds and prints the resistor area report (`make area`). `make tiles` runs the two tile benches at tt outside signoff. `make spreads` measures the time constants' spread over corners and temperature into design/spreads.tcl and ends with the drawn banks' quantisation over 4000 mismatch samples. `make loop-doc` runs the behavioural loop's studies and writes docs/loop.md. `make arrays-all` builds every size from 1x1 to 8x8 of every tiled leaf into build/all and runs drc, lvs and pex on them, outside CI. Two more targets make the figures in docs/primitives.md and docs/leaf_characterisation.md. `make values` extracts the 1x1 resistor and capacitor and measures them at tt. `make char` extracts the transistor leaves' 1x1 arrays and characterises them at every corner, then writes docs/leaf_characterisation.md. Both scripts read build/extracted unless `--netlists DIR` names another folder, and both read every netlist before the first ngspice run, so that a missing or garbled netlist ends in one error line that names the file.
+`make check` also runs the layout reader (`make reader`, mocra/layout_reader.py) on every array and bank it builds and prints the resistor area report (`make area`). `make tiles` runs the two tile benches at tt outside signoff. `make spreads` measures the time constants' spread over corners and temperature into design/spreads.tcl and ends with the drawn banks' quantisation over 4000 mismatch samples. `make mc SAMPLES=300` runs the trim search on that many mismatch samples at every corner, and `make crossings` runs it at the plan's crossing corners, both outside CI. `make loop-doc` runs the behavioural loop's studies and writes docs/loop.md. `make arrays-all` builds every size from 1x1 to 8x8 of every tiled leaf into build/all and runs drc, lvs and pex on them, outside CI. Two more targets make the figures in docs/primitives.md and docs/leaf_characterisation.md. `make values` extracts the 1x1 resistor and capacitor and measures them at tt. `make char` extracts the transistor leaves' 1x1 arrays and characterises them at every corner, then writes docs/leaf_characterisation.md. Both scripts read build/extracted unless `--netlists DIR` names another folder, and both read every netlist before the first ngspice run, so that a missing or garbled netlist ends in one error line that names the file.
 
 ## Tools
 
@@ -60,7 +60,7 @@ Inside Magic, after `source design/banks.tcl`:
 
     mocra::bank trim_in1 [banks::width trim_in1] [banks::switch_w trim_in1] $banks::switch_l [banks::parts trim_in1]
 
-This writes build/mag/trim_in1.mag, build/gds/trim_in1.gds, build/place/trim_in1.place and the device cells into build/bank_cells. signoff/trim.toml signs off the four banks against netlist/ and runs the bank bench at every code, corner and temperature. docs/trim_bank.md gives the arrangement, the sizes and the figures.
+This writes build/mag/trim_in1.mag, build/gds/trim_in1.gds, build/place/trim_in1.place and the device cells into build/bank_cells. signoff/trim.toml signs off the four banks and the capacitor arrays of C1 and C2 against netlist/, runs the bank bench at every code, corner and temperature, and runs the trim search (mocra/search_bench.py) on both integrators around the extracted banks and arrays, with an OTA model, at every corner and temperature and over 40 mismatch samples a corner. docs/trim_bank.md and docs/trim_search.md give the designs and the figures.
 
 ## Layout
 

@@ -47,6 +47,7 @@ POINTS_A_PERIOD = 70
 PERIODS = 10
 SEARCH_TEMP_C = 27.0
 READINGS_MOST = 8
+GROUND_WINDOW_V = 0.05     # a virtual ground further from VCM at a reading's operating point voids it
 # Added to every divisor of the deck, so that an open path or a shorted
 # integrator reads as a large but finite error and never stops the run (DR8).
 TINY = 1e-30
@@ -243,12 +244,14 @@ def read_lines(vcm, vdd, label):
     """R of every bank at internal nodes and C of both arrays at the codes on the gates."""
     lines = [f"alter vfar_in1 dc={vcm + DC_STEP_V:.6g}", f"alter vfar_2 dc={vdd / 2 + DC_STEP_V:.6g}",
              f"alter vstatic_dac1 dc={DC_STEP_V:.6g}", f"alter vstatic_dac2 dc={DC_STEP_V:.6g}", "op"]
+    lines += ground_lines(label, "dc")
     for tag, integrator in (("in1", "1"), ("dac1", "1"), ("2", "2"), ("dac2", "2")):
         lines += [f"let r = (v(far_{tag}) - v(vg{integrator})) / (abs(i(v{'far' if tag in ('in1', '2') else 'static'}_{tag})) + {TINY})",
                   f"echo \"resistance {label} {tag} dc $&r\" >> search.txt"]
     lines += [f"alter vfar_in1 dc={vcm:.6g}", f"alter vfar_2 dc={vdd / 2:.6g}"]
     for level, name in ((vdd, "high"), (0.0, "low")):
         lines += [f"alter vstatic_dac1 dc={level - vcm:.6g}", f"alter vstatic_dac2 dc={level - vcm:.6g}", "op"]
+        lines += ground_lines(label, name)
         for tag, integrator in (("dac1", "1"), ("dac2", "2")):
             lines += [f"let current_{name}_{tag} = -i(vstatic_{tag})", f"let vg_{name}_{tag} = v(vg{integrator})",
                       f"set current_{name}_{tag} = \"$&current_{name}_{tag}\"", f"set vg_{name}_{tag} = \"$&vg_{name}_{tag}\""]
@@ -259,6 +262,14 @@ def read_lines(vcm, vdd, label):
     lines += ac_lines_caps()
     lines += [f"echo \"capacitance {label} 1 $cap_1\" >> search.txt", f"echo \"capacitance {label} 2 $cap_2\" >> search.txt",
               "destroy all"]
+    return lines
+
+
+def ground_lines(label, point):
+    """Both virtual grounds at the operating point just solved."""
+    lines = []
+    for integrator in ("1", "2"):
+        lines += [f"let ground = v(vg{integrator})", f"echo \"ground {label} {point} {integrator} $&ground\" >> search.txt"]
     return lines
 
 
@@ -286,7 +297,13 @@ def deck_text(design, header, netlist, vdd, temp_c, fixed_codes=None, search=Tru
     width = period / 2 - EDGE_S
     lines = [f"search bench at {temp_c:g} C, VDD {vdd:g} V, VCM {vcm:g} V, VGT {vgt:g} V",
              header.rstrip(), f".include \"{netlist}\"", f".include \"{OTA_MODEL}\"", f".temp {temp_c:g}",
-             f"vvcm vcm 0 dc {vcm:.6g}", f"vvgt vgt 0 dc {vgt:.6g}", f"vhalf half 0 dc {vdd / 2:.6g}"]
+             f"vvcm vcm 0 dc {vcm:.6g}", f"vvgt vgt 0 dc {vgt:.6g}", f"vhalf half 0 dc {vdd / 2:.6g}",
+             # The OTA model's output has no rails, so an operating point can also
+             # settle with a virtual ground above VGT, every switch on it open and
+             # the output hundreds of volts below VSS (tt sample 63 of make mc).
+             # Starting both virtual grounds at VCM keeps ngspice on the one
+             # solution that a real OTA allows.
+             f".nodeset v(vg1)={vcm:.6g} v(vg2)={vcm:.6g}"]
     for integrator, far_in, ocm in (("1", "in1", "half"), ("2", "2", "vcm")):
         dac = f"dac{integrator}"
         far_dc = vcm if integrator == "1" else vdd / 2
@@ -335,10 +352,11 @@ class Result:
     readings: dict      # tag: [(code, value), ...] in the order read
     resistance: dict    # (label, tag, kind): Ohm
     capacitance: dict   # (label, integrator): F
+    grounds: dict       # (label, point, integrator): V
 
 
 def read_results(text):
-    codes, readings, resistance, capacitance = {}, {tag: [] for tag in CONSTANTS}, {}, {}
+    codes, readings, resistance, capacitance, grounds = {}, {tag: [] for tag in CONSTANTS}, {}, {}, {}
     for line in text.splitlines():
         if not line.strip():
             continue
@@ -361,11 +379,16 @@ def read_results(text):
                 if (tokens[1], tokens[2]) in capacitance:
                     raise MeasureError("a second reading of that capacitance")
                 capacitance[(tokens[1], tokens[2])] = positive(tokens[3])
+            elif (tokens[0] == "ground" and len(tokens) == 5 and tokens[1] in ("found", "fixed")
+                  and tokens[2] in GROUND_POINTS and tokens[3] in ("1", "2")):
+                if tuple(tokens[1:4]) in grounds:
+                    raise MeasureError("a second reading of that virtual ground")
+                grounds[tuple(tokens[1:4])] = number(tokens[4])
             else:
                 raise MeasureError("not a result line")
         except MeasureError as error:
             raise MeasureError(f"garbled search line {line!r}: {error}") from None
-    return Result(codes, readings, resistance, capacitance)
+    return Result(codes, readings, resistance, capacitance, grounds)
 
 
 def code_of(text):
@@ -405,6 +428,24 @@ def errors(result, design, label):
             raise MeasureError(f"no {' '.join(error.args[0])} reading") from None
         found[tag] = max(values, key=abs)
     return found
+
+
+GROUND_POINTS = ("dc", "high", "low")
+
+
+def check_grounds(result, label, vcm):
+    """Every operating point of the R readings under label holds both virtual
+    grounds within GROUND_WINDOW_V of VCM; anything else is a solution that
+    the OTA model allows and a real OTA does not."""
+    for point in GROUND_POINTS:
+        for integrator in ("1", "2"):
+            key = (label, point, integrator)
+            if key not in result.grounds:
+                raise MeasureError(f"no {' '.join(key)} virtual ground reading")
+            if abs(result.grounds[key] - vcm) > GROUND_WINDOW_V:
+                raise MeasureError(f"virtual ground {integrator} sits at {result.grounds[key]:.4g} V at the {point} "
+                                   f"operating point of the {label} codes, more than {GROUND_WINDOW_V:g} V from "
+                                   f"VCM ({vcm:g} V), so that point is not the circuit's")
 
 
 def check_search(result):
@@ -532,6 +573,7 @@ def run(design, header, netlist_path, vdd, temp_c, folder, values=None):
     own = session(design, header, text, netlist_path, vdd, temp_c, folder, "search")
     check_search(own)
     searched = processor_seconds() - started
+    check_grounds(own, "found", VCM_OF_VDD * vdd)
     error = errors(own, design, "found")
     if values is not None:
         tau, resistance, capacitance = hand_tau(text, values, own.codes["in1"], temp_c)
@@ -546,6 +588,7 @@ def run(design, header, netlist_path, vdd, temp_c, folder, values=None):
         check_search(at27)
         codes27 = dict(at27.codes)
         fixed = session(design, header, text, netlist_path, vdd, temp_c, folder, "drift", codes27, search=False)
+        check_grounds(fixed, "fixed", VCM_OF_VDD * vdd)
         drift = errors(fixed, design, "fixed")
     return own, error, drift, codes27, searched, processor_seconds() - started
 

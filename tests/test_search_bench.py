@@ -31,7 +31,7 @@ def result(scale=(), pulse=(), cap=(), label="found"):
     resistance = {(label, tag, "dc"): OHM[tag] * scale.get(tag, 1.0) for tag in CONSTANTS}
     resistance |= {(label, tag, "pulse"): OHM[tag] * pulse.get(tag, 1.0) for tag in ("dac1", "dac2")}
     capacitance = {(label, side): FARAD[side] * cap.get(side, 1.0) for side in FARAD}
-    return Result({tag: 19 for tag in CONSTANTS}, {tag: [(16, 1e-6)] for tag in CONSTANTS}, resistance, capacitance)
+    return Result({tag: 19 for tag in CONSTANTS}, {tag: [(16, 1e-6)] for tag in CONSTANTS}, resistance, capacitance, {})
 
 
 def test_the_design_is_read_by_hand():
@@ -122,6 +122,12 @@ resistance found dac1 pulse 327233
 resistance found dac2 pulse 1.97471E+06
 capacitance found 1 4.26851E-12
 capacitance found 2 1.87397E-12
+ground found dc 1 0.301169
+ground found dc 2 0.303926
+ground found high 1 0.312087
+ground found high 2 0.310763
+ground found low 1 0.297198
+ground found low 2 0.301378
 """
 
 
@@ -131,6 +137,7 @@ def test_a_good_result_file_is_read():
     assert read.readings["in1"] == [(16, 1.51623e-6), (24, 1.18404e-6)] and read.readings["dac2"] == [(16, 4.03888e-6)]
     assert len(read.resistance) == 6 and read.resistance[("found", "dac2", "pulse")] == 1.97471e6
     assert read.capacitance == {("found", "1"): 4.26851e-12, ("found", "2"): 1.87397e-12}
+    assert len(read.grounds) == 6 and read.grounds[("found", "high", "2")] == 0.310763
 
 
 @pytest.mark.parametrize("old, new", [
@@ -141,7 +148,10 @@ def test_a_good_result_file_is_read():
     ("1.87397E-12", "-1.87397E-12"), ("resistance found 2 dc", "resistance drift 2 dc"),
     ("code dac2 0", "code dac2 0\ncode dac1 18"), ("code dac2 0", "code dac2 0\nvoltage found 1 0.3"),
     ("code dac2 0", "code dac2 0\nresistance found in1 dc 327000"),
-    ("code dac2 0", "code dac2 0\ncapacitance found 2 1.9e-12"),
+    ("code dac2 0", "code dac2 0\ncapacitance found 2 1.9e-12"), ("ground found dc 1 0.301169", "ground found dc 1"),
+    ("ground found dc 1 0.301169", "ground found dc 1 high"), ("ground found dc 1", "ground found ac 1"),
+    ("ground found dc 2", "ground found dc 3"), ("ground found low 2 0.301378", "ground found low 2 nan"),
+    ("code dac2 0", "code dac2 0\nground found low 1 0.3"),
 ])
 def test_a_garbled_result_fails(old, new):
     assert old in GOOD
@@ -149,9 +159,46 @@ def test_a_garbled_result_fails(old, new):
         search_bench.read_results(GOOD.replace(old, new, 1))
 
 
+# VIRTUAL GROUNDS AT THE READINGS
+# The six grounds of GOOD are those of tt sample 63 of the first make mc run,
+# re-run with the virtual grounds started at VCM. Without that start its dc
+# point had ground 1 at 2.4749 V, and ff sample 286's at -0.7016 V.
+@pytest.mark.parametrize("point, integrator, value, passed", [
+    ("dc", "1", 0.3 + 0.0499, True), ("dc", "1", 0.3 + 0.0501, False), ("low", "2", 0.3 - 0.0499, True),
+    ("low", "2", 0.3 - 0.0501, False), ("high", "1", 2.4749, False), ("high", "2", -0.7016, False),
+])
+def test_a_virtual_ground_off_vcm_voids_the_reading(point, integrator, value, passed):
+    read = search_bench.read_results(GOOD)
+    read.grounds[("found", point, integrator)] = value
+    if passed:
+        search_bench.check_grounds(read, "found", 0.3)
+    else:
+        with pytest.raises(MeasureError, match=f"virtual ground {integrator} sits at .* the {point} operating point"):
+            search_bench.check_grounds(read, "found", 0.3)
+
+
+@pytest.mark.parametrize("label, drop, message", [
+    ("found", ("found", "low", "2"), "no found low 2 virtual ground"), ("fixed", None, "no fixed dc 1 virtual ground"),
+])
+def test_a_missing_virtual_ground_fails(label, drop, message):
+    read = search_bench.read_results(GOOD)
+    read.grounds.pop(drop, None)
+    with pytest.raises(MeasureError, match=message):
+        search_bench.check_grounds(read, label, 0.3)
+
+
+def test_the_readings_echo_both_grounds_at_every_point():
+    lines = search_bench.read_lines(0.3, 1.2, "found")
+    echoed = [line for line in lines if line.startswith('echo "ground')]
+    assert echoed == [f'echo "ground found {point} {side} $&ground" >> search.txt'
+                      for point in search_bench.GROUND_POINTS for side in ("1", "2")]
+    ops = [index for index, line in enumerate(lines) if line == "op"]
+    assert len(ops) == 3 and all(lines[index + 1] == "let ground = v(vg1)" for index in ops)
+
+
 # SEARCH CONVERGENCE
 def searched(readings=7, codes=CONSTANTS):
-    return Result({tag: 19 for tag in codes}, {tag: [(16, 1e-6)] * readings for tag in CONSTANTS}, {}, {})
+    return Result({tag: 19 for tag in codes}, {tag: [(16, 1e-6)] * readings for tag in CONSTANTS}, {}, {}, {})
 
 
 @pytest.mark.parametrize("read, message", [
@@ -315,6 +362,8 @@ def test_the_sources_follow_vdd(vdd):
     source = {line.split()[0]: float(line.split()[4]) for line in lines if line.split()[:1] in (["vvcm"], ["vvgt"])}
     assert source["vvcm"] == pytest.approx(vdd / 4, rel=1e-9)
     assert source["vvgt"] == pytest.approx(vdd + 0.45, rel=1e-9)
+    nodesets = [line.split()[1:] for line in lines if line.startswith(".nodeset")]
+    assert nodesets == [[f"v(vg1)={vdd / 4:.6g}", f"v(vg2)={vdd / 4:.6g}"]]
     gates = [float(line.split()[3]) for line in lines if line.startswith("let gate = ")]
     assert gates and all(gate == pytest.approx(vdd + 0.45, rel=1e-6) for gate in gates)
 

@@ -24,11 +24,11 @@ The fixed part is the nominal value times (1 + e)/p_max less the five closed swi
 
 The devices stand in three columns on a level foot. The fixed part fills the first column with FAR on its top head, the 16 LSB segment the second, and the 8, 4, 2 and 1 LSB segments are stacked head to head in the third, with VG on the 1 LSB segment's lower head. Every node between two parts drops on its own metal2 line to a row of five series switches on one diffusion below the columns, whose six contacts are the nodes in chain order at a pitch of 0.6 um. The gates come out below the row as B4 to B0 on metal1. The whole block sits in a ptap ring. Each device is a cell of its own (NAME_f, NAME_s16 and so on), drawn from the same shapes as cells/res_unit.mag at the part's width and length.
 
-Magic's DRC, the kit's KLayout deck, LVS against netlist/ and extraction pass on all four (`signoff run signoff/trim.toml`, 65fd09c onwards). The areas in the table are signoff's, from `make check` at ab40fa9. The four banks of one side take 3236 um2, and both sides 6472 um2. The plan gave 2500 um2 to the first integrator's resistors, resonator and leak resistors together, against 2516 um2 here for the two first-integrator banks of both sides alone, and the second integrator's two banks of both sides take 3956 um2 of its 5000 um2 with C2. Most of the excess is packing. The poly of trim_dac2 is 146 um2 in a block of 1214 um2, because the fixed part sets the height of all three columns and the ring adds 2 um to a block 4 um wide. Inside the modulator the banks share one ring, which takes back about a third of each block.
+Magic's DRC, the kit's KLayout deck, LVS against netlist/ and extraction pass on all four (`signoff run signoff/trim.toml`, 65fd09c onwards). The areas in the table are signoff's, from `make check` at ab40fa9 and again at 2dd5ba0. The four banks of one side take 3236 um2, and both sides 6472 um2. The plan gave 2500 um2 to the first integrator's resistors, resonator and leak resistors together, against 2516 um2 here for the two first-integrator banks of both sides alone, and the second integrator's two banks of both sides take 3956 um2 of its 5000 um2 with C2. Most of the excess is packing. The poly of trim_dac2 is 146 um2 in a block of 1214 um2, because the fixed part sets the height of all three columns and the ring adds 2 um to a block 4 um wide. Inside the modulator the banks share one ring, which takes back about a third of each block.
 
 ## Spreads
 
-`make spreads` runs design/spreads_gen.tcl, which drives ngspice over tt, ss and ff with res and cap low, nominal and high, at -40, 27 and 85 C, and writes design/spreads.tcl. Each extreme carries 3 sigma of the kit's mismatch for a resistor and capacitor of the design values. ngspice 45 leaves the res_xhigh_po body flat over temperature (tests/misses.md), so the generator scales the simulated body by the model card's own tc1 and tc2 at each corner's sheet resistance, and stops if a run shows the body moving with temperature already. It ends with the drawn banks' mismatch study below.
+`make spreads` runs design/spreads_gen.tcl, which drives ngspice over tt, ss and ff with res and cap low, nominal and high, at -40, 27 and 85 C, and writes design/spreads.tcl. Each extreme carries 3 sigma of the kit's mismatch for a resistor and capacitor of the design values. ngspice 45 leaves the res_xhigh_po body flat over temperature (tests/misses.md), so the generator scales the simulated body by the model card's own tc1 and tc2 at each corner's sheet resistance, and stops if a run shows the body moving with temperature already. It ends with the drawn banks' mismatch study below. At 0a07fb5 (2026-12-25) it ran in 19 s of wall time, wrote design/spreads.tcl unchanged and printed the table below.
 
 | time constant | p_min | where | p_max | where | plain series bank, worst |
 | --- | --- | --- | --- | --- | --- |
@@ -55,7 +55,7 @@ The shunts do not come near 1.5 % for a reason that holds for any arrangement of
 
 ## Segment mismatch
 
-Each device carries the kit's mismatch, 4.64 % um over the square root of its drawn area, and the segments' errors make the steps uneven. `python3 -m mocra.unit_mismatch --banks` draws 4000 banks with seed 1 for each drawn bank of the table, with its parts' values and sizes and the closed switches, held to p from 0.644 to 1.564, the range without the resistor's own mismatch, so that it counts once (run at 2d56a85):
+Each device carries the kit's mismatch, 4.64 % um over the square root of its drawn area, and the segments' errors make the steps uneven. `python3 -m mocra.unit_mismatch --banks` draws 4000 banks with seed 1 for each drawn bank of the table, with its parts' values and sizes and the closed switches, held to p from 0.644 to 1.564, the range without the resistor's own mismatch, so that it counts once (run at 2d56a85, and by `make spreads` at 0a07fb5 with the same figures):
 
 | bank | width (um) | devices | LSB sigma | poly area (um2) | matched | median | 99th percentile | worst |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -134,7 +134,7 @@ The bench named bank (mocra/bank_bench.py, a command bench of signoff/trim.toml)
 | trim_dac2 | ff | 27 | 2620.4 | 1686.8 | 1097.1 | 1.91 to 4.48 | 237 | 0.0067 |
 | trim_dac2 | ff | 85 | 2617.6 | 1686.0 | 1097.2 | 1.90 to 4.46 | 282 | 0.0078 |
 
-The table comes from `signoff run signoff/trim.toml` at a064d65. The ss corner has res and cap high and the ff corner res and cap low, so code 0 moves by about 15 % each way. The resistances hardly move with temperature, because ngspice applies no temperature term to the body (tests/misses.md). The switches do, which is why their resistance and the pulse excess rise with temperature at tt and ff. At tt, 27 C the nominal code reads 0.48 % to 0.53 % over the table, which is the body's tc1 over the 2 C from tnom that the table applies and ngspice does not. Code 0 by hand from the extracted devices agrees within 0.03 % for every bank.
+The table comes from `signoff run signoff/trim.toml` at a064d65, and `make check` at 2dd5ba0 printed the same figures. The ss corner has res and cap high and the ff corner res and cap low, so code 0 moves by about 15 % each way. The resistances hardly move with temperature, because ngspice applies no temperature term to the body (tests/misses.md). The switches do, which is why their resistance and the pulse excess rise with temperature at tt and ff. At tt, 27 C the nominal code reads 0.48 % to 0.53 % over the table, which is the body's tc1 over the 2 C from tnom that the table applies and ngspice does not. Code 0 by hand from the extracted devices agrees within 0.03 % for every bank.
 
 ## Unit counts
 
@@ -142,4 +142,4 @@ LVS does not compare resistor bodies, so a segment drawn short would pass it. Th
 
 ## Where this leaves the window
 
-The 3 % window of the rc rows was split as 2.0 % for quantisation with segment mismatch, 0.3 % for the search, 0.2 % for the switches and 0.5 % of margin. With five bits over p from 0.63 to 1.60 the drawn banks take 2.2 % matched and 2.4 % at the 99th percentile of segment mismatch, so the margin is about 0.1 %. The worst of 4000 banks goes past 3 %. The corner spreads leave no narrower range to take, and no width brings the bank under its matched 2.2 %, so the levers are a sixth bit or smaller shares for the search and the switches. That choice belongs to the plan, and signoff/pending keeps the row open. The search over 40 samples at every corner, in the next issue, will show how the rc rows fare.
+The 3 % window of the rc rows was split as 2.0 % for quantisation with segment mismatch, 0.3 % for the search, 0.2 % for the switches and 0.5 % of margin. With five bits over p from 0.63 to 1.60 the drawn banks take 2.2 % matched and 2.4 % at the 99th percentile of segment mismatch, so the margin is about 0.1 %. The worst of 4000 banks goes past 3 %. The corner spreads leave no narrower range to take, and no width brings the bank under its matched 2.2 %, so the levers are a sixth bit or smaller shares for the search and the switches. That choice belongs to the plan, and signoff/pending keeps the row open. The search on the extracted banks and capacitor arrays (docs/trim_search.md) holds every time constant within 2.00 % at the corners and within 2.59 % over 300 mismatch samples at each corner (`make mc SAMPLES=300` at 0a07fb5), so the window holds with the search's own error counted, but with 0.41 % of room where the plan asked for 0.5 % of margin, and the pulse reading's bias of about 1 % is three times the search's 0.3 % share.

@@ -6,7 +6,7 @@ Python (numpy, scipy, pytest, gdstk) measures and checks. It draws nothing.
 
 ## Commands
 
-    make          # builds the CI list of arrays and the four trim banks of one side from source in Magic, into build/
+    make          # builds the CI list of arrays, the four trim banks of one side and the C1 and C2 arrays from source in Magic, into build/
     make check    # installs the Python requirements, builds, runs signoff on arrays and trim, prints signoff/pending and tests/misses.md, runs the tests
 
 `make check` fails when a build, a sign-off run or a test fails. The tests end with one line, `N passed, N failed`. tests/run.sh empties build/tests first, and every Tcl test file writes into a folder of its own there. A Tcl file that stops before `cleanupTests`, a skipped test and a pytest run that collects nothing each count as a failure. A test that fails on the current design is kept as a strict expected failure and named, with its reason, in tests/misses.md. The runner counts it as a listed miss, and as a failure when the file does not name it or when it passes.

@@ -159,6 +159,19 @@ def test_a_garbled_result_fails(old, new):
         search_bench.read_results(GOOD.replace(old, new, 1))
 
 
+# PULSE READING'S OTA TERM
+# The pulse's charge lands on C plus (Gt + Gl) over the unity-gain frequency,
+# so the term that the pulse reading removes is the DAC resistor times the
+# conductance at its virtual ground: 2.1 x 400 / 300 and 1.7 x 2 / 1 here. The
+# bench removes the input resistor's noise gain instead, a listed miss.
+@pytest.mark.xfail(strict=True, reason="the pulse correction takes the input resistor's noise gain (tests/misses.md)")
+@pytest.mark.parametrize("tag, gain", [("dac1", 2.1 * 400 / 300), ("dac2", 1.7 * 2.0)])
+def test_the_pulse_term_takes_the_dac_resistors_noise_gain(tag, gain):
+    lines = search_bench.pulse_lines(design_from(VALUES), [("dac1", "1", "in1"), ("dac2", "2", "2")], 1.2)
+    line = next(line for line in lines if line.startswith(f"let taud_{tag} = raw - "))
+    assert float(line.split()[5]) == pytest.approx(gain, rel=1e-9)
+
+
 # VIRTUAL GROUNDS AT THE READINGS
 # The six grounds of GOOD are those of tt sample 63 of the first make mc run,
 # re-run with the virtual grounds started at VCM. Without that start its dc

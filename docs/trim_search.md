@@ -46,7 +46,18 @@ At the codes found, each resistor is read in DC between its far end and the virt
 
 ## Method error
 
-The gain reading lands within 0.3 % of the internal reading at tt, 27 C, where an ideal OTA leaves it 0.16 % high. The pulse reading lands about 1 % low. Both errors come from the OTA correction. The w^2 slope of Re(1/H) holds the input bank's own delay, its resistance times its internal capacitance over six, about 3 ns against the OTA's 16 ns, so the slope overstates the OTA's term by about a fifth. The gain reading carries that error at its small noise gain, and the pulse reading, whose OTA term is the whole noise gain over the unity-gain frequency, carries more of it. The calibration cannot tell the two delays apart from two frequencies, so the error stays, and the rc rows count it.
+The gain reading and the pulse reading each remove the OTA's term, the noise gain over the unity-gain frequency, with the OTA's delay taken from the w^2 slope of Re(1/H) over the time constant (DR24). That slope also holds delay that is not the OTA's, the driven bank's own among it (its resistance times its internal capacitance over six), and the calibration cannot tell the two apart at two frequencies. The figures below are from the tt, 27 C deck of `make check` at 2dd5ba0, without mismatch, with the terms echoed from the same ngspice session, and from copies of it with other elements in place of the OTA model or the banks.
+
+| reading | against R C at internal nodes | what makes it |
+| --- | --- | --- |
+| Rin1 C1, gain | -0.28 % | slope over tau 19.65 ns against the model's 1/wu of 15.92 ns, so 3.7 ns that the OTA does not make, counted at the noise gain |
+| R2 C2, gain | -0.24 % | slope over tau 23.90 ns, 8.0 ns over 1/wu; 6.0 ns of it stays with a 100 dB, 10 GHz OTA in place of the model |
+| Rdac1 C1, pulse | -1.03 % | the pulse, less the OTA's 38.2 ns by the noise gain, lands 5.3 ns short of R C (-0.38 %), and the correction takes 47.3 ns, 9.1 ns too much, from the 3.7 ns in the slope (-0.65 %) |
+| Rdac2 C2, pulse | +0.04 % | the pulse lands 1.4 ns short; the correction takes R2's noise gain of 1.88 where Rdac2's is 2.99 (17.7 ns too little) and the 8.0 ns in the slope at 1.88 (15.0 ns too much) |
+
+With ideal resistors and an ideal capacitor in place of trim_2, trim_dac2 and c2, and the 100 dB, 10 GHz OTA, the pulse reading lands within 0.01 % and the gain reading within 0.001 % of R C. So the step formula and the leak terms hold, and the errors above come from the extracted banks and arrays and the OTA term. The pulse through trim_dac1 falls 0.38 % short of its DC resistance, against 0.04 % through trim_dac2. Why has not been run down; its wider switches at a sixth of the resistance are one candidate. Rdac1 C1 takes no error from the noise gain, because Rdac1 equals Rin1. Rdac2 C2 reads close only because two errors cancel, and the wrong gain is a listed miss (tests/misses.md).
+
+Three changes would bring the pulse reading near the gain reading: the DAC resistor's own noise gain in its term, the delay in the slope that is not the OTA's taken out as a design constant read from the extracted banks and arrays, like the noise gain, and the shortfall of trim_dac1's pulse found and either drawn out or counted. They change the calibration's method, which the plan fixes (DR24), and none is made here. The rc rows count the error as it stands.
 
 ## Error at the corners
 

@@ -48,6 +48,7 @@ PERIODS = 10
 SEARCH_TEMP_C = 27.0
 READINGS_MOST = 8
 GROUND_WINDOW_V = 0.05     # a virtual ground further from VCM at a reading's operating point voids it
+GROUND_POINTS = ("dc", "high", "low")   # the operating points of the R readings
 # Added to every divisor of the deck, so that an open path or a shorted
 # integrator reads as a large but finite error and never stops the run (DR8).
 TINY = 1e-30
@@ -299,8 +300,8 @@ def deck_text(design, header, netlist, vdd, temp_c, fixed_codes=None, search=Tru
              header.rstrip(), f".include \"{netlist}\"", f".include \"{OTA_MODEL}\"", f".temp {temp_c:g}",
              f"vvcm vcm 0 dc {vcm:.6g}", f"vvgt vgt 0 dc {vgt:.6g}", f"vhalf half 0 dc {vdd / 2:.6g}",
              # The OTA model's output has no rails, so an operating point can also
-             # settle with a virtual ground above VGT, every switch on it open and
-             # the output hundreds of volts below VSS (tt sample 63 of make mc).
+             # settle with a virtual ground above VGT or below VSS and the output
+             # hundreds of volts off (four samples of the first make mc run).
              # Starting both virtual grounds at VCM keeps ngspice on the one
              # solution that a real OTA allows.
              f".nodeset v(vg1)={vcm:.6g} v(vg2)={vcm:.6g}"]
@@ -428,9 +429,6 @@ def errors(result, design, label):
             raise MeasureError(f"no {' '.join(error.args[0])} reading") from None
         found[tag] = max(values, key=abs)
     return found
-
-
-GROUND_POINTS = ("dc", "high", "low")
 
 
 def check_grounds(result, label, vcm):

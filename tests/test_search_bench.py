@@ -2,15 +2,12 @@ import math
 import os
 import re
 import shutil
-import subprocess
-import time
 
 import pytest
 
 from mocra import search_bench
-from mocra.bank_bench import read_values
 from mocra.leaf_values import hand_capacitance_ff, hand_resistance_kohm
-from mocra.search_bench import CELLS, CONSTANTS, READINGS_MOST, Result, design_from
+from mocra.search_bench import CONSTANTS, READINGS_MOST, Result, design_from
 from mocra.spice import MeasureError, spice_lines
 
 ROOT = search_bench.ROOT
@@ -382,41 +379,12 @@ def test_the_sources_follow_vdd(vdd):
 
 
 # NGSPICE RUN
-@pytest.fixture(scope="module")
-def netlist(tmp_path_factory):
-    assert shutil.which("signoff"), "signoff must be on PATH to extract the banks"
-    folder = tmp_path_factory.mktemp("extracted")
-    command = ["signoff", "extract", "signoff/trim.toml", *CELLS, "--out", folder / "logs", "--to", folder / "cells"]
-    for attempt in range(2):
-        run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        if run.returncode == 0 and all((folder / "cells" / f"{cell}.spice").exists() for cell in CELLS):
-            break
-        assert attempt == 0, f"signoff extract failed: {run.stdout}{run.stderr}"
-        time.sleep(5)   # a make build may be rewriting the layouts
-    path = folder / "seven.spice"
-    path.write_text("".join((folder / "cells" / f"{cell}.spice").read_text() for cell in CELLS))
-    return path
-
-
-def copied_values(folder):
-    target = folder / "dsm.values"
-    for attempt in range(2):
-        try:
-            shutil.copyfile(search_bench.VALUES, target)
-            design_from(read_values(target), target)
-            return target
-        except (OSError, MeasureError):
-            if attempt:
-                raise
-            time.sleep(5)   # a make build may be rewriting the file
-
-
 # About 13 s of processor time.
-def test_one_search_at_tt_27_c(netlist, tmp_path, capsys):
+def test_one_search_at_tt_27_c(seven_cells, design_values, tmp_path, capsys):
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT must be set"
     assert shutil.which("ngspice"), "ngspice must be on PATH"
-    values = copied_values(tmp_path)
-    exit_code = search_bench.main(["--values", str(values), "--netlist", str(netlist), "--out", str(tmp_path / "run")])
+    exit_code = search_bench.main(["--values", str(design_values), "--netlist", str(seven_cells),
+                                   "--out", str(tmp_path / "run")])
     printed = capsys.readouterr()
     assert exit_code == 0, printed.err
     figures = [float(value) for value in re.findall(r"^rc_error_pct = (\S+)$", printed.out, re.MULTILINE)]

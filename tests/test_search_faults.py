@@ -4,48 +4,13 @@ import re
 import shutil
 import subprocess
 import sys
-import time
 
 import pytest
 
-from mocra.bank_bench import read_values
-from mocra.search_bench import CELLS, ROOT, VALUES, design_from
-from mocra.spice import MeasureError
+from mocra.search_bench import ROOT
 
 FAULTS = ROOT / "tests" / "faults"
 FAULT_CASES = [("search_segment_open.patch", 85.0), ("search_virtual_ground_shorted.patch", 27.0)]
-
-
-# SHARED INPUTS
-@pytest.fixture(scope="module")
-def netlist(tmp_path_factory):
-    assert shutil.which("signoff"), "signoff must be on PATH to extract the banks"
-    folder = tmp_path_factory.mktemp("extracted")
-    command = ["signoff", "extract", "signoff/trim.toml", *CELLS, "--out", folder / "logs", "--to", folder / "cells"]
-    for attempt in range(2):
-        run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        if run.returncode == 0 and all((folder / "cells" / f"{cell}.spice").exists() for cell in CELLS):
-            break
-        assert attempt == 0, f"signoff extract failed: {run.stdout}{run.stderr}"
-        time.sleep(5)   # a make build may be rewriting the layouts
-    path = folder / "seven.spice"
-    path.write_text("".join((folder / "cells" / f"{cell}.spice").read_text() for cell in CELLS))
-    assert path.read_text().index(".subckt trim_in1") < path.read_text().index(".subckt trim_dac1")
-    return path
-
-
-@pytest.fixture(scope="module")
-def values(tmp_path_factory):
-    target = tmp_path_factory.mktemp("values") / "dsm.values"
-    for attempt in range(2):
-        try:
-            shutil.copyfile(VALUES, target)
-            design_from(read_values(target), target)
-            return target
-        except (OSError, MeasureError):
-            if attempt:
-                raise
-            time.sleep(5)   # a make build may be rewriting the file
 
 
 # RUNS OF A COPY
@@ -76,13 +41,13 @@ def errors(folder, values, netlist, temp):
 # FAULTS
 # About 30 s of processor time at 85 C and 13 s at 27 C each.
 @pytest.mark.parametrize("patch, temp", FAULT_CASES)
-def test_a_fault_throws_rin1_c1_far_off(patch, temp, values, netlist, tmp_path):
+def test_a_fault_throws_rin1_c1_far_off(patch, temp, design_values, seven_cells, tmp_path):
     assert (FAULTS / patch).read_text().startswith("Deliberate test bug")
-    rin1 = errors(copy(tmp_path, patch), values, netlist, temp)[0]
+    rin1 = errors(copy(tmp_path, patch), design_values, seven_cells, temp)[0]
     assert abs(rin1) > 10.0
 
 
 @pytest.mark.parametrize("temp", sorted({temp for _, temp in FAULT_CASES}))
-def test_the_unpatched_copy_holds_rin1_c1(temp, values, netlist, tmp_path):
-    rin1 = errors(copy(tmp_path), values, netlist, temp)[0]
+def test_the_unpatched_copy_holds_rin1_c1(temp, design_values, seven_cells, tmp_path):
+    rin1 = errors(copy(tmp_path), design_values, seven_cells, temp)[0]
     assert abs(rin1) <= 3.0

@@ -17,7 +17,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from mocra.leaf_values import RES_TNOM_C, hand_resistance_kohm
-from mocra.spice import MeasureError, library, read_netlist, read_text, run_deck, spice_lines, spice_number
+from mocra.spice import MeasureError, library, read_netlist, read_text, run_deck, signoff_run, spice_lines, spice_number
 
 ROOT = Path(__file__).resolve().parents[1]
 VALUES = ROOT / "build" / "design" / "dsm.values"
@@ -328,15 +328,6 @@ def run(banks, netlist, header, vdd, temp_c, folder, typical=False):
     return results
 
 
-def number(environment, name):
-    try:
-        return float(environment[name])
-    except KeyError as error:
-        raise MeasureError(f"signoff left {name} unset") from error
-    except ValueError as error:
-        raise MeasureError(f"{name} is no number: {environment[name]!r}") from error
-
-
 def main(argv=None, environment=None):
     environment = os.environ if environment is None else environment
     parser = argparse.ArgumentParser(prog="python3 -m mocra.bank_bench",
@@ -351,16 +342,10 @@ def main(argv=None, environment=None):
         if environment.get("SIGNOFF_DIR"):
             if args.netlist or args.out:
                 raise MeasureError("--netlist and --out are signoff's own under a signoff bench")
-            for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
-                if not environment.get(name):
-                    raise MeasureError(f"signoff left {name} unset")
-            header = f".include \"{environment['SIGNOFF_HEADER']}\""
-            vdd, temp_c = number(environment, "SIGNOFF_VDD"), number(environment, "SIGNOFF_TEMP")
-            netlist, folder = Path(environment["SIGNOFF_NETLIST"]), Path(environment["SIGNOFF_DIR"])
-            where = f"{environment['SIGNOFF_CORNER']}, {temp_c:g} C"
-            typical = (environment.get("SIGNOFF_PROCESS") == "tt" and temp_c == 27.0
-                       and environment.get("SIGNOFF_RES", "typ") in ("typ", "nom")
-                       and environment.get("SIGNOFF_CAP", "typ") in ("typ", "nom"))
+            handed = signoff_run(environment)
+            header, vdd, temp_c, netlist, folder = (handed.header, handed.vdd, handed.temp_c, handed.netlist,
+                                                    handed.folder)
+            where, typical = handed.where, handed.typical
         else:
             if not environment.get("PDK_ROOT"):
                 raise MeasureError("PDK_ROOT is not set")

@@ -22,12 +22,11 @@ import math
 import os
 import re
 import sys
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
 from mocra.bank_bench import read_values
-from mocra.spice import MeasureError, library, read_netlist, read_text, run_deck, spice_lines
+from mocra.spice import MeasureError, library, read_netlist, read_text, run_deck, signoff_run, spice_lines
 
 ROOT = Path(__file__).resolve().parents[1]
 VALUES = ROOT / "build" / "design" / "dsm.values"
@@ -611,15 +610,6 @@ def mismatch_on(header):
     return switches[0] == "1"
 
 
-def environment_number(environment, name):
-    try:
-        return float(environment[name])
-    except KeyError:
-        raise MeasureError(f"signoff left {name} unset") from None
-    except ValueError:
-        raise MeasureError(f"{name} is no number: {environment[name]!r}") from None
-
-
 def main(argv=None, environment=None):
     environment = os.environ if environment is None else environment
     parser = argparse.ArgumentParser(prog="python3 -m mocra.search_bench",
@@ -636,16 +626,10 @@ def main(argv=None, environment=None):
         if environment.get("SIGNOFF_DIR"):
             if args.netlist or args.out:
                 raise MeasureError("--netlist and --out are signoff's own under a signoff bench")
-            for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
-                if not environment.get(name):
-                    raise MeasureError(f"signoff left {name} unset")
-            header = f".include \"{environment['SIGNOFF_HEADER']}\""
-            vdd, temp_c = environment_number(environment, "SIGNOFF_VDD"), environment_number(environment, "SIGNOFF_TEMP")
-            netlist, folder = Path(environment["SIGNOFF_NETLIST"]), Path(environment["SIGNOFF_DIR"])
-            where = f"{environment['SIGNOFF_CORNER']}, {temp_c:g} C"
-            typical = (environment.get("SIGNOFF_PROCESS") == "tt" and temp_c == 27.0
-                       and environment.get("SIGNOFF_RES", "typ") in ("typ", "nom")
-                       and environment.get("SIGNOFF_CAP", "typ") in ("typ", "nom"))
+            handed = signoff_run(environment)
+            header, vdd, temp_c, netlist, folder = (handed.header, handed.vdd, handed.temp_c, handed.netlist,
+                                                    handed.folder)
+            where, typical = handed.where, handed.typical
             if mismatch_on(read_text(environment["SIGNOFF_HEADER"], "header")):
                 where += f", mismatch seed {environment.get('SIGNOFF_SEED', '-')}"
                 typical = False

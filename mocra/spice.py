@@ -1,6 +1,7 @@
 import ast
 import re
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 RUN_TIMEOUT_S = 300
@@ -143,3 +144,38 @@ def run_deck(folder, deck, timeout=RUN_TIMEOUT_S):
     if result.returncode != 0:
         raise MeasureError(f"ngspice exited with {result.returncode}, see {folder}/ngspice.log")
     check_log((folder / "ngspice.log").read_text(errors="replace"))
+
+
+# SIGNOFF COMMAND BENCHES
+@dataclass(frozen=True)
+class SignoffRun:
+    header: str        # the line that includes signoff's models and options
+    vdd: float
+    temp_c: float
+    netlist: Path      # the extracted cells
+    folder: Path       # the run's own folder
+    where: str         # corner and temperature, for the report lines
+    typical: bool      # tt with res and cap nominal at 27 C
+
+
+def signoff_number(environment, name):
+    try:
+        return float(environment[name])
+    except KeyError as error:
+        raise MeasureError(f"signoff left {name} unset") from error
+    except ValueError as error:
+        raise MeasureError(f"{name} is no number: {environment[name]!r}") from error
+
+
+def signoff_run(environment):
+    """The run that a signoff command bench is handed in its SIGNOFF_ variables."""
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_DIR"):
+        if not environment.get(name):
+            raise MeasureError(f"signoff left {name} unset")
+    vdd, temp_c = signoff_number(environment, "SIGNOFF_VDD"), signoff_number(environment, "SIGNOFF_TEMP")
+    typical = (environment.get("SIGNOFF_PROCESS") == "tt" and temp_c == 27.0
+               and environment.get("SIGNOFF_RES", "typ") in ("typ", "nom")
+               and environment.get("SIGNOFF_CAP", "typ") in ("typ", "nom"))
+    return SignoffRun(f".include \"{environment['SIGNOFF_HEADER']}\"", vdd, temp_c,
+                      Path(environment["SIGNOFF_NETLIST"]), Path(environment["SIGNOFF_DIR"]),
+                      f"{environment['SIGNOFF_CORNER']}, {temp_c:g} C", typical)

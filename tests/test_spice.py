@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from mocra import spice
@@ -66,3 +68,39 @@ def test_a_size_with_a_unit_suffix_is_read():
     assert spice.spice_number("0.5") == 0.5
     with pytest.raises(MeasureError):
         spice.spice_number("w")
+
+
+# SIGNOFF COMMAND BENCHES
+HANDED = {"SIGNOFF_HEADER": "/run/header.spice", "SIGNOFF_NETLIST": "/run/cells.spice", "SIGNOFF_CORNER": "ss",
+          "SIGNOFF_DIR": "/run", "SIGNOFF_VDD": "1.08", "SIGNOFF_TEMP": "-40", "SIGNOFF_PROCESS": "ss",
+          "SIGNOFF_RES": "high", "SIGNOFF_CAP": "high"}
+
+
+def test_a_signoff_run_is_read_from_its_variables():
+    run = spice.signoff_run(HANDED)
+    assert run.header == '.include "/run/header.spice"'
+    assert (run.vdd, run.temp_c) == (1.08, -40.0)
+    assert (run.netlist, run.folder) == (Path("/run/cells.spice"), Path("/run"))
+    assert run.where == "ss, -40 C" and not run.typical
+
+
+@pytest.mark.parametrize("change, typical", [
+    ({"SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "27", "SIGNOFF_RES": "nom", "SIGNOFF_CAP": "typ"}, True),
+    ({"SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "27.5", "SIGNOFF_RES": "nom", "SIGNOFF_CAP": "nom"}, False),
+    ({"SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "27", "SIGNOFF_RES": "nom", "SIGNOFF_CAP": "low"}, False),
+    ({"SIGNOFF_PROCESS": "ff", "SIGNOFF_TEMP": "27", "SIGNOFF_RES": "nom", "SIGNOFF_CAP": "nom"}, False),
+])
+def test_only_tt_at_27_c_with_nominal_passives_is_typical(change, typical):
+    assert spice.signoff_run(HANDED | change).typical is typical
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("SIGNOFF_HEADER", None, "signoff left SIGNOFF_HEADER unset"), ("SIGNOFF_DIR", "", "signoff left SIGNOFF_DIR unset"),
+    ("SIGNOFF_VDD", None, "signoff left SIGNOFF_VDD unset"), ("SIGNOFF_TEMP", "cold", "SIGNOFF_TEMP is no number"),
+])
+def test_a_missing_or_garbled_variable_fails(name, value, message):
+    environment = {key: text for key, text in HANDED.items() if key != name}
+    if value is not None:
+        environment[name] = value
+    with pytest.raises(MeasureError, match=message):
+        spice.signoff_run(environment)

@@ -6,7 +6,7 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 STAGE = /usr/bin/time -f "stage $(1): wall %e s, cpu %U s user %S s system, peak %M kB"
 
-.PHONY: all build check requirements test signoff run-tests run-signoff pending misses values char arrays-all reader run-reader ring-check bank-check tiles area run-area loop-doc loop-spice spreads mc crossings clean
+.PHONY: all build check requirements test signoff run-tests run-signoff run-devices pending misses values char arrays-all reader run-reader ring-check bank-check tiles area run-area loop-doc loop-spice spreads mc crossings switch-ron clean
 
 all: build
 
@@ -35,6 +35,13 @@ run-tests:
 run-signoff:
 	$(call STAGE,signoff arrays) signoff run signoff/arrays.toml
 	$(call STAGE,signoff trim) signoff run signoff/trim.toml
+
+# DEVICES
+# Every schematic and every netlist that signoff extracted holds only the
+# specification's devices, each MOS at L 0.35 um or more.
+run-devices:
+	$(call STAGE,devices) $(PYTHON) -m mocra.device_check netlist cells \
+		--extracted build/signoff/arrays/netlists --extracted build/signoff/trim/netlists
 
 # LAYOUT READER AND AREA REPORT
 reader: requirements build
@@ -69,6 +76,7 @@ check:
 	$(call STAGE,requirements) $(MAKE) --no-print-directory requirements
 	$(MAKE) --no-print-directory build
 	$(MAKE) --no-print-directory run-signoff
+	$(MAKE) --no-print-directory run-devices
 	$(MAKE) --no-print-directory run-reader
 	$(MAKE) --no-print-directory run-area
 	$(MAKE) --no-print-directory pending
@@ -95,6 +103,15 @@ spreads: requirements
 	$(call STAGE,spreads) tclsh design/spreads_gen.tcl
 	tclsh design/export.tcl > build/design/dsm.values
 	$(PYTHON) -m mocra.unit_mismatch --banks
+
+# TRIM SWITCH ON-RESISTANCE
+# The run behind ron_ohm_um in design/banks.tcl, at tt, 27 C.
+switch-ron:
+	@mkdir -p build/switch_ron
+	cp benches/trim/switch_ron.sp build/switch_ron/
+	echo '.lib "$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice" tt' > build/switch_ron/corner.spice
+	cd build/switch_ron && ngspice -b switch_ron.sp > switch_ron.log 2>&1
+	@grep '^ron_ohm_um' build/switch_ron/switch_ron.log
 
 # TRIM SEARCH OUTSIDE CI
 # SAMPLES mismatch samples of the search at every corner of the mc row, and

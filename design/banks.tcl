@@ -11,18 +11,20 @@ source [file join [file dirname [info script]] spreads.tcl]
 namespace eval banks {
     # BANKS
     # name, resistor of design/dsm.tcl, resistor width (um), switch width (um)
-    # The widths are the least of the kit's drawn widths at which the 99th
-    # percentile of 4000 banks with segment mismatch stays within 2.5 %, the
-    # 3 % window less the search's and the switches' shares; the worst of
-    # the 4000 does not (docs/trim_bank.md).
+    # The resistor widths are the least of the kit's drawn widths at which the
+    # 99th percentile of 4000 banks with segment mismatch stays within 2.5 %;
+    # the worst of the 4000 does not (docs/trim_bank.md). The DAC banks'
+    # switches hold the pulse excess under 0.12 % at the lowest VGT, the ff,
+    # 85 C, 1.08 V crossing included, and the others keep every closed switch
+    # under 1 kOhm at the rc corners.
     variable table {
         trim_in1  rin1  0.69 4.0
-        trim_dac1 rdac1 0.69 12.0
-        trim_2    r2    0.35 2.0
+        trim_dac1 rdac1 0.69 20.0
+        trim_2    r2    0.35 4.0
         trim_dac2 rdac2 0.35 8.0
     }
     variable bits 5
-    variable switch_l 0.15        ;# um
+    variable switch_l 0.35        ;# um, the least that the specification allows
 
     # RESISTOR AT TT, 27 C
     # sky130_fd_pr__res_xhigh_po__base in the kit's combined library, the
@@ -42,11 +44,12 @@ namespace eval banks {
     variable temp 27.0
 
     # SWITCH
-    # On-resistance times width of an nfet_01v8_lvt of L 0.15 um at tt, 27 C,
+    # On-resistance times width of an nfet_01v8_lvt of L 0.35 um at tt, 27 C,
     # gate at 1.65 V (VDD + 0.45 V), source at 0.30 V (VCM), body at 0 V,
-    # 1 mV across: 216.7 Ohm at W 4 um from ngspice. Each segment is drawn
+    # 1 mV across, at W 8 um (benches/trim/switch_ron.sp, make switch-ron);
+    # W 4 um and W 20 um give 2.7 % more and 0.3 % less. Each segment is drawn
     # that much longer, so that its step is its LSB weight.
-    variable ron_ohm_um 866.8
+    variable ron_ohm_um 1900.2
 
     # LAYOUT
     # Drawn body lengths are rounded to the 0.005 um grid. Magic extracts a

@@ -28,7 +28,8 @@ foreach name [banks::names] {
         bank_${name}_switch_l_um $banks::switch_l bank_${name}_value_ohm [banks::value $name] \
         bank_${name}_fixed_ohm [banks::fixed_ohm $name] bank_${name}_lsb_ohm [banks::lsb_ohm $name] \
         bank_${name}_quantisation [banks::worst_quantisation $name] bank_${name}_switch_ohm [banks::switch_ohm $name] \
-        bank_${name}_nominal_code [banks::nominal_code $name] bank_${name}_devices [banks::devices $name]
+        bank_${name}_nominal_code [banks::nominal_code $name] bank_${name}_devices [banks::devices $name] \
+        bank_${name}_p_min [banks::spread $name p_min] bank_${name}_p_max [banks::spread $name p_max]
     foreach part [banks::parts $name] {
         lassign $part label weight ohm length
         lappend values bank_${name}_${label}_weight $weight bank_${name}_${label}_length_um $length \

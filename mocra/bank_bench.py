@@ -3,10 +3,10 @@ netlist, at all 32 codes, with the virtual-ground end held at VCM.
 
 Three operating points a code: the far end 10 mV above VCM (the AC reading),
 at VDD and at VSS (the pulse drive of a DAC bank). Each gate of a closed
-switch sits at VGT, taken at VDD + 0.35 V, 0.1 V under the plan's VDD +
-0.45 V for the pump's regulation and ripple until the trim_gate bench
-measures them. The deck is ngspice's; this module writes it, reads the
-node voltages that it echoes and prints the figures.
+switch sits at the lowest VGT that the trim_gate rows allow at the
+transistor corner, VDD + 0.40 V at tt and ss and VDD + 0.25 V at ff, until
+the trim_gate bench measures the pump. The deck is ngspice's; this module
+writes it, reads the node voltages that it echoes and prints the figures.
 """
 import argparse
 import math
@@ -28,7 +28,7 @@ NODES = ("far", "n1", "n2", "n3", "n4", "n5", "vg")
 DRIVES = ("ac", "high", "low")
 CODES = 32
 AC_STEP_V = 0.01
-VGT_OVER_VDD_V = 0.35
+VGT_OVER_VDD_V = {"tt": 0.40, "ss": 0.40, "ff": 0.25}   # by transistor corner
 VCM_OF_VDD = 0.25
 OPEN_RATIO = 0.999   # a closed pair at this share of its open segment is an open switch
 OPEN_SWITCH_OHM = 1e12
@@ -94,9 +94,15 @@ def banks_from(values, path=VALUES):
 
 
 # DECK
-def deck_text(banks, header, netlist, vdd, temp_c):
+def gate_level(process, vdd):
+    if process not in VGT_OVER_VDD_V:
+        raise MeasureError(f"no VGT level for the transistor corner {process!r}, only for "
+                           + ", ".join(VGT_OVER_VDD_V))
+    return vdd + VGT_OVER_VDD_V[process]
+
+
+def deck_text(banks, header, netlist, vdd, temp_c, vgt):
     vcm = VCM_OF_VDD * vdd
-    vgt = vdd + VGT_OVER_VDD_V
     drive = {"ac": vcm + AC_STEP_V, "high": vdd, "low": 0.0}
     lines = [f"bank bench at {temp_c:g} C, VDD {vdd:g} V, VCM {vcm:g} V, VGT {vgt:g} V",
              header.rstrip(), f".include \"{netlist}\"", f".temp {temp_c:g}"]
@@ -301,7 +307,7 @@ def netlist_cells(text):
     return {line.split()[1] for line in spice_lines(text) if line.lower().startswith(".subckt") and len(line.split()) > 1}
 
 
-def run(banks, netlist, header, vdd, temp_c, folder, typical=False):
+def run(banks, netlist, header, vdd, temp_c, folder, process, typical=False):
     netlist = Path(netlist)
     text = read_netlist(netlist)
     cells = netlist_cells(text)
@@ -311,7 +317,7 @@ def run(banks, netlist, header, vdd, temp_c, folder, typical=False):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "points.txt").unlink(missing_ok=True)
-    (folder / "bank.sp").write_text(deck_text(banks, header, netlist.resolve(), vdd, temp_c))
+    (folder / "bank.sp").write_text(deck_text(banks, header, netlist.resolve(), vdd, temp_c, gate_level(process, vdd)))
     run_deck(folder, "bank.sp")
     path = folder / "points.txt"
     if not path.exists():
@@ -345,7 +351,7 @@ def main(argv=None, environment=None):
             handed = signoff_run(environment)
             header, vdd, temp_c, netlist, folder = (handed.header, handed.vdd, handed.temp_c, handed.netlist,
                                                     handed.folder)
-            where, typical = handed.where, handed.typical
+            where, typical, process = handed.where, handed.typical, handed.process
         else:
             if not environment.get("PDK_ROOT"):
                 raise MeasureError("PDK_ROOT is not set")
@@ -356,8 +362,9 @@ def main(argv=None, environment=None):
             netlist = args.netlist
             folder = args.out or OUT
             where = "tt, 27 C"
-            typical = True
-        results = run(banks, netlist, header, vdd, temp_c, folder, typical)
+            typical, process = True, "tt"
+        where = f"{where}, VGT {gate_level(process, vdd):.3g} V"
+        results = run(banks, netlist, header, vdd, temp_c, folder, process, typical)
     except MeasureError as error:
         print(f"bank_bench: {error}", file=sys.stderr)
         return 1

@@ -156,6 +156,7 @@ class SignoffRun:
     folder: Path       # the run's own folder
     where: str         # corner and temperature, for the report lines
     typical: bool      # tt with res and cap nominal at 27 C
+    process: str       # the transistor corner, tt, ss or ff
 
 
 def signoff_number(environment, name):
@@ -169,7 +170,7 @@ def signoff_number(environment, name):
 
 def signoff_run(environment):
     """The run that a signoff command bench is handed in its SIGNOFF_ variables."""
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_DIR"):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_PROCESS"):
         if not environment.get(name):
             raise MeasureError(f"signoff left {name} unset")
     vdd, temp_c = signoff_number(environment, "SIGNOFF_VDD"), signoff_number(environment, "SIGNOFF_TEMP")
@@ -178,4 +179,4 @@ def signoff_run(environment):
                and environment.get("SIGNOFF_CAP", "typ") in ("typ", "nom"))
     return SignoffRun(f".include \"{environment['SIGNOFF_HEADER']}\"", vdd, temp_c,
                       Path(environment["SIGNOFF_NETLIST"]), Path(environment["SIGNOFF_DIR"]),
-                      f"{environment['SIGNOFF_CORNER']}, {temp_c:g} C", typical)
+                      f"{environment['SIGNOFF_CORNER']}, {temp_c:g} C", typical, environment["SIGNOFF_PROCESS"])

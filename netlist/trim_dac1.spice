@@ -2,15 +2,15 @@
 * segments of 16 to 1 LSB from FAR to VG, each segment shorted by an nfet_01v8_lvt
 * when its bit is high. Written by design/schematics.tcl from design/banks.tcl; do not edit.
 .subckt trim_dac1 FAR VG B0 B1 B2 B3 B4 VSS
-XRF FAR N1 VSS sky130_fd_pr__res_xhigh_po_0p69 l=67.525
-XRS16 N1 N2 VSS sky130_fd_pr__res_xhigh_po_0p69 l=48.835
-XM4 N1 B4 N2 VSS sky130_fd_pr__nfet_01v8_lvt w=12.0 l=0.15
-XRS8 N2 N3 VSS sky130_fd_pr__res_xhigh_po_0p69 l=24.430
-XM3 N2 B3 N3 VSS sky130_fd_pr__nfet_01v8_lvt w=12.0 l=0.15
-XRS4 N3 N4 VSS sky130_fd_pr__res_xhigh_po_0p69 l=12.225
-XM2 N3 B2 N4 VSS sky130_fd_pr__nfet_01v8_lvt w=12.0 l=0.15
-XRS2 N4 N5 VSS sky130_fd_pr__res_xhigh_po_0p69 l=6.125
-XM1 N4 B1 N5 VSS sky130_fd_pr__nfet_01v8_lvt w=12.0 l=0.15
-XRS1 N5 VG VSS sky130_fd_pr__res_xhigh_po_0p69 l=3.075
-XM0 N5 B0 VG VSS sky130_fd_pr__nfet_01v8_lvt w=12.0 l=0.15
+XRF FAR N1 VSS sky130_fd_pr__res_xhigh_po_0p69 l=67.490
+XRS16 N1 N2 VSS sky130_fd_pr__res_xhigh_po_0p69 l=48.840
+XM4 N1 B4 N2 VSS sky130_fd_pr__nfet_01v8_lvt w=20.0 l=0.35
+XRS8 N2 N3 VSS sky130_fd_pr__res_xhigh_po_0p69 l=24.435
+XM3 N2 B3 N3 VSS sky130_fd_pr__nfet_01v8_lvt w=20.0 l=0.35
+XRS4 N3 N4 VSS sky130_fd_pr__res_xhigh_po_0p69 l=12.235
+XM2 N3 B2 N4 VSS sky130_fd_pr__nfet_01v8_lvt w=20.0 l=0.35
+XRS2 N4 N5 VSS sky130_fd_pr__res_xhigh_po_0p69 l=6.130
+XM1 N4 B1 N5 VSS sky130_fd_pr__nfet_01v8_lvt w=20.0 l=0.35
+XRS1 N5 VG VSS sky130_fd_pr__res_xhigh_po_0p69 l=3.080
+XM0 N5 B0 VG VSS sky130_fd_pr__nfet_01v8_lvt w=20.0 l=0.35
 .ends trim_dac1

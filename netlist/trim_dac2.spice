@@ -2,15 +2,15 @@
 * segments of 16 to 1 LSB from FAR to VG, each segment shorted by an nfet_01v8_lvt
 * when its bit is high. Written by design/schematics.tcl from design/banks.tcl; do not edit.
 .subckt trim_dac2 FAR VG B0 B1 B2 B3 B4 VSS
-XRF FAR N1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=174.955
-XRS16 N1 N2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=125.510
-XM4 N1 B4 N2 VSS sky130_fd_pr__nfet_01v8_lvt w=8.0 l=0.15
-XRS8 N2 N3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=62.775
-XM3 N2 B3 N3 VSS sky130_fd_pr__nfet_01v8_lvt w=8.0 l=0.15
-XRS4 N3 N4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=31.410
-XM2 N3 B2 N4 VSS sky130_fd_pr__nfet_01v8_lvt w=8.0 l=0.15
-XRS2 N4 N5 VSS sky130_fd_pr__res_xhigh_po_0p35 l=15.725
-XM1 N4 B1 N5 VSS sky130_fd_pr__nfet_01v8_lvt w=8.0 l=0.15
-XRS1 N5 VG VSS sky130_fd_pr__res_xhigh_po_0p35 l=7.885
-XM0 N5 B0 VG VSS sky130_fd_pr__nfet_01v8_lvt w=8.0 l=0.15
+XRF FAR N1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=174.865
+XRS16 N1 N2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=125.525
+XM4 N1 B4 N2 VSS sky130_fd_pr__nfet_01v8_lvt w=8.0 l=0.35
+XRS8 N2 N3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=62.795
+XM3 N2 B3 N3 VSS sky130_fd_pr__nfet_01v8_lvt w=8.0 l=0.35
+XRS4 N3 N4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=31.430
+XM2 N3 B2 N4 VSS sky130_fd_pr__nfet_01v8_lvt w=8.0 l=0.35
+XRS2 N4 N5 VSS sky130_fd_pr__res_xhigh_po_0p35 l=15.745
+XM1 N4 B1 N5 VSS sky130_fd_pr__nfet_01v8_lvt w=8.0 l=0.35
+XRS1 N5 VG VSS sky130_fd_pr__res_xhigh_po_0p35 l=7.905
+XM0 N5 B0 VG VSS sky130_fd_pr__nfet_01v8_lvt w=8.0 l=0.35
 .ends trim_dac2

@@ -16,8 +16,9 @@ namespace eval mocra {
     # 0.325 um of space beside the poly, viali 0.09 um in from the sides and
     # 0.28 um in from the ends of each head
     variable bank_device {head 2160 margin_y 420 margin_x 325 via_x 90 via_y 280}
-    # switch row: contact pitch, contact, gate length, landing pads
-    variable bank_switch {pitch 600 gap 1000 land 400 pad 400 via 260 line 380 gate_pad 330 pin_drop 1300}
+    # switch row: least contact pitch, contact and its space to both gates,
+    # landing pads; the pitch grows with the gate length
+    variable bank_switch {pitch 600 contact_gates 320 gap 1000 land 400 pad 400 via 260 line 380 gate_pad 330 pin_drop 1300}
 }
 
 # DEVICE CELL
@@ -125,13 +126,17 @@ proc mocra::bank_plan {name w_um switch_w_um switch_l_um parts} {
         set y [expr {$y + [lindex [device_size $w $body] 1]}]
     }
 
-    # switch contacts: VG under the stacked column's middle, then one pitch
-    # to the left for each node up the chain
-    set pitch_s [dict get $bank_switch pitch]
+    # switch contacts: the far node five least pitches left of the stacked
+    # column's middle, then one pitch to the right for each node down the
+    # chain, so that a longer gate widens the row to the right, over the
+    # stacked column, and not past the fixed part
+    set least_pitch [dict get $bank_switch pitch]
+    set pitch_s [expr {max($least_pitch, $sl + [dict get $bank_switch contact_gates])}]
+    set pitch_s [expr {10 * (($pitch_s + 9) / 10)}]
     set centre2 [expr {([lindex $poly_x0 2] + [lindex $poly_x1 2]) / 2}]
     set contact_x {}
     for {set k 0} {$k < 6} {incr k} {
-        lappend contact_x [expr {$centre2 - (5 - $k) * $pitch_s}]
+        lappend contact_x [expr {$centre2 - 5 * $least_pitch + $k * $pitch_s}]
     }
     set pad [dict get $bank_switch pad]
     set half_pad [expr {$pad / 2}]
@@ -168,10 +173,13 @@ proc mocra::bank_plan {name w_um switch_w_um switch_l_um parts} {
         lappend shapes [rect metal1 [expr {min($xk - $half_pad, [lindex $poly_x0 2])}] $jy0 [lindex $poly_x1 2] $jy1]
         lappend origins [list $xk [expr {($jy0 + $jy1) / 2}]]
     }
-    # VG: the 1 LSB segment's bottom head
+    # VG: the 1 LSB segment's bottom head, bridged to its line
     lassign [dict get $placed s1] - y1 body1
     lassign [lindex [head_boxes $y1 $body1] 0] vy0 vy1
-    lappend origins [list [lindex $contact_x 5] [expr {($vy0 + $vy1) / 2}]]
+    set x5 [lindex $contact_x 5]
+    lappend shapes [rect metal1 [expr {min($x5 - $half_pad, [lindex $poly_x0 2])}] $vy0 \
+        [expr {max($x5 + $half_pad, [lindex $poly_x1 2])}] $vy1]
+    lappend origins [list $x5 [expr {($vy0 + $vy1) / 2}]]
 
     # switch row below the columns
     set gap [dict get $bank_switch gap]

@@ -253,9 +253,20 @@ def deck_states(text):
     return states
 
 
-@pytest.mark.parametrize("vdd", [1.08, 1.2, 1.32])
-def test_the_deck_holds_every_code_and_drive(vdd):
-    text = bank_bench.deck_text(BANKS, "* no models", "/run/cells.spice", vdd, 27.0)
+@pytest.mark.parametrize("process, vdd, vgt", [("tt", 1.2, 1.6), ("ss", 1.08, 1.48), ("ff", 1.32, 1.57), ("ff", 1.08, 1.33)])
+def test_the_gates_sit_at_the_lowest_vgt_of_the_corner(process, vdd, vgt):
+    assert bank_bench.gate_level(process, vdd) == pytest.approx(vgt)
+
+
+@pytest.mark.parametrize("process", ["sf", "FF", "", "nokit"])
+def test_a_corner_without_a_vgt_level_fails(process):
+    with pytest.raises(MeasureError, match="no VGT level"):
+        bank_bench.gate_level(process, 1.2)
+
+
+@pytest.mark.parametrize("vdd, vgt", [(1.08, 1.48), (1.2, 1.6), (1.32, 1.57)])
+def test_the_deck_holds_every_code_and_drive(vdd, vgt):
+    text = bank_bench.deck_text(BANKS, "* no models", "/run/cells.spice", vdd, 27.0, vgt)
     assert "set num_threads=1" in text.splitlines()
     states = deck_states(text)
     assert len(states) == 96
@@ -267,7 +278,7 @@ def test_the_deck_holds_every_code_and_drive(vdd):
             assert state[f"vvg_{bank.name}"] == pytest.approx(vcm)
             assert state[f"vfar_{bank.name}"] == pytest.approx(far[drive])
             for bit in range(5):
-                assert state[f"vb{bit}_{bank.name}"] == pytest.approx(vdd + 0.35 if code >> bit & 1 else 0.0)
+                assert state[f"vb{bit}_{bank.name}"] == pytest.approx(vgt if code >> bit & 1 else 0.0)
 
 
 # NGSPICE RUN
@@ -280,7 +291,7 @@ def fake_netlist(names):
     for name in names:
         cards.append(f".subckt {name} FAR VG B0 B1 B2 B3 B4 VSS")
         cards += [f"R{index} {nets[index]} {nets[index + 1]} {ohm:g}" for index, ohm in enumerate(RUN_PARTS_OHM)]
-        cards += [f"XM{bit} {nets[5 - bit]} B{bit} {nets[6 - bit]} VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15"
+        cards += [f"XM{bit} {nets[5 - bit]} B{bit} {nets[6 - bit]} VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35"
                   for bit in range(5)]
         cards.append(f".ends {name}")
     return "\n".join(cards) + "\n"
@@ -296,8 +307,9 @@ def pdk_root():
 def test_resistors_and_switches_read_back_through_ngspice(tmp_path):
     header = f'.lib "{library(pdk_root())}" tt'
     (tmp_path / "banks.spice").write_text(fake_netlist(bank.name for bank in BANKS))
-    results = bank_bench.run(BANKS, tmp_path / "banks.spice", header, VDD, 27.0, tmp_path / "run")
+    results = bank_bench.run(BANKS, tmp_path / "banks.spice", header, VDD, 27.0, tmp_path / "run", "tt")
     assert (tmp_path / "run" / "bank_table.txt").exists()
+    assert (tmp_path / "run" / "bank.sp").read_text().splitlines()[0].endswith(f"VGT {VDD + 0.4:g} V")
 
     # Every switch sits near VCM at the AC reading, so the largest of them stands for all five at code 31.
     switch = 1000 * results["trim_in1"].switch_max_kohm

@@ -15,7 +15,7 @@ EXTRACTED = ROOT / "build" / "extracted" / "trim_in1.spice"
 NETLIST = """* two banks and a switch
 .subckt bank_a FAR VG B0 VSS
 X0 FAR n1 VSS sky130_fd_pr__res_xhigh_po_0p69 l=20.16
-X1 n1 B0 VG VSS sky130_fd_pr__nfet_01v8_lvt ad=0.9 pd=4.45 as=0.9 ps=4.45 w=4 l=0.15
+X1 n1 B0 VG VSS sky130_fd_pr__nfet_01v8_lvt ad=0.9 pd=4.45 as=0.9 ps=4.45 w=4 l=0.35
 X2 n1 VG VSS sky130_fd_pr__res_xhigh_po_0p35
 + l=5.04
 .ends bank_a
@@ -23,7 +23,7 @@ X2 n1 VG VSS sky130_fd_pr__res_xhigh_po_0p35
 X0 FAR VG VSS sky130_fd_pr__res_xhigh_po_0p69 l=100
 .ends bank_b
 .subckt switch_only D G S VSS
-X0 D G S VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
+X0 D G S VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35
 .ends switch_only
 """
 HAND_OHM = {

@@ -82,6 +82,7 @@ def test_a_signoff_run_is_read_from_its_variables():
     assert (run.vdd, run.temp_c) == (1.08, -40.0)
     assert (run.netlist, run.folder) == (Path("/run/cells.spice"), Path("/run"))
     assert run.where == "ss, -40 C" and not run.typical
+    assert run.process == "ss"
 
 
 @pytest.mark.parametrize("change, typical", [
@@ -97,6 +98,7 @@ def test_only_tt_at_27_c_with_nominal_passives_is_typical(change, typical):
 @pytest.mark.parametrize("name, value, message", [
     ("SIGNOFF_HEADER", None, "signoff left SIGNOFF_HEADER unset"), ("SIGNOFF_DIR", "", "signoff left SIGNOFF_DIR unset"),
     ("SIGNOFF_VDD", None, "signoff left SIGNOFF_VDD unset"), ("SIGNOFF_TEMP", "cold", "SIGNOFF_TEMP is no number"),
+    ("SIGNOFF_PROCESS", None, "signoff left SIGNOFF_PROCESS unset"),
 ])
 def test_a_missing_or_garbled_variable_fails(name, value, message):
     environment = {key: text for key, text in HANDED.items() if key != name}

@@ -53,6 +53,15 @@ foreach name [banks::names] {
         set wrong
     } -result {}
 
+    test $name-switches "five switch gates, each of the table's width and of L 0.35 um" -body {
+        set gates [mag_rects [file join $::mocra_out mag $name.mag] nmoslvt]
+        set sizes [lsort -unique [lmap gate $gates {
+            lassign $gate x0 y0 x1 y1
+            list [expr {($x1 - $x0) * 5}] [expr {($y1 - $y0) * 5}]
+        }]]
+        list [llength $gates] $sizes
+    } -result [list 5 [list [list 350 [mocra::nm [banks::switch_w $name]]]]]
+
     test $name-place "the placement file lists the six parts, far end first" -body {
         set labels {}
         foreach line [split [read_text [file join $::mocra_out place $name.place]] \n] {
@@ -112,21 +121,21 @@ test banks-unknown "an unknown bank is refused by name" -body {
 
 # REFUSALS
 test bank-five-parts "a bank without its fixed part and five segments is refused" -body {
-    mocra::bank trim_short 0.69 4.0 0.15 [lrange [banks::parts trim_in1] 0 4] -out $::mocra_out
+    mocra::bank trim_short 0.69 4.0 0.35 [lrange [banks::parts trim_in1] 0 4] -out $::mocra_out
 } -returnCodes error -match glob -result "*needs a fixed part and five segments*"
 
 test bank-option "an unknown option is named" -body {
-    mocra::bank trim_other 0.69 4.0 0.15 [banks::parts trim_in1] -rows 2
+    mocra::bank trim_other 0.69 4.0 0.35 [banks::parts trim_in1] -rows 2
 } -returnCodes error -result "mocra::bank: unknown option '-rows'; the options are -out"
 
 test bank-off-grid "a length off the 5 nm grid is refused" -body {
     set parts [banks::parts trim_in1]
     lset parts 1 3 48.8812
-    mocra::bank trim_grid 0.69 4.0 0.15 $parts -out $::mocra_out
+    mocra::bank trim_grid 0.69 4.0 0.35 $parts -out $::mocra_out
 } -returnCodes error -match glob -result "*off the 0.005 um grid*"
 
 test bank-leaf-name "a bank may not take a leaf's name" -body {
-    mocra::bank res_unit 0.69 4.0 0.15 [banks::parts trim_in1] -out $::mocra_out
+    mocra::bank res_unit 0.69 4.0 0.35 [banks::parts trim_in1] -out $::mocra_out
 } -returnCodes error -match glob -result "*res_unit*"
 
 cleanupTests

@@ -22,7 +22,7 @@ import math
 import os
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from mocra.bank_bench import read_values
@@ -38,7 +38,7 @@ NAMES = {"in1": "Rin1 C1", "dac1": "Rdac1 C1", "2": "R2 C2", "dac2": "Rdac2 C2"}
 
 # TEST MODE
 VCM_OF_VDD = 0.25
-VGT_OVER_VDD_V = 0.45      # the level the pump holds
+VGT_OVER_VDD_V = 0.45      # the plan's pump level, VDD + 0.45 V
 FREQUENCIES_HZ = (100e3, 300e3)
 DC_STEP_V = 0.01
 EDGE_S = 2e-9
@@ -235,9 +235,23 @@ def search_lines(design, plan, vgt, vdd, ota_a):
 
 
 def reading(kind, design, plan, vdd, ota_a):
+    # Both virtual grounds are echoed at the reading's own operating point, so
+    # that a point which the OTA model allows and a real OTA does not voids the
+    # run instead of printing a reading. An op after the AC analysis starts
+    # from its solution and lands on it again; an op before it would start the
+    # next reading from another point and change the search.
+    lines = []
     if kind == "ac":
-        return ac_lines(design, ota_a, [(tag, integrator) for tag, integrator, *_ in plan]) + ["destroy all"]
-    return pulse_lines(design, [(tag, integrator, leak) for tag, integrator, leak in plan], vdd) + ["destroy all"]
+        lines += ac_lines(design, ota_a, [(tag, integrator) for tag, integrator, *_ in plan]) + ["op"]
+        for integrator in ("1", "2"):
+            lines += [f"let ground = v(vg{integrator})",
+                      f"echo \"ground search {integrator} $&ground\" >> search.txt"]
+    else:
+        lines += pulse_lines(design, [(tag, integrator, leak) for tag, integrator, leak in plan], vdd)
+        for integrator in ("1", "2"):
+            lines += [f"meas tran ground{integrator} find v(vg{integrator}) at=0",
+                      f"echo \"ground search {integrator} $&ground{integrator}\" >> search.txt"]
+    return lines + ["destroy all"]
 
 
 def read_lines(vcm, vdd, label):
@@ -318,9 +332,12 @@ def deck_text(design, header, netlist, vdd, temp_c, fixed_codes=None, search=Tru
             + f" 0 trim_{far_in}",
             f"xbank_{dac} far_{dac} vg{integrator} " + " ".join(f"b{bit}_{dac}" for bit in range(5)) + f" 0 trim_{dac}",
             f"vcs{integrator} vg{integrator} plate{integrator} dc 0",
-            f"xleak{integrator} out{integrator} leak{integrator} 0 sky130_fd_pr__res_xhigh_po_0p35 "
+            # The leak is tied to the virtual ground without its test switch. With
+            # the switch, which is 0.1 % of the leak when closed, the model OTA
+            # let three mismatch runs settle with the ground above VGT, the
+            # switch open and the feedback gone.
+            f"xleak{integrator} out{integrator} vg{integrator} 0 sky130_fd_pr__res_xhigh_po_0p35 "
             f"l={stretched_length(design.lengths['leak' + integrator], temp_c):.10g}",
-            f"xswitch{integrator} leak{integrator} vgt vg{integrator} 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15",
             f"xota{integrator} vg{integrator} vcm out{integrator} {ocm} ota_model",
         ]
         for bit in range(5):
@@ -353,10 +370,12 @@ class Result:
     resistance: dict    # (label, tag, kind): Ohm
     capacitance: dict   # (label, integrator): F
     grounds: dict       # (label, point, integrator): V
+    search_grounds: list = field(default_factory=list)   # (integrator, V) at every search reading
 
 
 def read_results(text):
     codes, readings, resistance, capacitance, grounds = {}, {tag: [] for tag in CONSTANTS}, {}, {}, {}
+    search_grounds = []
     for line in text.splitlines():
         if not line.strip():
             continue
@@ -384,11 +403,13 @@ def read_results(text):
                 if tuple(tokens[1:4]) in grounds:
                     raise MeasureError("a second reading of that virtual ground")
                 grounds[tuple(tokens[1:4])] = number(tokens[4])
+            elif tokens[0] == "ground" and len(tokens) == 4 and tokens[1] == "search" and tokens[2] in ("1", "2"):
+                search_grounds.append((tokens[2], number(tokens[3])))
             else:
                 raise MeasureError("not a result line")
         except MeasureError as error:
             raise MeasureError(f"garbled search line {line!r}: {error}") from None
-    return Result(codes, readings, resistance, capacitance, grounds)
+    return Result(codes, readings, resistance, capacitance, grounds, search_grounds)
 
 
 def code_of(text):
@@ -443,6 +464,20 @@ def check_grounds(result, label, vcm):
                 raise MeasureError(f"virtual ground {integrator} sits at {result.grounds[key]:.4g} V at the {point} "
                                    f"operating point of the {label} codes, more than {GROUND_WINDOW_V:g} V from "
                                    f"VCM ({vcm:g} V), so that point is not the circuit's")
+
+
+def check_search_grounds(result, vcm):
+    """Both virtual grounds within GROUND_WINDOW_V of VCM at the operating
+    point of every reading of the search."""
+    for integrator in ("1", "2"):
+        values = [value for which, value in result.search_grounds if which == integrator]
+        if not values:
+            raise MeasureError(f"no virtual ground {integrator} reading at the search's operating points")
+        worst = max(values, key=lambda value: abs(value - vcm))
+        if abs(worst - vcm) > GROUND_WINDOW_V:
+            raise MeasureError(f"virtual ground {integrator} sits at {worst:.4g} V at the operating point of a "
+                               f"search reading, more than {GROUND_WINDOW_V:g} V from VCM ({vcm:g} V), so that "
+                               f"point is not the circuit's")
 
 
 def check_search(result):
@@ -569,6 +604,7 @@ def run(design, header, netlist_path, vdd, temp_c, folder, values=None):
     started = processor_seconds()
     own = session(design, header, text, netlist_path, vdd, temp_c, folder, "search")
     check_search(own)
+    check_search_grounds(own, VCM_OF_VDD * vdd)
     searched = processor_seconds() - started
     check_grounds(own, "found", VCM_OF_VDD * vdd)
     error = errors(own, design, "found")
@@ -583,6 +619,7 @@ def run(design, header, netlist_path, vdd, temp_c, folder, values=None):
     else:
         at27 = session(design, header, text, netlist_path, vdd, SEARCH_TEMP_C, folder, "search27")
         check_search(at27)
+        check_search_grounds(at27, VCM_OF_VDD * vdd)
         codes27 = dict(at27.codes)
         fixed = session(design, header, text, netlist_path, vdd, temp_c, folder, "drift", codes27, search=False)
         check_grounds(fixed, "fixed", VCM_OF_VDD * vdd)

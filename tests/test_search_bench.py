@@ -125,6 +125,10 @@ ground found high 1 0.312087
 ground found high 2 0.310763
 ground found low 1 0.297198
 ground found low 2 0.301378
+ground search 1 0.300912
+ground search 2 0.301044
+ground search 1 0.301377
+ground search 2 0.300830
 """
 
 
@@ -167,6 +171,65 @@ def test_the_pulse_term_takes_the_dac_resistors_noise_gain(tag, gain):
     lines = search_bench.pulse_lines(design_from(VALUES), [("dac1", "1", "in1"), ("dac2", "2", "2")], 1.2)
     line = next(line for line in lines if line.startswith(f"let taud_{tag} = raw - "))
     assert float(line.split()[5]) == pytest.approx(gain, rel=1e-9)
+
+
+# VIRTUAL GROUNDS AT THE SEARCH'S READINGS
+# ff sample 285 of the make mc run on the L 0.35 um switches settled the first
+# reading's point with ground 1 at 3.2201 V and OTA1's output at -913 V.
+@pytest.mark.parametrize("index, value, passed", [
+    (0, 0.3 + 0.0499, True), (0, 0.3 + 0.0501, False), (3, 0.3 - 0.0499, True), (3, 0.3 - 0.0501, False),
+    (2, 3.2201, False), (1, -0.7016, False),
+])
+def test_a_virtual_ground_off_vcm_at_a_search_reading_voids_the_run(index, value, passed):
+    lines = GOOD.splitlines()
+    searched = [number for number, line in enumerate(lines) if line.startswith("ground search")]
+    tokens = lines[searched[index]].split()
+    lines[searched[index]] = " ".join(tokens[:3] + [repr(value)])
+    result = search_bench.read_results("\n".join(lines))
+    if passed:
+        search_bench.check_search_grounds(result, 0.3)
+    else:
+        with pytest.raises(MeasureError, match=f"virtual ground {tokens[2]} sits at"):
+            search_bench.check_search_grounds(result, 0.3)
+
+
+@pytest.mark.parametrize("integrator", ["1", "2"])
+def test_a_search_without_its_ground_readings_fails(integrator):
+    text = "\n".join(line for line in GOOD.splitlines() if not line.startswith(f"ground search {integrator}"))
+    with pytest.raises(MeasureError, match=f"no virtual ground {integrator} reading at the search"):
+        search_bench.check_search_grounds(search_bench.read_results(text), 0.3)
+
+
+@pytest.mark.parametrize("old, new", [("ground search 1 0.300912", "ground search 1 nan"),
+                                      ("ground search 2 0.301044", "ground search 3 0.301044"),
+                                      ("ground search 1 0.301377", "ground search 1")])
+def test_a_garbled_search_ground_fails(old, new):
+    with pytest.raises(MeasureError, match="garbled search line"):
+        search_bench.read_results(GOOD.replace(old, new, 1))
+
+
+def test_the_leak_meets_the_virtual_ground_with_no_switch_between():
+    setup = deck().split("\n.control\n", 1)[0].splitlines()
+    assert ".nodeset v(vg1)=0.3 v(vg2)=0.3" in setup
+    for integrator in ("1", "2"):
+        leak = next(line for line in setup if line.startswith(f"xleak{integrator} "))
+        assert leak.split()[1:3] == [f"out{integrator}", f"vg{integrator}"]
+    assert not any(line.startswith("xswitch") for line in setup)
+
+
+def test_a_gain_reading_echoes_both_grounds_after_its_analysis():
+    lines = search_bench.reading("ac", design_from(VALUES), [("in1", "1", None), ("2", "2", None)], 1.2, 316.0)
+    assert lines[0] == "ac lin 3 100000 300000" and lines.count("op") == 1
+    assert lines.index("op") < min(index for index, line in enumerate(lines) if "ground search" in line)
+    assert sum("ground search 1" in line for line in lines) == 1
+    assert sum("ground search 2" in line for line in lines) == 1
+
+
+def test_a_pulse_reading_echoes_both_grounds_at_its_start():
+    lines = search_bench.reading("pulse", design_from(VALUES), [("dac1", "1", "in1"), ("dac2", "2", "2")], 1.2, 316.0)
+    assert lines[0].startswith("tran ") and "op" not in lines
+    assert "meas tran ground1 find v(vg1) at=0" in lines and "meas tran ground2 find v(vg2) at=0" in lines
+    assert sum("ground search" in line for line in lines) == 2
 
 
 # VIRTUAL GROUNDS AT THE READINGS
@@ -229,7 +292,7 @@ FACTOR_85 = 0.86152
 BANK = """* a bank
 .subckt bank FAR VG B0 VSS
 X0 FAR n1 VSS sky130_fd_pr__res_xhigh_po_0p69 l=48.88
-X1 n1 B0 VG VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
+X1 n1 B0 VG VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35
 X2 n1 VG VSS sky130_fd_pr__res_xhigh_po w=1.41
 + l=6.17
 X3 VG VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L=3.12
@@ -249,7 +312,7 @@ def lengths(text):
 def test_only_resistor_bodies_stretch(temp, factor, tolerance):
     assert search_bench.body_factor(temp) == pytest.approx(factor, rel=1e-12)
     drawn, stretched = lengths(BANK), lengths(search_bench.at_temperature(BANK, temp))
-    assert stretched["X1"] == 0.15
+    assert stretched["X1"] == 0.35
     for name in ("X0", "X2", "X3"):
         assert stretched[name] == pytest.approx(0.0592 + (drawn[name] - 0.0592) * factor, rel=tolerance)
 
@@ -278,7 +341,7 @@ def test_the_mismatch_switch_is_read_once(header, read):
 
 
 # HAND CALCULATION
-SWITCH_OHM = 216.7
+SWITCH_OHM = 475.05
 PARTS = {"f": (67.295, 211238.8, 0, "FAR n1"), "s16": (48.88, 153433.7, 16, "n2 n1"),
          "s8": (24.475, 76825.8, 8, "n2 n3"), "s4": (12.27, 38514.0, 4, "n3 n4"),
          "s2": (6.17, 19365.9, 2, "n4 n5"), "s1": (3.12, 9791.9, 1, "n5 VG")}
@@ -291,7 +354,7 @@ def hand_netlist(reverse):
              ".ends trim_dac1", ".subckt trim_in1 FAR VG B0 B1 B2 B3 B4 VSS"]
     for index, part in enumerate(reversed(order) if reverse else order):
         lines.append(f"X{index} {PARTS[part][3]} VSS sky130_fd_pr__res_xhigh_po_0p69 l={PARTS[part][0]}")
-    lines += ["X9 VG B0 n5 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15", "Cw0 B0 B1 1e-16", ".ends trim_in1"]
+    lines += ["X9 VG B0 n5 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35", "Cw0 B0 B1 1e-16", ".ends trim_in1"]
     # C1 holds five P units and 2 fF of wiring between its plates
     for cell, plates, wiring in (("c1_a", "PNPNP", ["C0 P_TOP P_BOT 1.5f", "C1 N_TOP N_BOT 2f", "C2 P_TOP VSS 3f"]),
                                  ("c1_b", "PP", ["C0 P_BOT P_TOP 0.5e-15"]), ("c2", "P", ["C0 P_TOP P_BOT 9f"])):

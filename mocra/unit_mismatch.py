@@ -51,6 +51,22 @@ def worst_error(resistance, nominal, points, p_least=P_LEAST, p_most=P_MOST):
     return float(np.max(np.min(np.abs(error), axis=1)))
 
 
+def exact_worst(levels, nominal, p_least, p_most):
+    """The worst error of the best code over every p from p_least to p_most,
+    and the p where it falls. It is taken at both ends and wherever two
+    neighbouring levels tie, where no grid can miss it."""
+    if not (0.0 < p_least <= p_most):
+        raise ValueError(f"no p range from {p_least:g} to {p_most:g}")
+    values = np.unique(np.asarray(levels, dtype=float))
+    if values.size == 0 or values[0] <= 0.0 or nominal <= 0.0:
+        raise ValueError("the levels and the nominal value must be positive")
+    ties = 2.0 * nominal / (values[:-1] + values[1:])
+    candidates = np.concatenate(([p_least, p_most], ties[(ties > p_least) & (ties < p_most)]))
+    errors = np.min(np.abs(candidates[:, None] * values[None, :] / nominal - 1.0), axis=1)
+    where = int(np.argmax(errors))
+    return float(errors[where]), float(candidates[where])
+
+
 def study(sigma, lsb_per_unit, samples, seed, points=2001):
     # The fixed part is the nominal over P_MOST and 31 LSB span the range.
     lsb = 1.0 / lsb_per_unit
@@ -182,6 +198,7 @@ def read_banks(path=VALUES):
             banks.append({
                 "name": name, "value": values[prefix + "value_ohm"], "switch": values[prefix + "switch_ohm"],
                 "devices": int(values[prefix + "devices"]),
+                "range": (values[prefix + "p_min"], values[prefix + "p_max"]),
                 "ohm": np.array([values[f"{prefix}{part}_ohm"] for part in PARTS]),
                 "width": np.array([parts[part][1] for part in PARTS]),
                 "length": np.array([parts[part][2] for part in PARTS])})
@@ -210,10 +227,18 @@ def drawn_study(bank, samples, seed, held, points=2001):
 
 
 def banks_table(samples, seed, held, path=VALUES):
+    banks = read_banks(path)
+    print("| bank | p range | matched worst over the range | at p |")
+    print("| --- | --- | --- | --- |")
+    for bank in banks:
+        worst, where = exact_worst(drawn_levels(bank["ohm"], bank["switch"]), bank["value"], *bank["range"])
+        print(f"| {bank['name']} | {bank['range'][0]:.4f} to {bank['range'][1]:.4f} | {100 * worst:.3f} % "
+              f"| {where:.4f} |")
+    print()
     print("| bank | width (um) | devices | LSB sigma | poly area (um2) | matched | median | 99th percentile | worst |")
     print("| --- | --- | --- | --- | --- | --- | --- | --- | --- |")
     total = 0
-    for bank in read_banks(path):
+    for bank in banks:
         matched = worst_error(drawn_levels(bank["ohm"], bank["switch"]), bank["value"], 2001, *held)
         worst, sigmas = drawn_study(bank, samples, seed, held)
         area = float(np.sum(bank["width"] * bank["length"]))

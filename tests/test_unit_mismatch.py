@@ -90,7 +90,7 @@ def values_file(tmp_path, switch=5.0, parts=PARTS_OHM):
     for name in ("trim_a", "trim_b"):
         prefix = f"bank_{name}_"
         lines += [f"{prefix}dac = 0", f"{prefix}value_ohm = 1000", f"{prefix}switch_ohm = {switch}",
-                  f"{prefix}devices = 6", f"{prefix}width_um = 0.69"]
+                  f"{prefix}devices = 6", f"{prefix}width_um = 0.69", f"{prefix}p_min = 0.65", f"{prefix}p_max = 1.55"]
         for part, ohm in zip(unit_mismatch.PARTS, parts):
             lines += [f"{prefix}{part}_ohm = {ohm}", f"{prefix}{part}_length_um = {ohm / 100}",
                       f"{prefix}{part}_weight = {int(ohm / 10) if part != 'f' else 0}"]
@@ -112,7 +112,44 @@ def test_the_drawn_study_reads_the_values_file(tmp_path, capsys):
     assert unit_mismatch.banks_table(200, 1, (0.65, 1.55), values_file(tmp_path)) == 0
     out = capsys.readouterr().out.splitlines()
     assert [line.split(" | ")[0] for line in out[2:4]] == ["| trim_a", "| trim_b"]
+    assert out[3].split(" | ")[1] == "0.6500 to 1.5500"
+    assert [line.split(" | ")[0] for line in out[7:9]] == ["| trim_a", "| trim_b"]
     assert out[-1] == "res_xhigh_po devices in the four banks of one side: 12"
+
+
+# EXACT WORST OVER THE RANGE
+def test_the_exact_worst_of_two_levels_by_hand():
+    # Levels 1.0 and 1.2 of a nominal 1.0 over p from 0.8 to 1.1: at p 0.8 the
+    # best is 1.2 (4 % low), at p 1.1 it is 1.0 (10 % high), and where the two
+    # tie, p = 2 / 2.2, both are 9.09 % off.
+    worst, where = unit_mismatch.exact_worst([1.0, 1.2], 1.0, 0.8, 1.1)
+    assert worst == pytest.approx(0.1) and where == pytest.approx(1.1)
+    worst, where = unit_mismatch.exact_worst([1.0, 1.2], 1.0, 0.8, 1.05)
+    assert worst == pytest.approx(1 - 2 / 2.2) and where == pytest.approx(2 / 2.2)
+
+
+@pytest.mark.parametrize("levels", [[1.0, 1.1, 1.3], [1.3, 1.0, 1.1]])
+def test_the_exact_worst_takes_the_wider_gap_in_either_order(levels):
+    # the 1.1 to 1.3 gap ties at p = 2 / 2.4 with 8.3 % off; the ends give 1.4 % and 4.5 %
+    worst, where = unit_mismatch.exact_worst(levels, 1.0, 0.78, 0.95)
+    assert worst == pytest.approx(1 - 2 / 2.4 * 1.1) and where == pytest.approx(2 / 2.4)
+
+
+def test_the_exact_worst_is_no_less_than_any_grid():
+    levels = unit_mismatch.drawn_levels(sized_parts(), 5.0)
+    worst, where = unit_mismatch.exact_worst(levels, 1000.0, 0.65, 1.55)
+    assert unit_mismatch.worst_error(levels, 1000.0, 20001, 0.65, 1.55) <= worst + 1e-12
+    assert unit_mismatch.worst_error(levels, 1000.0, 20001, 0.65, 1.55) == pytest.approx(worst, abs=2e-5)
+    assert 0.65 <= where <= 1.55
+
+
+@pytest.mark.parametrize("levels, nominal, p_least, p_most", [
+    ([1.0, 1.2], 1.0, 1.1, 0.8), ([1.0, 1.2], 1.0, 0.0, 1.1), ([], 1.0, 0.8, 1.1), ([-1.0, 1.2], 1.0, 0.8, 1.1),
+    ([1.0, 1.2], 0.0, 0.8, 1.1),
+])
+def test_a_bad_range_or_level_fails(levels, nominal, p_least, p_most):
+    with pytest.raises(ValueError):
+        unit_mismatch.exact_worst(levels, nominal, p_least, p_most)
 
 
 def test_mismatch_widens_the_drawn_banks_error(tmp_path):
@@ -128,6 +165,7 @@ def test_mismatch_widens_the_drawn_banks_error(tmp_path):
     (lambda text: text.replace("bank_trim_a_switch_ohm", "bank_trim_a_switch"), "bank_trim_a_switch_ohm"),
     (lambda text: text + "bank_trim_a_devices 6\n", "garbled line"),
     (lambda text: "fs_hz = 1\n", "holds no bank"),
+    (lambda text: text.replace("bank_trim_b_p_max", "bank_trim_b_pmax"), "bank_trim_b_p_max"),
 ])
 def test_a_bad_values_file_fails(tmp_path, capsys, edit, message):
     path = values_file(tmp_path)

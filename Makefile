@@ -10,9 +10,14 @@ STAGE = /usr/bin/time -f "stage $(1): wall %e s, cpu %U s user %S s system, peak
 
 all: build
 
+# The values are written whole or not at all, so that a table which refuses
+# its values leaves the last good file and no empty one.
+VALUES = tclsh design/export.tcl > build/design/dsm.values.new && mv build/design/dsm.values.new build/design/dsm.values \
+	|| { rm -f build/design/dsm.values.new; exit 1; }
+
 build:
 	@mkdir -p build/design
-	tclsh design/export.tcl > build/design/dsm.values
+	$(VALUES)
 	$(call STAGE,build) sh -c '$(MAGIC) tcl/build.tcl < /dev/null > build/build.log 2>&1; code=$$?; grep "^build:" build/build.log; exit $$code'
 
 requirements: $(VENV)/done
@@ -99,9 +104,9 @@ tiles: requirements build
 # banks of segment mismatch.
 spreads: requirements
 	@mkdir -p build/design
-	tclsh design/export.tcl > build/design/dsm.values
+	$(VALUES)
 	$(call STAGE,spreads) tclsh design/spreads_gen.tcl
-	tclsh design/export.tcl > build/design/dsm.values
+	$(VALUES)
 	$(PYTHON) -m mocra.unit_mismatch --banks
 
 # TRIM SWITCH ON-RESISTANCE

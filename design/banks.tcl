@@ -58,6 +58,40 @@ namespace eval banks {
     variable extracted_extra 0.16
 }
 
+# OWN CHECKS
+# The p range of every resistor must hold the nominal value, and the drawn
+# sizes must be the kit's resistor widths and the specification's devices.
+proc banks::check {} {
+    variable table
+    variable switch_l
+    variable bits
+    foreach {name resistor w sw} $table {
+        if {![dict exists $::spreads::table $resistor]} {
+            error "banks: design/spreads.tcl has no range for $resistor ($name)"
+        }
+        set p_min [dict get $::spreads::table $resistor p_min]
+        set p_max [dict get $::spreads::table $resistor p_max]
+        if {!([string is double -strict $p_min] && $p_min > 0 && $p_min < 1)} {
+            error "banks: p_min of $resistor is $p_min, not a number between 0 and 1"
+        }
+        if {!([string is double -strict $p_max] && $p_max > 1 && $p_max < Inf)} {
+            error "banks: p_max of $resistor is $p_max, not a finite number over 1"
+        }
+        if {$w ni {0.35 0.69 1.41}} {
+            error "banks: $name is $w um wide, not one of the kit's res_xhigh_po widths 0.35, 0.69 and 1.41 um"
+        }
+        if {!([string is double -strict $sw] && $sw > 0 && $sw < Inf)} {
+            error "banks: the switch width of $name is $sw, not a positive number of um"
+        }
+    }
+    if {!([string is double -strict $switch_l] && $switch_l >= 0.35 && $switch_l < Inf)} {
+        error "banks: switch_l is $switch_l, the specification's nfet_01v8_lvt is 0.35 um long or more"
+    }
+    if {$bits != 5} {
+        error "banks: bits is $bits, the banks have five"
+    }
+}
+
 proc banks::names {} {
     variable table
     lmap {name resistor w sw} $table {set name}
@@ -265,3 +299,5 @@ proc banks::cap_units {cap} {
     }
     return $total
 }
+
+banks::check

@@ -42,12 +42,46 @@ namespace eval dsm {
     # resistor's times 1/p_min for its trim bank.
     variable cap_unit 103.18e-15  ;# extracted, docs/primitives.md
     variable p_min 0.63
-    variable res_area [expr {1571.0 / (64 * 62.48e3) / 0.63}]   ;# um2 per Ohm
+    variable res_area [expr {1571.0 / (64 * 62.48e3) / $p_min}]   ;# um2 per Ohm
     variable cap_area [expr {6924.0 / (64 * 103.18e-15)}]      ;# um2 per F
 
     # TEST MODE
     variable leak_ratio 4.0       ;# leak resistor against the input resistor
 }
+
+# OWN CHECKS
+# Each chosen value against the range that the formulas below can take, so
+# that a table that cannot make a modulator stops here in one line.
+proc dsm::check {} {
+    set rules {
+        fs positive osr whole vdd_sizing positive temp_sizing celsius vdd_nominal positive
+        zero_ratio fraction noise_total positive share_first fraction share_resonator fraction
+        rin1 positive ota1_range positive ota2_range positive swing_use share c1_units whole
+        v2_scale positive cap_unit positive p_min fraction leak_ratio positive
+    }
+    foreach {name rule} $rules {
+        set value [set [namespace current]::$name]
+        switch -- $rule {
+            positive {set good [expr {[string is double -strict $value] && $value > 0 && $value < Inf}]}
+            whole {set good [expr {[string is entier -strict $value] && $value > 0}]}
+            fraction {set good [expr {[string is double -strict $value] && $value > 0 && $value < 1}]}
+            share {set good [expr {[string is double -strict $value] && $value > 0 && $value <= 1}]}
+            celsius {set good [expr {[string is double -strict $value] && $value >= -273.15 && $value < Inf}]}
+        }
+        if {!$good} {
+            set wanted [dict get {positive "a positive number" whole "a positive whole number"
+                fraction "a number between 0 and 1" share "a number over 0 and at most 1"
+                celsius "a temperature in C"} $rule]
+            error "dsm: $name is $value, not $wanted"
+        }
+    }
+    if {[share_first] + [share_resonator] >= 1} {
+        error "dsm: share_first and share_resonator add up to 1 or more"
+    }
+}
+proc dsm::share_first {} {variable share_first; return $share_first}
+proc dsm::share_resonator {} {variable share_resonator; return $share_resonator}
+dsm::check
 
 # NTF AND ITS CONTINUOUS-TIME MAPPING
 proc dsm::period {} {variable fs; expr {1.0 / $fs}}

@@ -1,6 +1,11 @@
 # Prints every value of design/dsm.tcl and design/banks.tcl as
 # "name = value", SI units in the names.
-source [file join [file dirname [info script]] banks.tcl]
+# A table that refuses its values stops the export in one line, before
+# anything is printed.
+if {[catch {source [file join [file dirname [info script]] banks.tcl]} message]} {
+    puts stderr "export: [lindex [split $message \n] 0]"
+    exit 1
+}
 
 set values [list \
     fs_hz $dsm::fs osr $dsm::osr band_hz [dsm::band] vdd_sizing_v $dsm::vdd_sizing \

@@ -298,6 +298,40 @@ proc mocra::write_bank_place {name switch_w_um switch_l_um devices folder} {
     close $handle
 }
 
+# ARGUMENTS
+# Each number of a bank, before anything is drawn: the kit's resistor widths,
+# the specification's least switch length, and six parts of positive length
+# with their own labels.
+proc mocra::bank_check {w_um switch_w_um switch_l_um parts} {
+    set kit_widths {0.35 0.69 1.41}
+    if {![string is double -strict $w_um] || $w_um ni $kit_widths} {
+        error "mocra::bank: the resistor width '$w_um' is not a res_xhigh_po width of the kit, [join $kit_widths {, }] um"
+    }
+    if {![string is double -strict $switch_w_um] || !($switch_w_um > 0 && $switch_w_um < Inf)} {
+        error "mocra::bank: the switch width '$switch_w_um' is not a positive number of um"
+    }
+    if {![string is double -strict $switch_l_um] || !($switch_l_um >= 0.35 && $switch_l_um < Inf)} {
+        error "mocra::bank: the switch length '$switch_l_um' is under the 0.35 um of the specification's nfet_01v8_lvt or no number"
+    }
+    set labels {}
+    foreach part $parts {
+        if {[llength $part] != 4} {
+            error "mocra::bank: the part '$part' is not {label weight ohm length}"
+        }
+        lassign $part label weight ohm length
+        if {$label ni {f s16 s8 s4 s2 s1}} {
+            error "mocra::bank: the part label '$label' is not f, s16, s8, s4, s2 or s1"
+        }
+        if {$label in $labels} {
+            error "mocra::bank: the part label $label is given twice"
+        }
+        lappend labels $label
+        if {![string is double -strict $length] || !($length > 0 && $length < Inf)} {
+            error "mocra::bank: the length '$length' of part $label is not a positive number of um"
+        }
+    }
+}
+
 # mocra::bank NAME W SWITCH_W SWITCH_L PARTS -out DIR
 # Writes DIR/mag/NAME.mag, DIR/gds/NAME.gds and DIR/place/NAME.place, and
 # the device cells into DIR/bank_cells.
@@ -312,6 +346,7 @@ proc mocra::bank {name w_um switch_w_um switch_l_um parts args} {
         }
     }
     check_name $name
+    bank_check $w_um $switch_w_um $switch_l_um $parts
     set plan [bank_plan $name $w_um $switch_w_um $switch_l_um $parts]
     set cells [file join $out bank_cells]
     file mkdir $cells

@@ -138,4 +138,38 @@ test bank-leaf-name "a bank may not take a leaf's name" -body {
     mocra::bank res_unit 0.69 4.0 0.35 [banks::parts trim_in1] -out $::mocra_out
 } -returnCodes error -match glob -result "*res_unit*"
 
+# NUMBERS, REFUSED BEFORE ANYTHING IS WRITTEN
+proc bank_refused {name w sw sl parts} {
+    set out [file join $::mocra_out refused_$name]
+    set code [catch {mocra::bank $name $w $sw $sl $parts -out $out} message]
+    list $code [file exists $out] $message
+}
+
+foreach {case w sw sl edit expected} {
+    width-zero 0 4.0 0.35 {} "*resistor width '0'*"
+    width-negative -0.69 4.0 0.35 {} "*resistor width '-0.69'*"
+    width-off-kit 0.1 4.0 0.35 {} "*resistor width '0.1'*"
+    width-text wide 4.0 0.35 {} "*resistor width 'wide'*"
+    switch-width-zero 0.69 0 0.35 {} "*switch width '0'*"
+    switch-width-negative 0.69 -4.0 0.35 {} "*switch width '-4.0'*"
+    switch-length-zero 0.69 4.0 0 {} "*switch length '0'*"
+    switch-length-short 0.69 4.0 0.15 {} "*switch length '0.15'*"
+    switch-length-negative 0.69 4.0 -0.35 {} "*switch length '-0.35'*"
+    part-length-zero 0.69 4.0 0.35 {lset parts 2 3 0} "*length '0' of part s8*"
+    part-length-negative 0.69 4.0 0.35 {lset parts 5 3 -3.0} "*length '-3.0' of part s1*"
+    part-label-twice 0.69 4.0 0.35 {lset parts 3 0 s8} "*part label s8 is given twice*"
+} {
+    test bank-refuses-$case "a bank refuses $case by its argument, and writes nothing" -body {
+        set parts [banks::parts trim_in1]
+        eval $edit
+        lassign [bank_refused trim_[string map {- _} $case] $w $sw $sl $parts] code written message
+        list $code $written [string match $expected $message]
+    } -result {1 0 1}
+}
+
+test bank-takes-the-least-switch-length "a switch of L 0.35 um is drawn" -body {
+    lassign [bank_refused trim_least 0.69 4.0 0.35 [banks::parts trim_in1]] code written message
+    list $code $written
+} -result {0 1}
+
 cleanupTests

@@ -339,13 +339,23 @@ proc mocra::bank {name w_um switch_w_um switch_l_um parts args} {
     variable ring_pieces
     kit_check
     set out build
+    set given {}
     foreach {option value} $args {
         switch -- $option {
             -out {set out $value}
             default {error "mocra::bank: unknown option '$option'; the options are -out"}
         }
+        if {$option in $given} {
+            error "mocra::bank: option $option is given twice"
+        }
+        lappend given $option
     }
-    check_name $name
+    if {[llength $args] % 2} {
+        error "mocra::bank: option [lindex $args end] has no value"
+    }
+    check_out $out mocra::bank
+    check_name $name mocra::bank
+    claim_name $name $out mocra::bank
     bank_check $w_um $switch_w_um $switch_l_um $parts
     set plan [bank_plan $name $w_um $switch_w_um $switch_l_um $parts]
     set cells [file join $out bank_cells]

@@ -4,6 +4,7 @@ namespace eval mocra {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable kit sky130A
     variable sizes {1 8}
+    variable name_most 64         ;# characters in a cell name
 }
 
 # KIT

@@ -17,6 +17,12 @@ proc mocra::parse_groups {spec total} {
         if {[dict exists $groups $name]} {
             error "mocra::tile: -groups: group $name is given twice"
         }
+        # Ports carry the group's name, and SPICE folds case.
+        foreach other [dict keys $groups] {
+            if {[string equal -nocase $other $name]} {
+                error "mocra::tile: -groups: groups $other and $name differ only in case, which SPICE reads as one net"
+            }
+        }
         if {[llength $words] > 0 && [regexp {^[0-9]} [lindex $words 0]]} {
             set words [lassign $words count]
             if {![regexp {^[1-9][0-9]*$} $count]} {

@@ -130,12 +130,37 @@ proc mocra::reserved_names {} {
     return [lsort -unique $names]
 }
 
-proc mocra::check_name {name} {
+proc mocra::check_name {name {who mocra::tile}} {
+    variable name_most
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
-        error "mocra::tile: -name '$name' is not a plain cell name, which is a letter followed by letters, digits or _"
+        error "$who: -name '$name' is not a plain cell name, which is a letter followed by letters, digits or _"
+    }
+    if {[string length $name] > $name_most} {
+        error "$who: -name is [string length $name] characters long, more than the $name_most that a cell name may have"
     }
     if {$name in [reserved_names]} {
-        error "mocra::tile: -name $name is a leaf or ring piece of mocra and cannot name an array"
+        error "$who: -name $name is a leaf or ring piece of mocra and cannot name an array"
+    }
+}
+
+# A tiled array and a bank write the same view names, so neither may take a
+# name whose placement file in the folder the other wrote.
+proc mocra::claim_name {name out writer} {
+    set path [file join $out place $name.place]
+    if {![file exists $path]} {
+        return
+    }
+    set handle [open $path]
+    set first [gets $handle]
+    close $handle
+    if {[regexp {written by (mocra::\w+)} $first - owner] && $owner ne $writer} {
+        error "$writer: $out already holds $name from $owner, and a tiled array and a bank may not share a name"
+    }
+}
+
+proc mocra::check_out {out who} {
+    if {[string trim $out] eq ""} {
+        error "$who: -out is empty; name the folder that receives the views"
     }
 }
 
@@ -146,6 +171,7 @@ proc mocra::tile_options {words defaults} {
     }
     set words [lassign $words leaf]
     set options $defaults
+    set given {}
     while {[llength $words] > 0} {
         set words [lassign $words key]
         if {![dict exists $options $key]} {
@@ -155,6 +181,10 @@ proc mocra::tile_options {words defaults} {
             error "mocra::tile: option $key has no value"
         }
         set words [lassign $words value]
+        if {$key in $given} {
+            error "mocra::tile: option $key is given twice"
+        }
+        lappend given $key
         dict set options $key $value
     }
     return [list $leaf $options]
@@ -234,6 +264,7 @@ proc mocra::tile_arguments {args} {
         error "mocra::tile: -dummies and -shield need a ring, whose net they are tied to"
     }
 
+    check_out [dict get $options -out] mocra::tile
     set name [dict get $options -name]
     if {$name ne ""} {
         check_name $name
@@ -296,6 +327,7 @@ proc mocra::tile {args} {
 
     set ports [dict get $connected ports]
     set out [dict get $options -out]
+    claim_name $name $out mocra::tile
     set mirrored [lsort -unique [lmap unit [dict get $connected units] {
         if {[dict get $unit orient] ne "h"} continue
         dict get $unit group

@@ -103,17 +103,25 @@ def worst_error(levels, p_least=P_LEAST, p_most=P_MOST, points=GRID):
     levels = np.asarray(levels, dtype=float)
     if levels.shape != (32,) or not np.all(np.isfinite(levels)):
         raise MeasureError("a bank has 32 finite levels")
-    if not p_least < p_most:
-        raise MeasureError(f"the p range {p_least} to {p_most} is empty")
+    check_range(p_least, p_most)
     if np.any(np.diff(levels) >= 0):
         return 1.0
     spread = np.linspace(p_least, p_most, points)
     return float(np.abs(np.outer(spread, levels) - 1).min(axis=1).max())
 
 
+def check_range(p_least, p_most):
+    """A p range must be finite, positive and run upwards."""
+    if not (np.isfinite(p_least) and np.isfinite(p_most)):
+        raise MeasureError(f"the p range {p_least:g} to {p_most:g} is not finite")
+    if not 0.0 < p_least < p_most:
+        raise MeasureError(f"the p range {p_least:g} to {p_most:g} is not positive and upwards")
+
+
 def series_closed_form(p_least=P_LEAST, p_most=P_MOST):
     """The plain series bank's least worst error e and its fixed part and LSB,
     from Rf = (1 + e) / p_most, LSB = Rf 2e / (1 - e), Rf + 31 LSB = (1 - e) / p_least."""
+    check_range(p_least, p_most)
     def excess(error):
         fixed = (1 + error) / p_most
         return fixed * (1 + 62 * error / (1 - error)) - (1 - error) / p_least
@@ -147,6 +155,7 @@ def main(argv=None):
     parser.add_argument("--p-most", type=float, default=P_MOST)
     args = parser.parse_args(argv)
     try:
+        check_range(args.p_least, args.p_most)
         error, fixed, lsb = series_closed_form(args.p_least, args.p_most)
         print(f"series, closed form: worst {100 * error:.3f} %, fixed {fixed:.4f}, LSB {lsb:.4f}, "
               f"total {series_area(fixed, lsb):.3f}")

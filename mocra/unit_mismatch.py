@@ -1,5 +1,7 @@
 import argparse
+import math
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -134,6 +136,10 @@ def main(argv=None):
     if args.samples < 1:
         print("unit_mismatch: --samples must be at least 1", file=sys.stderr)
         return 1
+    least, most = args.held
+    if not (math.isfinite(least) and math.isfinite(most) and 0.0 < least < most):
+        print(f"unit_mismatch: --held {least:g} {most:g} is no finite, positive and upward p range", file=sys.stderr)
+        return 1
     if args.device:
         return device_table(args.samples, args.seed, args.held)
     if args.banks:
@@ -178,7 +184,7 @@ def device_table(samples, seed, held):
 # Each bank of design/banks.tcl as drawn: the parts' values and sizes from
 # build/design/dsm.values, a closed switch at its on-resistance in parallel
 # with its segment.
-VALUES = "build/design/dsm.values"
+VALUES = str(Path(__file__).resolve().parents[1] / "build" / "design" / "dsm.values")
 PARTS = ("f", "s16", "s8", "s4", "s2", "s1")
 EXTRACTED_EXTRA_UM = 0.16
 

@@ -49,8 +49,24 @@ def test_a_garbled_bank_fails(levels, message):
 
 
 def test_an_empty_range_fails():
-    with pytest.raises(MeasureError, match="empty"):
+    with pytest.raises(MeasureError, match="not positive and upwards"):
         arrangement.worst_error(arrangement.series_levels(0.64, 0.03), 1.6, 0.63)
+
+
+@pytest.mark.parametrize("p_least, p_most", [
+    ("0", "1.6"), ("-0.6", "1.6"), ("0.63", "inf"), ("nan", "1.6"), ("1.6", "0.63"), ("0.63", "0.63"),
+])
+def test_a_bad_range_is_refused_before_any_output(capsys, p_least, p_most):
+    assert arrangement.main(["--p-least", p_least, "--p-most", p_most]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert output.err.startswith("arrangement: the p range ") and output.err.count("\n") == 1
+
+
+@pytest.mark.parametrize("p_least, p_most", [(0.0, 1.6), (1.6, 0.63), (0.63, float("inf"))])
+def test_the_closed_form_refuses_a_bad_range(p_least, p_most):
+    with pytest.raises(MeasureError, match="the p range"):
+        arrangement.series_closed_form(p_least, p_most)
 
 
 def test_the_shunts_switch_in_with_their_bits():

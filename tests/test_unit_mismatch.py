@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -172,6 +174,20 @@ def test_a_bad_values_file_fails(tmp_path, capsys, edit, message):
     path.write_text(edit(path.read_text()))
     assert unit_mismatch.main(["--banks", "--values", str(path), "--samples", "10"]) == 1
     assert message in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("held", [("1.5", "0.6"), ("-1", "0"), ("nan", "nan"), ("0.6", "inf"), ("0.6", "0.6")])
+def test_a_bad_held_range_is_refused_before_any_output(tmp_path, capsys, held):
+    assert unit_mismatch.main(["--banks", "--values", str(values_file(tmp_path)), "--samples", "10",
+                               "--held", *held]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert output.err.startswith("unit_mismatch: --held ") and output.err.count("\n") == 1
+
+
+def test_the_default_values_file_is_the_projects_own(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert Path(unit_mismatch.VALUES) == Path(__file__).resolve().parents[1] / "build" / "design" / "dsm.values"
 
 
 def test_a_missing_values_file_fails(tmp_path, capsys):

@@ -443,8 +443,9 @@ proc spreads_gen::read_figures {path names} {
 # TEMPERATURE CORRECTION
 # ngspice 45 applies no tc1 or tc2 to a resistor whose value is an expression,
 # and the kit's res_xhigh_po body is such a resistor, so the simulated body is
-# flat over temperature (google/skywater-pdk issue 169, tests/misses.md). The
-# heads are constant expressions and do follow their own tc. The body alone is
+# flat over temperature (the SkyWater PDK report "ngspice does not apply tc1,
+# tc2 to resistors with equation for r", tests/misses.md). The heads are
+# constant expressions and do follow their own tc. The body alone is
 # therefore scaled by the resbody card's factor. Scaling the whole unit would
 # put the body's tc on the heads as well. Both facts are checked on every run,
 # so a fixed ngspice stops the run instead of having its body corrected twice.

@@ -261,8 +261,9 @@ def table(banks, results):
 # HAND CALCULATION
 # Code 0 opens every switch, so the bank is the sum of its six devices. The
 # kit's body carries its temperature term in an expression that ngspice 45
-# does not evaluate (skywater-pdk issue 169), so the hand value is taken at
-# tnom, as the simulated body is.
+# does not evaluate (the SkyWater PDK report "ngspice does not apply tc1, tc2
+# to resistors with equation for r"), so the hand value is taken at tnom, as
+# the simulated body is.
 def hand_code0_ohm(text, path, cell):
     inside, total, devices = False, 0.0, 0
     for line in spice_lines(text):

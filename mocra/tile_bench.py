@@ -121,7 +121,8 @@ def hand_value(bench, text, path):
     if bench.unit == "kohm":
         # ngspice 45 applies no tc1 or tc2 to a resistor whose value is an
         # expression of node voltages, which is how the kit writes the
-        # xhigh_po body (skywater-pdk issue 169). The simulated body stays at
+        # xhigh_po body (the SkyWater PDK report "ngspice does not apply tc1,
+        # tc2 to resistors with equation for r"). The simulated body stays at
         # its tnom value whatever the temperature, so the hand value is taken
         # there too.
         return bench.units * hand_resistance_kohm(w_um, l_um, RES_TNOM_C)

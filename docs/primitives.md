@@ -30,7 +30,7 @@ The kit's mismatch term for this device is 4.64 % um divided by the square root 
 
 A matched bank leaves 2.43 %, so the 0.35 um unit holds the 3 % window as 2 LSB of a 1 MOhm resistor, with the worst of 4000 banks at 2.84 %. As 4 LSB of a 0.5 MOhm resistor it does not, because the 16-LSB segment is then only four units and the worst bank reaches 3.34 %. A resistor of 0.5 MOhm or less therefore needs a wider unit, for which 0.69 um at about 62 kOhm holds the window with room to spare at about 2.7 times the cell area. This study runs over every p rather than at the corners' own values, so it is pessimistic. The trim bank's rc_error_mc row will settle it.
 
-Hand calculation at tt, 27 C, from the model card (tnom 25 C): the effective width is 0.35 - 0.056 - 0.0672 (0.69 - 0.35) = 0.2712 um and the effective length 8.5 - 0.0592 = 8.4408 um. The body is 2000 x 8.4408 / 0.2712 = 62.25 kOhm at 25 C, and with tc1 = -2.47e-3 per K it is 61.95 kOhm at 27 C. Each head adds 188.2 / (0.2712 + 1.41) = 112 Ohm. The total is 62.18 kOhm. The extracted value is 0.5 % higher because ngspice applies no tc1 to the kit's body, whose value is an expression, so the simulated unit keeps its 25 C value of 62.47 kOhm at every temperature (google/skywater-pdk issue 169, and the listed miss in tests/misses.md). Simulated resistor figures away from 25 C therefore miss the body's temperature term of about -0.25 % per K.
+Hand calculation at tt, 27 C, from the model card (tnom 25 C): the effective width is 0.35 - 0.056 - 0.0672 (0.69 - 0.35) = 0.2712 um and the effective length 8.5 - 0.0592 = 8.4408 um. The body is 2000 x 8.4408 / 0.2712 = 62.25 kOhm at 25 C, and with tc1 = -2.47e-3 per K it is 61.95 kOhm at 27 C. Each head adds 188.2 / (0.2712 + 1.41) = 112 Ohm. The total is 62.18 kOhm. The extracted value is 0.5 % higher because ngspice applies no tc1 to the kit's body, whose value is an expression, so the simulated unit keeps its 25 C value of 62.47 kOhm at every temperature (the SkyWater PDK report "ngspice does not apply tc1, tc2 to resistors with equation for r", and the listed miss in tests/misses.md). Simulated resistor figures away from 25 C therefore miss the body's temperature term of about -0.25 % per K.
 
 ## res_unit_wide
 

@@ -24,7 +24,7 @@ The fixed part is the nominal value times (1 + e)/p_max less the five closed swi
 
 The devices stand in three columns on a level foot. The fixed part fills the first column with FAR on its top head, the 16 LSB segment the second, and the 8, 4, 2 and 1 LSB segments are stacked head to head in the third, with VG on the 1 LSB segment's lower head. Every node between two parts drops on its own metal2 line to a row of five series switches on one diffusion below the columns, whose six contacts are the nodes in chain order. The contact pitch is the gate length plus 0.32 um, and at least 0.6 um, so 0.67 um at L 0.35 um. The far node's contact stays where the 0.6 um pitch puts it and the row grows to the right, over the stacked column, where VG is bridged to its line on metal1. The gates come out below the row as B4 to B0 on metal1. The whole block sits in a ptap ring. Each device is a cell of its own (NAME_f, NAME_s16 and so on), drawn from the same shapes as cells/res_unit.mag at the part's width and length.
 
-Magic's DRC, the kit's KLayout deck, LVS against netlist/ and extraction pass on all four with the switches at L 0.35 um (`signoff run signoff/trim.toml` in the work tree of issue 16, before its commit). The areas in the table are signoff's from that run.
+Magic's DRC, the kit's KLayout deck, LVS against netlist/ and extraction pass on all four with the switches at L 0.35 um (`signoff run signoff/trim.toml` at 5ee90f0). The areas in the table are signoff's from that run.
 
 | bank | switch W/L before (um) | area before (um2) | switch W/L now (um) | area now (um2) |
 | --- | --- | --- | --- | --- |
@@ -38,7 +38,7 @@ The redraw costs 71 um2 a side, 141 um2 for both (6613 um2 against 6472 um2). tr
 
 ## Spreads
 
-`make spreads` runs design/spreads_gen.tcl, which drives ngspice over tt, ss and ff with res and cap low, nominal and high, at -40, 27 and 85 C, and writes design/spreads.tcl. Each extreme carries 3 sigma of the kit's mismatch for a resistor and capacitor of the design values. ngspice 45 leaves the res_xhigh_po body flat over temperature (tests/misses.md), so the generator scales the simulated body by the model card's own tc1 and tc2 at each corner's sheet resistance, and stops if a run shows the body moving with temperature already. It ends with the drawn banks' worst quantisation over the range and their mismatch study below. Run again on the banks with L 0.35 um switches (the work tree of issue 16), it wrote design/spreads.tcl unchanged from 0a07fb5 and printed the table below.
+`make spreads` runs design/spreads_gen.tcl, which drives ngspice over tt, ss and ff with res and cap low, nominal and high, at -40, 27 and 85 C, and writes design/spreads.tcl. Each extreme carries 3 sigma of the kit's mismatch for a resistor and capacitor of the design values. ngspice 45 leaves the res_xhigh_po body flat over temperature (tests/misses.md), so the generator scales the simulated body by the model card's own tc1 and tc2 at each corner's sheet resistance, and stops if a run shows the body moving with temperature already. It ends with the drawn banks' worst quantisation over the range and their mismatch study below. Run again on the banks with L 0.35 um switches (at 5ee90f0), it wrote design/spreads.tcl unchanged from 0a07fb5 and printed the table below.
 
 | time constant | p_min | where | p_max | where | plain series bank, worst |
 | --- | --- | --- | --- | --- | --- |
@@ -168,7 +168,7 @@ The bench named bank (mocra/bank_bench.py, a command bench of signoff/trim.toml)
 | trim_dac2 | ff | 27 | 1.57 | 2620.5 | 1686.9 | 1097.2 | 1.91 to 4.48 | 716 | 0.0253 |
 | trim_dac2 | ff | 85 | 1.57 | 2618.2 | 1686.3 | 1097.5 | 1.90 to 4.46 | 807 | 0.0270 |
 
-The table comes from `signoff run signoff/trim.toml` on the banks with L 0.35 um switches, in the work tree of issue 16. The ss corner has res and cap high and the ff corner res and cap low, so code 0 moves by about 15 % each way. The resistances hardly move with temperature, because ngspice applies no temperature term to the body (tests/misses.md). The switches do, which is why their resistance and the pulse excess rise with temperature at tt and ff. At tt, 27 C the nominal code reads 0.47 % to 0.51 % over the table, which is the body's tc1 over the 2 C from tnom that the table applies and ngspice does not. Code 0 by hand from the extracted devices agrees within 0.031 % for every bank. The largest closed switch of trim_in1 at tt, 27 C, 517 Ohm at a gate of 1.60 V, sits 6 % over the 488 Ohm that benches/trim/switch_ron.sp gives a W 4 um switch at 1.65 V with its source at VCM, as 50 mV less gate drive on the highest closed switch should.
+The table comes from `signoff run signoff/trim.toml` on the banks with L 0.35 um switches, at 5ee90f0. The ss corner has res and cap high and the ff corner res and cap low, so code 0 moves by about 15 % each way. The resistances hardly move with temperature, because ngspice applies no temperature term to the body (tests/misses.md). The switches do, which is why their resistance and the pulse excess rise with temperature at tt and ff. At tt, 27 C the nominal code reads 0.47 % to 0.51 % over the table, which is the body's tc1 over the 2 C from tnom that the table applies and ngspice does not. Code 0 by hand from the extracted devices agrees within 0.031 % for every bank. The largest closed switch of trim_in1 at tt, 27 C, 517 Ohm at a gate of 1.60 V, sits 6 % over the 488 Ohm that benches/trim/switch_ron.sp gives a W 4 um switch at 1.65 V with its source at VCM, as 50 mV less gate drive on the highest closed switch should.
 
 ## Unit counts
 

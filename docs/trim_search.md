@@ -80,7 +80,7 @@ Three changes would bring the pulse reading near the gain reading: the DAC resis
 
 ## Error at the corners
 
-`signoff run signoff/trim.toml` on the banks with L 0.35 um switches (the work tree of issue 16) printed these codes and errors, with the drift that the codes found at 27 C would leave. It ended SIGNOFF PASS with bank_rc_error met at 2.25 % at worst.
+`signoff run signoff/trim.toml` on the banks with L 0.35 um switches (at 5ee90f0) printed these codes and errors, with the drift that the codes found at 27 C would leave. It ended SIGNOFF PASS with bank_rc_error met at 2.25 % at worst.
 
 | corner | temp (C) | Rin1 C1: code, error, drift | Rdac1 C1: code, error, drift | R2 C2: code, error, drift | Rdac2 C2: code, error, drift |
 | --- | --- | --- | --- | --- | --- |
@@ -119,7 +119,7 @@ The bank_rc_error_mc row runs 40 fixed-seed samples at each corner, tt at 27 C, 
 
 The worst of the 480 errors is +2.74 %, Rdac1 C1 in tt sample 36, and none is past 3 %, nine past 2.5 %. With the L 0.15 um switches the worst was +2.52 % (2dd5ba0). The samples are not the same draws as there, because the banks' switches and the bench's own devices changed (Search), which moves the kit's mismatch draws onto other devices. Their spread is that of the quantisation, the error wrapping around a code's step as mismatch moves p, and the gain readings' larger bias now decides more near ties the wrong way. In tt sample 40 Rin1 C1 read code 18 at 1.47 % high and code 19 at 1.51 % low, kept code 18, and reads +1.95 % at internal nodes, where code 19 would have left about -1.0 %.
 
-`make mc SAMPLES=300` runs the same search on 300 samples at each corner through `signoff sim --samples`, outside CI. On the banks with L 0.35 um switches and the bench as it now stands (the work tree of issue 16) it took 1291 s of wall time and 169 CPU-min (9948 s user and 188 s system) on eight cores, and every one of its 900 runs printed four errors:
+`make mc SAMPLES=300` runs the same search on 300 samples at each corner through `signoff sim --samples`, outside CI. On the banks with L 0.35 um switches and the bench as it now stands (at 5ee90f0) it took 1291 s of wall time and 169 CPU-min (9948 s user and 188 s system) on eight cores, and every one of its 900 runs printed four errors:
 
 | time constant | corner | samples | least | greatest | sigma | worst, sample, code |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -142,7 +142,7 @@ The first `make mc SAMPLES=300` run on the L 0.35 um switches is the one in whic
 
 ## Crossings
 
-`make crossings` ran the search once at each crossing of the plan, on the banks with L 0.35 um switches (the work tree of issue 16). The ss corner of signoff/trim.limits.toml already runs at 1.08 V, so the plan's ss, -40 C, 1.08 V crossing is the ss corner at -40 C, with VGT at 1.53 V. The transistor corners crossed with the other passive corner come from signoff/trim_crossings.toml.
+`make crossings` ran the search once at each crossing of the plan, on the banks with L 0.35 um switches (at 5ee90f0). The ss corner of signoff/trim.limits.toml already runs at 1.08 V, so the plan's ss, -40 C, 1.08 V crossing is the ss corner at -40 C, with VGT at 1.53 V. The transistor corners crossed with the other passive corner come from signoff/trim_crossings.toml.
 
 | corner | temp (C) | VDD (V) | Rin1 C1: code, error | Rdac1 C1: code, error | R2 C2: code, error | Rdac2 C2: code, error |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -163,4 +163,4 @@ tests/test_search_faults.py runs the search bench on a copy patched with tests/f
 
 ## Processor time
 
-In `make check` on the banks with L 0.35 um switches (the work tree of issue 16), one search of the four codes took 5.5 s to 7.5 s of processor time over the 129 runs of the search rows, against the plan's 30 s a search (DR22). A run away from 27 C searches again at 27 C and reads the time constants at those codes for the drift, so a whole run took 5.6 s to 14.1 s, and the 129 runs took 22.3 CPU-min in all. The whole trim configuration, the bank bench and drc, lvs and pex of seven cells included, took 23.3 CPU-min (1371 s user and 28 s system) in 187 s of wall time on eight cores. The extra op that echoes the virtual grounds at each gain reading is part of these figures. The plan gives 50 CPU-min to the rc rows and the two trim faults in the finished modulator. The model OTA costs little here, and the two transistor-level OTAs of the extracted modulator will cost more. The slowest search here may grow about four times before it meets the 30 s bound.
+In `make check` on the banks with L 0.35 um switches (at 5ee90f0), one search of the four codes took 5.5 s to 7.5 s of processor time over the 129 runs of the search rows, against the plan's 30 s a search (DR22). A run away from 27 C searches again at 27 C and reads the time constants at those codes for the drift, so a whole run took 5.6 s to 14.1 s, and the 129 runs took 22.3 CPU-min in all. The whole trim configuration, the bank bench and drc, lvs and pex of seven cells included, took 23.3 CPU-min (1371 s user and 28 s system) in 187 s of wall time on eight cores. The extra op that echoes the virtual grounds at each gain reading is part of these figures. The plan gives 50 CPU-min to the rc rows and the two trim faults in the finished modulator. The model OTA costs little here, and the two transistor-level OTAs of the extracted modulator will cost more. The slowest search here may grow about four times before it meets the 30 s bound.

@@ -17,7 +17,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from mocra.leaf_values import RES_TNOM_C, hand_resistance_kohm
-from mocra.spice import MeasureError, library, read_netlist, read_text, run_deck, signoff_run, spice_lines, spice_number
+from mocra.spice import (MeasureError, hand_check_skipped, kit_library, read_netlist, read_text, run_deck,
+                         signoff_run, spice_lines, spice_number)
 
 ROOT = Path(__file__).resolve().parents[1]
 VALUES = ROOT / "build" / "design" / "dsm.values"
@@ -354,9 +355,7 @@ def main(argv=None, environment=None):
                                                     handed.folder)
             where, typical, process = handed.where, handed.typical, handed.process
         else:
-            if not environment.get("PDK_ROOT"):
-                raise MeasureError("PDK_ROOT is not set")
-            header = f".lib \"{library(environment['PDK_ROOT'])}\" tt"
+            header = f".lib \"{kit_library(environment.get('PDK_ROOT'))}\" tt"
             vdd, temp_c = 1.2, 27.0
             if args.netlist is None:
                 raise MeasureError("alone, give --netlist with the four banks' extracted subcircuits")
@@ -369,6 +368,8 @@ def main(argv=None, environment=None):
     except MeasureError as error:
         print(f"bank_bench: {error}", file=sys.stderr)
         return 1
+    if not typical:
+        print(hand_check_skipped("code 0", where))
     for bank in banks:
         print(report(bank, results[bank.name], where))
     return 0

@@ -26,7 +26,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from mocra.bank_bench import read_values
-from mocra.spice import MeasureError, library, read_netlist, read_text, run_deck, signoff_run, spice_lines
+from mocra.spice import (MeasureError, check_operating_point, hand_check_skipped, kit_library, read_netlist,
+                         read_text, run_deck, signoff_run, spice_lines)
 
 ROOT = Path(__file__).resolve().parents[1]
 VALUES = ROOT / "build" / "design" / "dsm.values"
@@ -671,11 +672,10 @@ def main(argv=None, environment=None):
                 where += f", mismatch seed {environment.get('SIGNOFF_SEED', '-')}"
                 typical = False
         else:
-            if not environment.get("PDK_ROOT"):
-                raise MeasureError("PDK_ROOT is not set")
             if args.netlist is None:
                 raise MeasureError("alone, give --netlist with the banks' and arrays' extracted subcircuits")
-            header = f".lib \"{library(environment['PDK_ROOT'])}\" tt"
+            check_operating_point("tt", 1.2, args.temp)
+            header = f".lib \"{kit_library(environment.get('PDK_ROOT'))}\" tt"
             vdd, temp_c, netlist, folder = 1.2, args.temp, args.netlist, args.out or OUT
             where = f"tt, {temp_c:g} C"
             typical = temp_c == 27.0
@@ -683,6 +683,8 @@ def main(argv=None, environment=None):
     except MeasureError as error:
         print(f"search_bench: {error}", file=sys.stderr)
         return 1
+    if not typical:
+        print(hand_check_skipped("Rin1 C1", where))
     print(report(*results, where))
     return 0
 

@@ -15,6 +15,39 @@ def library(pdk_root):
     return Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
+def kit_library(pdk_root):
+    """The kit's combined library under PDK_ROOT, which must hold it."""
+    if not pdk_root:
+        raise MeasureError("PDK_ROOT is not set")
+    path = library(pdk_root)
+    if not path.is_file():
+        raise MeasureError(f"PDK_ROOT {pdk_root} holds no sky130A kit ({path} is missing)")
+    return path
+
+
+# OPERATING POINT
+# The kit's corners, a supply that its 1.8 V devices can take, and the
+# temperatures that its models cover.
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+VDD_RANGE_V = (0.5, 1.98)
+TEMP_RANGE_C = (-55.0, 150.0)
+
+
+def check_operating_point(process, vdd, temp_c):
+    if process not in PROCESSES:
+        raise MeasureError(f"the transistor corner {process!r} is none of the kit's {', '.join(PROCESSES)}")
+    if vdd is not None and not VDD_RANGE_V[0] <= vdd <= VDD_RANGE_V[1]:
+        raise MeasureError(f"the supply {vdd:g} V is outside {VDD_RANGE_V[0]:g} V to {VDD_RANGE_V[1]:g} V")
+    if not TEMP_RANGE_C[0] <= temp_c <= TEMP_RANGE_C[1]:
+        raise MeasureError(f"the temperature {temp_c:g} C is outside the kit's {TEMP_RANGE_C[0]:g} C to "
+                           f"{TEMP_RANGE_C[1]:g} C")
+
+
+def hand_check_skipped(what, where):
+    """The line that a bench prints where its hand check does not run."""
+    return f"hand check of {what}: not run at {where}, only at tt, 27 C with res and cap nominal"
+
+
 # SPICE TEXT
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 SUFFIXES = (("meg", 1e6), ("mil", 25.4e-6), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9),
@@ -174,6 +207,9 @@ def signoff_run(environment):
         if not environment.get(name):
             raise MeasureError(f"signoff left {name} unset")
     vdd, temp_c = signoff_number(environment, "SIGNOFF_VDD"), signoff_number(environment, "SIGNOFF_TEMP")
+    check_operating_point(environment["SIGNOFF_PROCESS"], vdd, temp_c)
+    if not Path(environment["SIGNOFF_HEADER"]).is_file():
+        raise MeasureError(f"signoff's header {environment['SIGNOFF_HEADER']} does not exist")
     typical = (environment.get("SIGNOFF_PROCESS") == "tt" and temp_c == 27.0
                and environment.get("SIGNOFF_RES", "typ") in ("typ", "nom")
                and environment.get("SIGNOFF_CAP", "typ") in ("typ", "nom"))

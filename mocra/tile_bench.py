@@ -7,7 +7,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from mocra.leaf_values import RES_TNOM_C, device, hand_capacitance_ff, hand_resistance_kohm, plate_wiring_ff
-from mocra.spice import MeasureError, library, parse_figures, read_netlist, run_deck, spice_lines
+from mocra.spice import (MeasureError, check_operating_point, hand_check_skipped, kit_library, parse_figures,
+                         read_netlist, run_deck, spice_lines)
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "tiles"
@@ -66,7 +67,7 @@ class Result:
 
 
 def standalone_corner(pdk_root, temp_c=27.0):
-    return Corner("tt", "tt", temp_c, f".lib {library(pdk_root)} tt\n.temp {temp_c:g}\n")
+    return Corner("tt", "tt", temp_c, f".lib {kit_library(pdk_root)} tt\n.temp {temp_c:g}\n")
 
 
 def signoff_corner(environment):
@@ -78,6 +79,10 @@ def signoff_corner(environment):
         temp_c = float(environment["SIGNOFF_TEMP"])
     except ValueError as error:
         raise MeasureError(f"SIGNOFF_TEMP is no number: {environment['SIGNOFF_TEMP']!r}") from error
+    # The arrays have no supply pin, so only the corner and the temperature are held to the kit's.
+    check_operating_point(environment["SIGNOFF_PROCESS"], None, temp_c)
+    if not Path(environment["SIGNOFF_HEADER"]).is_file():
+        raise MeasureError(f"signoff's header {environment['SIGNOFF_HEADER']} does not exist")
     return Corner(environment["SIGNOFF_CORNER"], environment["SIGNOFF_PROCESS"], temp_c,
                   f".include \"{environment['SIGNOFF_HEADER']}\"\n",
                   environment.get("SIGNOFF_RES", "typ"), environment.get("SIGNOFF_CAP", "typ"))
@@ -184,7 +189,8 @@ def run(bench, netlist, corner, folder, emitted=None):
 def report(bench, corner, result):
     unit = UNIT_NAMES[bench.unit]
     hand = f", by hand {result.hand:.2f} {unit}" if result.hand is not None else ""
-    return (f"{bench.name} at {corner.name}: extracted {result.extracted:.2f} {unit}, "
+    skipped = "" if result.hand is not None else hand_check_skipped(bench.cell, corner.name) + "\n"
+    return (f"{skipped}{bench.name} at {corner.name}: extracted {result.extracted:.2f} {unit}, "
             f"emitted {result.emitted:.2f} {unit}{hand}\n"
             f"error_pct = {result.error_pct:.6g}")
 
@@ -207,9 +213,7 @@ def main(argv=None, environment=None):
             corner = signoff_corner(environment)
             netlist, folder = Path(environment["SIGNOFF_NETLIST"]), Path(environment["SIGNOFF_DIR"])
         else:
-            if not environment.get("PDK_ROOT"):
-                raise MeasureError("PDK_ROOT is not set")
-            corner = standalone_corner(environment["PDK_ROOT"])
+            corner = standalone_corner(environment.get("PDK_ROOT"))
             netlist = args.netlist or EXTRACTED / f"{bench.cell}.spice"
             folder = args.out or OUT / bench.name
             shutil.rmtree(folder, ignore_errors=True)

@@ -230,7 +230,17 @@ def test_missing_or_garbled_values_fail(tmp_path, edit, message):
 @pytest.mark.parametrize("arguments, environment, message", [
     ([], {"SIGNOFF_DIR": "/run", "SIGNOFF_NETLIST": "/run/cells.spice", "SIGNOFF_CORNER": "tt",
           "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27"}, "signoff left SIGNOFF_HEADER unset"),
-    ([], {"PDK_ROOT": "/nokit"}, "alone, give --netlist"),
+    ([], {"PDK_ROOT": "/nokit"}, "PDK_ROOT /nokit holds no sky130A kit"),
+    ([], {"PDK_ROOT": os.environ.get("PDK_ROOT", "")}, "alone, give --netlist"),
+    ([], {"SIGNOFF_DIR": "/run", "SIGNOFF_NETLIST": "/run/cells.spice", "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt",
+          "SIGNOFF_HEADER": "/run/header.spice", "SIGNOFF_VDD": "-1.2", "SIGNOFF_TEMP": "27"},
+     "the supply -1.2 V is outside"),
+    ([], {"SIGNOFF_DIR": "/run", "SIGNOFF_NETLIST": "/run/cells.spice", "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "nokit",
+          "SIGNOFF_HEADER": "/run/header.spice", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27"},
+     "the transistor corner 'nokit'"),
+    ([], {"SIGNOFF_DIR": "/run", "SIGNOFF_NETLIST": "/run/cells.spice", "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt",
+          "SIGNOFF_HEADER": "/run/header.spice", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "-500"},
+     "the temperature -500 C is outside"),
 ])
 def test_main_fails_in_one_line(tmp_path, capsys, arguments, environment, message):
     (tmp_path / "dsm.values").write_text(values_text(BANKS))
@@ -320,3 +330,16 @@ def test_resistors_and_switches_read_back_through_ngspice(tmp_path):
         assert result.resistance_ohm[31] == pytest.approx(RUN_PARTS_OHM[0] + closed, rel=1e-3)
         assert result.switch_max_kohm < 1.0
         assert math.isfinite(result.pulse_excess_pct) == bank.dac
+
+
+def test_a_run_away_from_tt_says_that_the_hand_check_did_not_run(tmp_path, capsys):
+    (tmp_path / "banks.spice").write_text(fake_netlist(bank.name for bank in BANKS))
+    (tmp_path / "header.spice").write_text(f'.lib "{library(pdk_root())}" ss\n')
+    (tmp_path / "dsm.values").write_text(values_text(BANKS))
+    environment = {"SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_NETLIST": str(tmp_path / "banks.spice"),
+                   "SIGNOFF_CORNER": "ss", "SIGNOFF_PROCESS": "ss", "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                   "SIGNOFF_VDD": "1.08", "SIGNOFF_TEMP": "-40"}
+    assert bank_bench.main(["--values", str(tmp_path / "dsm.values")], environment) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == ("hand check of code 0: not run at ss, -40 C, VGT 1.48 V, only at tt, 27 C with res and cap "
+                        "nominal")

@@ -76,9 +76,18 @@ HANDED = {"SIGNOFF_HEADER": "/run/header.spice", "SIGNOFF_NETLIST": "/run/cells.
           "SIGNOFF_RES": "high", "SIGNOFF_CAP": "high"}
 
 
-def test_a_signoff_run_is_read_from_its_variables():
+@pytest.fixture(autouse=True)
+def header_file(monkeypatch, tmp_path):
+    """The header that HANDED names, as signoff writes it."""
+    header = tmp_path / "header.spice"
+    header.write_text("* ss temp=-40\n")
+    monkeypatch.setitem(HANDED, "SIGNOFF_HEADER", str(header))
+    return header
+
+
+def test_a_signoff_run_is_read_from_its_variables(header_file):
     run = spice.signoff_run(HANDED)
-    assert run.header == '.include "/run/header.spice"'
+    assert run.header == f'.include "{header_file}"'
     assert (run.vdd, run.temp_c) == (1.08, -40.0)
     assert (run.netlist, run.folder) == (Path("/run/cells.spice"), Path("/run"))
     assert run.where == "ss, -40 C" and not run.typical
@@ -93,6 +102,31 @@ def test_a_signoff_run_is_read_from_its_variables():
 ])
 def test_only_tt_at_27_c_with_nominal_passives_is_typical(change, typical):
     assert spice.signoff_run(HANDED | change).typical is typical
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("SIGNOFF_VDD", "-1.2", "the supply -1.2 V is outside"), ("SIGNOFF_VDD", "0", "the supply 0 V is outside"),
+    ("SIGNOFF_VDD", "1.99", "the supply 1.99 V is outside"), ("SIGNOFF_VDD", "nan", "the supply nan V is outside"),
+    ("SIGNOFF_TEMP", "-500", "the temperature -500 C is outside"), ("SIGNOFF_TEMP", "151", "the temperature 151 C"),
+    ("SIGNOFF_PROCESS", "nokit", "the transistor corner 'nokit' is none of the kit's"),
+    ("SIGNOFF_HEADER", "/nokit/header.spice", "header /nokit/header.spice does not exist"),
+])
+def test_an_operating_point_off_the_kit_is_refused(name, value, message):
+    with pytest.raises(MeasureError, match=message):
+        spice.signoff_run(HANDED | {name: value})
+
+
+@pytest.mark.parametrize("name, value", [("SIGNOFF_VDD", "1.98"), ("SIGNOFF_VDD", "0.5"), ("SIGNOFF_TEMP", "-55"),
+                                         ("SIGNOFF_TEMP", "150"), ("SIGNOFF_PROCESS", "fs")])
+def test_an_operating_point_at_the_kits_bounds_is_taken(name, value):
+    assert spice.signoff_run(HANDED | {name: value}).process == (value if name == "SIGNOFF_PROCESS" else "ss")
+
+
+def test_a_kit_root_without_the_kit_is_refused(tmp_path):
+    with pytest.raises(MeasureError, match="holds no sky130A kit"):
+        spice.kit_library(tmp_path / "nokit")
+    with pytest.raises(MeasureError, match="PDK_ROOT is not set"):
+        spice.kit_library("")
 
 
 @pytest.mark.parametrize("name, value, message", [

@@ -178,10 +178,18 @@ SIGNOFF = {"SIGNOFF_CORNER": "ss", "SIGNOFF_PROCESS": "ss", "SIGNOFF_TEMP": "85"
            "SIGNOFF_DIR": "/run"}
 
 
-def test_a_signoff_corner_is_read():
+@pytest.fixture(autouse=True)
+def header_file(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss temp=85\n")
+    monkeypatch.setitem(SIGNOFF, "SIGNOFF_HEADER", str(header))
+    return header
+
+
+def test_a_signoff_corner_is_read(header_file):
     corner = tile_bench.signoff_corner(SIGNOFF)
     assert (corner.name, corner.temp_c, corner.typical) == ("ss", 85.0, False)
-    assert corner.text == '.include "/run/header.spice"\n'
+    assert corner.text == f'.include "{header_file}"\n'
     typical = dict(SIGNOFF, SIGNOFF_CORNER="tt", SIGNOFF_PROCESS="tt", SIGNOFF_RES="typ", SIGNOFF_CAP="typ")
     assert tile_bench.signoff_corner(typical).typical
 
@@ -189,6 +197,9 @@ def test_a_signoff_corner_is_read():
 @pytest.mark.parametrize("changes, message", [
     ({"SIGNOFF_HEADER": ""}, "SIGNOFF_HEADER unset"),
     ({"SIGNOFF_TEMP": "hot"}, "no number"),
+    ({"SIGNOFF_TEMP": "-500"}, "the temperature -500 C is outside"),
+    ({"SIGNOFF_PROCESS": "nokit"}, "the transistor corner 'nokit'"),
+    ({"SIGNOFF_HEADER": "/nokit/header.spice"}, "does not exist"),
 ])
 def test_a_broken_signoff_environment_fails(changes, message):
     with pytest.raises(MeasureError, match=message):
@@ -196,10 +207,19 @@ def test_a_broken_signoff_environment_fails(changes, message):
 
 
 def test_main_ends_in_one_line_when_the_netlist_is_missing(tmp_path, capsys):
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT must be set"
     code = tile_bench.main(["res_tiles", "--netlist", str(tmp_path / "none.spice"), "--out", str(tmp_path / "run")],
-                           {"PDK_ROOT": "/nokit"})
+                           {"PDK_ROOT": os.environ["PDK_ROOT"]})
     assert code == 1
     assert capsys.readouterr().err == f"tile_bench: {tmp_path / 'none.spice'} is missing\n"
+
+
+def test_main_refuses_a_kit_root_without_the_kit_before_any_run(tmp_path, capsys):
+    code = tile_bench.main(["res_tiles", "--netlist", str(CASES / "res_string_r8c8.spice"), "--out",
+                            str(tmp_path / "run")], {"PDK_ROOT": str(tmp_path / "nokit")})
+    assert code == 1
+    assert "holds no sky130A kit" in capsys.readouterr().err
+    assert not (tmp_path / "run").exists()
 
 
 def test_main_refuses_its_own_netlist_under_signoff(tmp_path, capsys):
@@ -237,3 +257,11 @@ def test_the_plate_at_tt_counts_the_wiring(tmp_path):
                             tmp_path / "run", FIXTURES / "cap_plate_r8c8.spice")
     assert result.extracted - result.emitted == pytest.approx(185.0, rel=0.001)
     assert result.error_pct == pytest.approx(100 * 185.0 / result.emitted, rel=0.001)
+
+
+def test_a_corner_without_the_hand_check_says_so(header_file):
+    corner = tile_bench.signoff_corner(SIGNOFF)
+    result = tile_bench.Result(4597.08, 4597.08, 0.0, None)
+    lines = tile_bench.report(BENCHES["res_tiles"], corner, result).splitlines()
+    assert lines[0] == "hand check of res_string_r8c8: not run at ss, only at tt, 27 C with res and cap nominal"
+    assert lines[-1] == "error_pct = 0"

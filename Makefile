@@ -30,7 +30,7 @@ $(VENV)/done: requirements.txt
 test: requirements build
 	$(MAKE) --no-print-directory run-tests
 
-signoff: build
+signoff: requirements build
 	$(MAKE) --no-print-directory run-signoff
 
 # STAGES ON A FINISHED BUILD

@@ -11,7 +11,7 @@ Python (numpy, scipy, pytest, gdstk) measures and checks. It draws nothing.
 
 `make check` fails when a build, a sign-off run or a test fails. The tests end with one line, `N passed, N failed`. tests/run.sh empties build/tests first, and every Tcl test file writes into a folder of its own there. A Tcl file that stops before `cleanupTests`, a skipped test and a pytest run that collects nothing each count as a failure. A test that fails on the current design is kept as a strict expected failure and named, with its reason, in tests/misses.md. The runner counts it as a listed miss, and as a failure when the file does not name it or when it passes.
 
-`make check` also runs the device check (mocra/device_check.py) on netlist/, cells/ and every netlist that signoff extracted, which fails on any device but nfet_01v8_lvt and pfet_01v8_lvt of L 0.35 um or more, res_xhigh_po and cap_mim_m3_1, and on any ideal element outside the extracted wiring. It runs the layout reader (`make reader`, mocra/layout_reader.py) on every array and bank it builds and prints the resistor area report (`make area`). `make tiles` runs the two tile benches at tt outside signoff. `make switch-ron` runs benches/trim/switch_ron.sp, the trim switch's on-resistance at L 0.35 um that design/banks.tcl takes. `make spreads` measures the time constants' spread over corners and temperature into design/spreads.tcl and ends with the drawn banks' worst quantisation over every p in the range, with the p where it falls, and over 4000 mismatch samples. `make mc SAMPLES=300` runs the trim search on that many mismatch samples at every corner, and `make crossings` runs it at the plan's crossing corners, both outside CI. `make loop-doc` runs the behavioural loop's studies and writes docs/loop.md. `make arrays-all` builds every size from 1x1 to 8x8 of every tiled leaf into build/all and runs drc, lvs and pex on them, outside CI. Two more targets make the figures in docs/primitives.md and docs/leaf_characterisation.md. `make values` extracts the 1x1 resistor and capacitor and measures them at tt. `make char` extracts the transistor leaves' 1x1 arrays and characterises them at every corner, then writes docs/leaf_characterisation.md. Both scripts read build/extracted unless `--netlists DIR` names another folder, and both read every netlist before the first ngspice run, so that a missing or garbled netlist ends in one error line that names the file.
+`make check` also runs the device check (mocra/device_check.py) on netlist/, cells/ and every netlist that signoff extracted, which fails on any device but nfet_01v8_lvt and pfet_01v8_lvt of L 0.35 um or more, res_xhigh_po and cap_mim_m3_1, and on any ideal element outside the extracted wiring. It runs the layout reader (`make reader`, mocra/layout_reader.py) on every array and bank it builds and prints the resistor area report (`make area`). `make tiles` extracts the two 8x8 tile arrays with `signoff extract` and runs the two tile benches on them at tt, outside a sign-off run. `make switch-ron` runs benches/trim/switch_ron.sp, the trim switch's on-resistance at L 0.35 um that design/banks.tcl takes. `make spreads` measures the time constants' spread over corners and temperature into design/spreads.tcl and ends with the drawn banks' worst quantisation over every p in the range, with the p where it falls, and over 4000 mismatch samples. `make mc SAMPLES=300` runs the trim search on that many mismatch samples at every corner, and `make crossings` runs it at the plan's crossing corners, both outside CI. `make loop-doc` runs the behavioural loop's studies and writes docs/loop.md. `make arrays-all` builds every size from 1x1 to 8x8 of every tiled leaf into build/all and runs drc, lvs and pex on them, outside CI. Two more targets make the figures in docs/primitives.md and docs/leaf_characterisation.md. `make values` extracts the 1x1 resistor and capacitor and measures them at tt. `make char` extracts the transistor leaves' 1x1 arrays and characterises them at every corner, then writes docs/leaf_characterisation.md. Both scripts read build/extracted unless `--netlists DIR` names another folder, and both read every netlist before the first ngspice run, so that a missing or garbled netlist ends in one error line that names the file.
 
 ## Tools
 
@@ -26,9 +26,15 @@ Python (numpy, scipy, pytest, gdstk) measures and checks. It draws nothing.
 
 PDK_ROOT must point at the folder that holds sky130A.
 
+## Set-up
+
+    make requirements   # a virtual environment in build/venv with the packages of requirements.txt
+
+Every Python command of the project, the benches and fault commands that signoff runs among them, runs in build/venv, so it must exist before `signoff run` is called by hand. `make check`, `make signoff` and every target that runs a bench make it first. `make clean` removes it with the rest of build/.
+
 ## Sign-off
 
-`signoff run signoff/NAME.toml` judges a configuration: DRC in the kit's KLayout deck and in Magic, LVS, extraction, and the benches on the extracted netlists at the tt, ss and ff corners. The last line of its output decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which `make check` prints.
+`make signoff` builds and runs both configurations. By hand, after `make requirements` and `make`, `signoff run signoff/NAME.toml` judges one configuration: DRC in the kit's KLayout deck and in Magic, LVS, extraction, and the benches on the extracted netlists at the tt, ss and ff corners. The last line of its output decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which `make check` prints.
 
 The limits are the locked files signoff/arrays.limits.toml, signoff/trim.limits.toml and signoff/dsm.limits.toml, copied unchanged from the project's lock. signoff/pending holds every row, cell and fault that is not met or not built yet.
 
@@ -49,18 +55,23 @@ This writes build/mag/nmirror_r2c4.mag, build/gds/nmirror_r2c4.gds and build/spi
 | -order | centroid for two groups or more, else row | centroid, interleave or row |
 | -connect | series | res_unit only: series or parallel |
 | -ring | the leaf's own | ptap, ntap or none, and only the type that suits the leaf |
-| -name | LEAF_rRcC, without _unit or _finger | a letter followed by letters, digits or _, and not the name of a leaf or ring piece |
-| -out | build | the folder that receives mag/, gds/ and spice/ |
+| -dummies | 0 | rings of shorted dummy units around the active ones, an integer from 0 to 3, with a guard ring |
+| -shield | none | nets routed between grounded shield lines, tied to the ring's net, with a guard ring |
+| -name | LEAF_rRcC, without _unit or _finger, with dN for N rings of dummies | a letter followed by letters, digits or _, at most 64 characters, not the name of a leaf or ring piece, and not a bank's name in the same folder |
+| -out | build | the folder that receives mag/, gds/, spice/ and place/, not empty |
 
-A refused argument gives an error that names it, before anything is written. The three views are written into a staging folder and moved in together, so a call that fails leaves none of them behind. docs/tiler.md describes the orders, the least centroid residual, the nets and the straps.
+A refused argument gives an error that names it, before anything is written, and so does an option given twice. Group names that differ only in case are refused, because SPICE reads the ports they name as one net. The views are written into a staging folder and moved in together, so a call that fails leaves none of them behind. Besides the layout and the netlist, each call writes build/place/NAME.place, the placement list that the layout reader holds the GDS to. docs/tiler.md describes the orders, the least centroid residual, the nets and the straps.
 
 ## Trim banks
 
-Inside Magic, after `source design/banks.tcl`:
+Inside Magic:
 
+    lappend auto_path tcl
+    package require mocra
+    source design/banks.tcl
     mocra::bank trim_in1 [banks::width trim_in1] [banks::switch_w trim_in1] $banks::switch_l [banks::parts trim_in1]
 
-This writes build/mag/trim_in1.mag, build/gds/trim_in1.gds, build/place/trim_in1.place and the device cells into build/bank_cells. signoff/trim.toml signs off the four banks and the capacitor arrays of C1 and C2 against netlist/, runs the bank bench at every code, corner and temperature, and runs the trim search (mocra/search_bench.py) on both integrators around the extracted banks and arrays, with an OTA model, at every corner and temperature and over 40 mismatch samples a corner. docs/trim_bank.md and docs/trim_search.md give the designs and the figures.
+This writes build/mag/trim_in1.mag, build/gds/trim_in1.gds, build/place/trim_in1.place and the device cells into build/bank_cells. The bank refuses a width that is not one of the kit's res_xhigh_po widths, a switch shorter than 0.35 um, a part of no length and a name that a tiled array holds in the same folder. signoff/trim.toml signs off the four banks and the capacitor arrays of C1 and C2 against netlist/, runs the bank bench at every code, corner and temperature, and runs the trim search (mocra/search_bench.py) on both integrators around the extracted banks and arrays, with an OTA model, at every corner and temperature and over 40 mismatch samples a corner. docs/trim_bank.md and docs/trim_search.md give the designs and the figures.
 
 ## Layout
 

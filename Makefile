@@ -133,7 +133,7 @@ crossings: requirements build
 
 # LOOP STUDIES
 loop-doc: requirements build
-	$(call STAGE,loop-doc) $(PYTHON) -m mocra.loop --doc docs/loop.md
+	$(call STAGE,loop-doc) $(PYTHON) -m mocra.loop_doc docs/loop.md
 
 # The ideal loop in ngspice against the numpy loop, at tt and -4 dBFS.
 loop-spice: requirements build

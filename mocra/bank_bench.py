@@ -16,12 +16,12 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from mocra.design_values import VALUES, read_values
 from mocra.leaf_values import RES_TNOM_C, hand_resistance_kohm
 from mocra.spice import (MeasureError, hand_check_skipped, kit_library, read_netlist, read_text, run_deck,
                          signoff_run, spice_lines, spice_number)
 
 ROOT = Path(__file__).resolve().parents[1]
-VALUES = ROOT / "build" / "design" / "dsm.values"
 EXTRACTED = ROOT / "build" / "extracted"
 OUT = ROOT / "build" / "bank"
 PARTS = ("f", "s16", "s8", "s4", "s2", "s1")
@@ -47,29 +47,7 @@ class Bank:
     table_ohm: tuple   # drawn resistance at every code at tt, 27 C
 
 
-VALUE_LINE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
 CODE = re.compile(r"[0-9]+")
-
-
-def read_values(path=VALUES):
-    values = {}
-    for line in read_text(path, "design value file").splitlines():
-        if not line.strip() or line.startswith("#"):
-            continue
-        match = VALUE_LINE.match(line)
-        if not match:
-            raise MeasureError(f"{path}: garbled line {line!r}")
-        name = match.group(1)
-        try:
-            value = float(match.group(2))
-        except ValueError as error:
-            raise MeasureError(f"{path}: {name} is no number") from error
-        if not math.isfinite(value):
-            raise MeasureError(f"{path}: {name} is not finite")
-        if name in values:
-            raise MeasureError(f"{path}: {name} is given twice")
-        values[name] = value
-    return values
 
 
 def banks_from(values, path=VALUES):

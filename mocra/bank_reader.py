@@ -8,15 +8,16 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from mocra import layout_reader as reader
-from mocra.layout_reader import ReaderError, TOLERANCE_UM, um
+from mocra import design_values
+from mocra.layout import RING_TYPES, TITLES, TOLERANCE_UM, Layout, ReaderError, read_text, um
+from mocra import ring_check
 
 PARTS = ("f", "s16", "s8", "s4", "s2", "s1")
 STACK = ("s8", "s4", "s2", "s1")
 BODY = (66, 13)  # poly resistor marker over the body between the heads
 MARKER_EXTRA_UM = 0.16  # the marker reaches 0.08 um into each head, as Magic's extracted l does
 NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
-VALUES = Path(__file__).resolve().parents[1] / "build" / "design" / "dsm.values"
+VALUES = design_values.VALUES
 
 
 # PLACEMENT FILE
@@ -61,7 +62,7 @@ def parse_bank_place(text, path):
 
         if key == "bank" and len(values) == 1 and NAME.match(values[0]) and not place.cell:
             place.cell = values[0]
-        elif key == "ring" and len(values) == 2 and values[0] in reader.RING_TYPES and not place.ring_type:
+        elif key == "ring" and len(values) == 2 and values[0] in RING_TYPES and not place.ring_type:
             place.ring_type, place.ring_net = values
         elif key == "switch" and len(values) == 2 and not place.switch:
             place.switch = tuple(numbers(values))
@@ -94,24 +95,7 @@ def table(values, name):
 
 
 def read_values(path=VALUES):
-    values = {}
-    for line in reader.read_text(path, "design value file").splitlines():
-        if not line.strip() or line.startswith("#"):
-            continue
-        match = re.match(r"^([a-z0-9_]+) = (\S+)$", line)
-        if not match:
-            raise ReaderError(f"{path}: garbled line {line!r}")
-        name = match.group(1)
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise ReaderError(f"{path}: {name} is no number") from None
-        if not math.isfinite(value):
-            raise ReaderError(f"{path}: {name} is not finite")
-        if name in values:
-            raise ReaderError(f"{path}: {name} is given twice")
-        values[name] = value
-    return values
+    return design_values.read_values(path, ReaderError)
 
 
 # BODIES
@@ -181,7 +165,7 @@ def check_order(layout, place, values):
 
 
 def check_ring(layout, place, values):
-    return reader.check_ring(layout, place)
+    return ring_check.check_ring(layout, place)
 
 
 RUNNERS = {"ring": check_ring, "order": check_order, "count": check_count}
@@ -189,15 +173,15 @@ RUNNERS = {"ring": check_ring, "order": check_order, "count": check_count}
 
 def read_bank(gds, place_path, checks, values_path=VALUES):
     name = Path(gds).stem
-    place = parse_bank_place(reader.read_text(place_path, "placement file"), place_path)
+    place = parse_bank_place(read_text(place_path, "placement file"), place_path)
     if place.cell != name:
         raise ReaderError(f"{place_path}: describes bank {place.cell}, the GDS's top cell is {name}")
-    layout = reader.Layout(gds, name)
+    layout = Layout(gds, name)
     values = read_values(values_path)
     lines, errors = [], []
     for check in checks:
         try:
-            lines.append(f"{reader.TITLES[check]}: {RUNNERS[check](layout, place, values)}")
+            lines.append(f"{TITLES[check]}: {RUNNERS[check](layout, place, values)}")
         except ReaderError as error:
-            errors.append(f"{reader.TITLES[check]}: {error}")
+            errors.append(f"{TITLES[check]}: {error}")
     return lines, errors

@@ -1,6 +1,5 @@
 import argparse
 import math
-import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -9,6 +8,7 @@ import numpy as np
 from scipy.linalg import expm
 
 from mocra import spectrum
+from mocra.design_values import read_values
 from mocra.spice import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -25,31 +25,11 @@ SEED = 1
 NEEDED = ("fs_hz", "band_hz", "vdd_sizing_v", "vdd_nominal_v", "ntf_a", "rin1_ohm", "rdac1_ohm", "c1_f",
           "r2_ohm", "rdac2_ohm", "c2_f", "rres_ohm", "arm_ohm", "shunt_ohm", "quantiser_g_v",
           "ota1_range_v", "ota2_range_v", "swing_use", "c1_units", "v2_scale", "noise_total_v")
-VALUE_LINE = re.compile(r"^([a-z0-9_]+)\s*=\s*(\S+)$")
 
 
 # DESIGN TABLE
 def read_table(path=TABLE):
-    path = Path(path)
-    if not path.exists():
-        raise MeasureError(f"{path} is missing, make writes it from design/dsm.tcl")
-    values = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        match = VALUE_LINE.match(line.strip())
-        if not match:
-            raise MeasureError(f"{path}:{number}: garbled line {line!r}")
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError as error:
-            raise MeasureError(f"{path}:{number}: {name} has no number: {text!r}") from error
-        if not math.isfinite(value):
-            raise MeasureError(f"{path}:{number}: {name} is not finite")
-        if name in values:
-            raise MeasureError(f"{path}:{number}: {name} is given twice")
-        values[name] = value
+    values = read_values(path)
     missing = [name for name in NEEDED if name not in values]
     if missing:
         raise MeasureError(f"{path}: no value for " + ", ".join(missing))
@@ -407,22 +387,9 @@ def main(argv=None):
     parser.add_argument("--ota-unity-hz", type=float)
     parser.add_argument("--size", action="store_true",
                         help="print the C1 count and second-integrator scale that meet the swing rule at ss")
-    parser.add_argument("--doc", type=Path, help="run the studies and write them to this file")
     args = parser.parse_args(argv)
     try:
         table = read_table(args.table)
-        if args.doc:
-            from mocra import loop_spice
-            second = loop_spice.run(ROOT / "build" / "loop_spice", table)
-            comparison = f"""
-## Second simulation in ngspice
-
-benches/loop/ideal_loop.sp builds the same loop from ideal elements (op-amps of gain 1e9, the T-network, and a clocked XSPICE comparator), with its values written from the same table by mocra/loop_spice.py. At tt, -4 dBFS and input phase 0 it gives {second.spice_db:.2f} dB against {second.loop_db:.2f} dB here, and the two bitstreams agree for the first {second.identical} of {second.periods} periods. `make loop-spice` fails when the two SNDRs differ by more than 1.5 dB, and tests/test_loop_spice.py shows that a doubled R2 splits the bitstreams within a few tens of periods and fails it.
-"""
-            text = document(table, f"python3 -m mocra.loop --doc {args.doc}", studies(table), comparison)
-            args.doc.write_text(text)
-            print(f"loop: wrote {args.doc}")
-            return 0
         ota = None
         if (args.ota_gain_db is None) != (args.ota_unity_hz is None):
             raise MeasureError("give both --ota-gain-db and --ota-unity-hz, or neither")

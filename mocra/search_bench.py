@@ -25,12 +25,11 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from mocra.bank_bench import read_values
+from mocra.design_values import VALUES, read_values
 from mocra.spice import (MeasureError, check_operating_point, hand_check_skipped, kit_library, read_netlist,
                          read_text, run_deck, signoff_run, spice_lines)
 
 ROOT = Path(__file__).resolve().parents[1]
-VALUES = ROOT / "build" / "design" / "dsm.values"
 OTA_MODEL = ROOT / "benches" / "trim" / "ota_model.spice"
 OUT = ROOT / "build" / "search"
 CELLS = ("trim_in1", "trim_dac1", "trim_2", "trim_dac2", "c1_a", "c1_b", "c2")

@@ -191,7 +191,7 @@ EXTRACTED_EXTRA_UM = 0.16
 
 def read_banks(path=VALUES):
     from mocra.bank_reader import read_values, table
-    from mocra.layout_reader import ReaderError
+    from mocra.layout import ReaderError
     try:
         values = read_values(path)
         names = sorted({key[5:-4] for key in values if key.startswith("bank_") and key.endswith("_dac")})

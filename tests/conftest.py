@@ -6,7 +6,7 @@ import time
 
 import pytest
 
-from mocra.bank_bench import read_values
+from mocra.design_values import read_values
 from mocra.search_bench import CELLS, ROOT, VALUES, design_from
 from mocra.spice import MeasureError
 

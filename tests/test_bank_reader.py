@@ -9,7 +9,7 @@ import pytest
 
 from mocra import bank_reader, layout_reader
 from mocra.bank_reader import BODY, ReaderError
-from mocra.layout_reader import um
+from mocra.layout import um
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
@@ -223,7 +223,7 @@ def test_a_missing_values_file_fails(gds, tmp_path):
 def test_a_garbled_values_file_fails(gds, tmp_path, line, message):
     values = tmp_path / "dsm.values"
     values.write_text((BUILD / "design" / "dsm.values").read_text() + line + "\n")
-    with pytest.raises(ReaderError, match=f"^{re.escape(f'{values}: {message}')}$"):
+    with pytest.raises(ReaderError, match=f"^{re.escape(str(values))}:\\d+: {re.escape(message)}$"):
         bank_reader.read_bank(gds, tmp_path / "place" / f"{NAME}.place", ["count"], values)
 
 

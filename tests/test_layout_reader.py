@@ -8,7 +8,7 @@ import gdstk
 import pytest
 
 from magic_command import magic
-from mocra import layout_reader
+from mocra import layout, layout_reader
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "reader"
@@ -324,7 +324,7 @@ def test_a_unit_off_the_grid_fails(arrays, capsys, tmp_path):
 
     edit_gds(gds, shift)
     code, _, err = read(capsys, gds, "--check", "order")
-    x, y = (layout_reader.um(value) for value in moved[0])
+    x, y = (layout.um(value) for value in moved[0])
     assert code == 1 and len(err) == 1
     assert err[0].startswith(f"layout_reader: unit order: cap_r2c3 has a unit at x {x} um y {y} um "
                              f"off the 2x3 grid of 8.6 um by ")

@@ -72,7 +72,7 @@ def garble(table, tmp_path, old, new):
 
 
 def test_a_missing_table_fails(tmp_path):
-    with pytest.raises(MeasureError, match="missing"):
+    with pytest.raises(MeasureError, match="no such design value file"):
         loop.read_table(tmp_path / "none.values")
 
 

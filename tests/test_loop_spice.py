@@ -70,7 +70,7 @@ def test_a_missing_deck_fails_the_run(tmp_path):
 
 def test_a_missing_table_fails_the_driver(tmp_path, capsys):
     assert loop_spice.main(["--table", str(tmp_path / "none.values"), "--out", str(tmp_path)]) == 1
-    assert "is missing" in capsys.readouterr().err
+    assert "no such design value file" in capsys.readouterr().err
 
 
 # DECISION FILES

@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from mocra.leaf_values import RES_TNOM_C, device, hand_capacitance_ff, hand_resistance_kohm, plate_wiring_ff
+from mocra.leaf_values import RES_TNOM_C, device, hand_capacitance_ff, hand_resistance_kohm
 from mocra.spice import (MeasureError, check_operating_point, hand_check_skipped, kit_library, parse_figures,
                          read_netlist, run_deck, spice_lines)
 
@@ -121,6 +121,10 @@ def renamed(text, path, cell, prefix=PREFIX):
 
 
 # HAND CALCULATION
+# The hand value takes the model card and the drawn geometry of the emitted
+# netlist, with no wiring. It holds the emitted figure of both benches, and
+# the extracted figure of the string, which has no wiring resistance; the row
+# holds the plate's extracted figure, wiring included, to the emitted one.
 def hand_value(bench, text, path):
     w_um, l_um = device(text, path, bench.device)
     if bench.unit == "kohm":
@@ -131,14 +135,14 @@ def hand_value(bench, text, path):
         # its tnom value whatever the temperature, so the hand value is taken
         # there too.
         return bench.units * hand_resistance_kohm(w_um, l_um, RES_TNOM_C)
-    return bench.units * hand_capacitance_ff(w_um, l_um) + plate_wiring_ff(text, path)
+    return bench.units * hand_capacitance_ff(w_um, l_um)
 
 
-def check_hand(bench, extracted, hand):
-    error = extracted / hand - 1.0
+def check_hand(bench, figure, hand, which="emitted"):
+    error = figure / hand - 1.0
     if abs(error) > HAND_TOLERANCE:
         unit = UNIT_NAMES[bench.unit]
-        raise MeasureError(f"{bench.cell} is {extracted:.6g} {unit} extracted against {hand:.6g} {unit} by hand "
+        raise MeasureError(f"{bench.cell} is {figure:.6g} {unit} {which} against {hand:.6g} {unit} by hand "
                            f"for {bench.units} units, {100 * error:+.2f} % is past {100 * HAND_TOLERANCE:g} %")
 
 
@@ -153,7 +157,9 @@ def read_result(bench, folder, hand):
             raise MeasureError(f"{name} = {value:g} is not positive")
     extracted, emitted = (figures[name] for name in bench.figures)
     if hand is not None:
-        check_hand(bench, extracted, hand)
+        check_hand(bench, emitted, hand)
+        if bench.unit == "kohm":
+            check_hand(bench, extracted, hand, "extracted")
     return Result(extracted, emitted, 100.0 * (extracted / emitted - 1.0), hand)
 
 
@@ -168,7 +174,7 @@ def run(bench, netlist, corner, folder, emitted=None):
     if bench.cell not in subcircuits(extracted_text, netlist):
         raise MeasureError(f"{netlist} holds no subcircuit {bench.cell}")
     emitted_text = renamed(read_netlist(emitted), emitted, bench.cell)
-    hand = hand_value(bench, extracted_text, netlist) if corner.typical else None
+    hand = hand_value(bench, emitted_text, emitted) if corner.typical else None
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

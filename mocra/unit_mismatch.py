@@ -252,7 +252,7 @@ def banks_table(samples, seed, held, path=VALUES):
         print(f"| {bank['name']} | {bank['width'][0]:g} | {bank['devices']} | {100 * sigmas[-1]:.2f} % | {area:.0f} "
               f"| {100 * matched:.2f} % | {100 * np.median(worst):.2f} % | {100 * np.percentile(worst, 99):.2f} % "
               f"| {100 * worst.max():.2f} % |")
-    print(f"res_xhigh_po devices in the four banks of one side: {total}")
+    print(f"res_xhigh_po devices in the {len(banks)} banks of one side: {total}")
     return 0
 
 

@@ -6,6 +6,7 @@ from dataclasses import replace
 
 import pytest
 
+from limits import bound
 from mocra import bank_bench
 from mocra.bank_bench import CODES, DRIVES, Bank
 from mocra.spice import MeasureError, library
@@ -94,11 +95,13 @@ def limit_options(figure, value):
     return {"bank": replace(DAC, table_ohm=TABLE_OHM[:16] + (11820 / (1 + value / 100),) + TABLE_OHM[17:])}
 
 
-@pytest.mark.parametrize("figure, limit", [("pulse_excess_pct", 0.2), ("switch_max_kohm", 2.0), ("step_min_pct", 1.0),
-                                           ("step_max_pct", 5.0), ("nominal_error_pct", 1.5),
-                                           ("nominal_error_pct", -1.5)])
+@pytest.mark.parametrize("figure, row, side", [
+    ("pulse_excess_pct", "bank_pulse_excess", "max"), ("switch_max_kohm", "bank_switch", "max"),
+    ("step_min_pct", "bank_monotone", "min"), ("step_max_pct", "bank_step", "max"),
+    ("nominal_error_pct", "bank_nominal", "max"), ("nominal_error_pct", "bank_nominal", "min")])
 @pytest.mark.parametrize("offset", [0.001, -0.001])
-def test_the_figure_is_true_on_both_sides_of_its_limit(figure, limit, offset):
+def test_the_figure_is_true_on_both_sides_of_its_limit(figure, row, side, offset):
+    limit = bound("signoff/trim.toml", row, side)
     value = limit + offset
     options = limit_options(figure, value)
     bank = options.pop("bank", DAC)

@@ -1,16 +1,13 @@
 import os
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from mocra.bank_bench import HAND_TOLERANCE, check_hand, hand_code0_ohm
-from mocra.leaf_values import hand_resistance_kohm
 from mocra.spice import MeasureError, library, read_netlist, run_deck, spice_lines
 
 ROOT = Path(__file__).resolve().parents[1]
-EXTRACTED = ROOT / "build" / "extracted" / "trim_in1.spice"
 
 NETLIST = """* two banks and a switch
 .subckt bank_a FAR VG B0 VSS
@@ -26,10 +23,12 @@ X0 FAR VG VSS sky130_fd_pr__res_xhigh_po_0p69 l=100
 X0 D G S VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35
 .ends switch_only
 """
-HAND_OHM = {
-    "bank_a": 1e3 * (hand_resistance_kohm(0.69, 20.16, 25.0) + hand_resistance_kohm(0.35, 5.04, 25.0)),
-    "bank_b": 1e3 * hand_resistance_kohm(0.69, 100.0, 25.0),
-}
+# From the model card at tnom, for a device of drawn width w and model length
+# l: 2000 (l - 0.0592) / weff + 2 x 188.2 / (weff + 1.41) Ohm, with weff =
+# w - 0.056 - 0.0672 (0.69 - w) below 0.69 um. So 0.69 by 20.16 is
+# 63593.61 Ohm, 0.35 by 5.04 is 36961.96 Ohm and 0.69 by 100 is 315454.81 Ohm.
+HAND_OHM = {"bank_a": 63593.61245 + 36961.95983, "bank_b": 315454.81119}
+HALF_OF_TWO_BY_50_OHM = 315452.20913   # two 0.69 by 50 devices, m=0.5
 
 
 def written(tmp_path, text=NETLIST):
@@ -42,7 +41,7 @@ def written(tmp_path, text=NETLIST):
 @pytest.mark.parametrize("cell", sorted(HAND_OHM))
 def test_the_hand_value_sums_the_resistors_of_its_subcircuit(tmp_path, cell):
     path, text = written(tmp_path)
-    assert hand_code0_ohm(text, path, cell) == pytest.approx(HAND_OHM[cell], rel=1e-12)
+    assert hand_code0_ohm(text, path, cell) == pytest.approx(HAND_OHM[cell], rel=1e-9)
 
 
 def test_a_resistor_without_its_length_fails(tmp_path):
@@ -60,7 +59,7 @@ def test_other_spellings_of_a_device_read_the_same(tmp_path, line):
     text = NETLIST.replace("X0 FAR VG VSS sky130_fd_pr__res_xhigh_po_0p69 l=100", line).replace("bank_b", "BANK_B")
     path, text = written(tmp_path, text)
     assert hand_code0_ohm(text, path, "bank_b") == pytest.approx(
-        HAND_OHM["bank_b"] if "m=" not in line else 2e3 * hand_resistance_kohm(0.69, 50.0, 25.0), rel=1e-12)
+        HAND_OHM["bank_b"] if "m=" not in line else HALF_OF_TWO_BY_50_OHM, rel=1e-9)
 
 
 def test_a_nan_reading_fails_the_hand_check():
@@ -90,14 +89,12 @@ def test_just_past_the_tolerance_fails(ratio, shown):
 
 # NGSPICE RUN
 @pytest.fixture(scope="module")
-def extracted(tmp_path_factory):
-    if not EXTRACTED.exists():
-        # signoff empties its log folder, so that goes to a temporary one
-        logs = tmp_path_factory.mktemp("extract")
-        result = subprocess.run(["signoff", "extract", "signoff/trim.toml", "trim_in1", "--out", str(logs)],
-                                cwd=ROOT, capture_output=True, text=True, timeout=300)
-        assert result.returncode == 0 and EXTRACTED.exists(), result.stdout[-2000:] + result.stderr[-2000:]
-    return read_netlist(EXTRACTED)
+def extracted(seven_cells):
+    """trim_in1 as signoff extracts it from the current build, never an older copy."""
+    lines = read_netlist(seven_cells).splitlines()
+    start = next(index for index, line in enumerate(lines) if line.lower().startswith(".subckt trim_in1 "))
+    end = next(index for index in range(start, len(lines)) if lines[index].lower().startswith(".ends"))
+    return "\n".join(lines[start:end + 1]) + "\n"
 
 
 def code0_ohm(folder, text):
@@ -137,7 +134,7 @@ def resistors(text):
 
 
 def test_the_open_bank_reads_its_hand_value(tmp_path, extracted):
-    hand = hand_code0_ohm(extracted, EXTRACTED, "trim_in1")
+    hand = hand_code0_ohm(extracted, "trim_in1.spice", "trim_in1")
     assert code0_ohm(tmp_path / "run", extracted) == pytest.approx(hand, rel=1e-3)
 
 
@@ -149,7 +146,7 @@ def test_a_segment_one_lsb_short_fails_the_hand_check(tmp_path, extracted):
     short = extracted.replace(s16[0], s16[0].replace(f" {s16[2]}", f" l={s16[3] - s1[3]:.4f}"))
     assert short != extracted
     simulated = code0_ohm(tmp_path / "run", short)
-    assert simulated == pytest.approx(hand_code0_ohm(short, EXTRACTED, "trim_in1"), rel=1e-3)
+    assert simulated == pytest.approx(hand_code0_ohm(short, "trim_in1.spice", "trim_in1"), rel=1e-3)
     with pytest.raises(MeasureError, match=r"^trim_in1 reads .* by hand from its extracted devices, "
                                            r"-1\.\d\d % is past 0\.5 %$"):
-        check_hand("trim_in1", simulated, hand_code0_ohm(extracted, EXTRACTED, "trim_in1"))
+        check_hand("trim_in1", simulated, hand_code0_ohm(extracted, "trim_in1.spice", "trim_in1"))

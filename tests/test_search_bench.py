@@ -5,8 +5,8 @@ import shutil
 
 import pytest
 
+from limits import bound
 from mocra import search_bench
-from mocra.leaf_values import hand_capacitance_ff, hand_resistance_kohm
 from mocra.search_bench import CONSTANTS, READINGS_MOST, Result, design_from
 from mocra.spice import MeasureError, spice_lines
 
@@ -79,13 +79,15 @@ def test_a_dac_takes_its_larger_reading(dc, pulse, expected):
     assert (found["dac1"], found["dac2"]) == pytest.approx((expected, expected), rel=1e-9)
 
 
-@pytest.mark.parametrize("factor", [1.0299, 1.0301, 0.9701, 0.9699])
-def test_the_error_is_true_on_both_sides_of_the_limit(factor):
+@pytest.mark.parametrize("factor, error, inside", [(1.0299, 2.99, True), (1.0301, 3.01, False),
+                                                   (0.9701, -2.99, True), (0.9699, -3.01, False)])
+def test_the_error_is_true_on_both_sides_of_the_limit(factor, error, inside):
     scale = {tag: factor for tag in CONSTANTS}
     found = search_bench.errors(result(scale, scale), design_from(VALUES), "found")
+    low, high = (bound("signoff/trim.toml", "bank_rc_error", side) for side in ("min", "max"))
     for tag in CONSTANTS:
-        assert found[tag] == pytest.approx(100 * (factor - 1), rel=1e-9)
-        assert (abs(found[tag]) > 3.0) == (abs(factor - 1) > 0.03)
+        assert found[tag] == pytest.approx(error, rel=1e-9)
+        assert (low <= found[tag] <= high) is inside
 
 
 @pytest.mark.parametrize("key, label, message", [
@@ -342,9 +344,13 @@ def test_the_mismatch_switch_is_read_once(header, read):
 
 # HAND CALCULATION
 SWITCH_OHM = 475.05
-PARTS = {"f": (67.295, 211238.8, 0, "FAR n1"), "s16": (48.88, 153433.7, 16, "n2 n1"),
-         "s8": (24.475, 76825.8, 8, "n2 n3"), "s4": (12.27, 38514.0, 4, "n3 n4"),
-         "s2": (6.17, 19365.9, 2, "n4 n5"), "s1": (3.12, 9791.9, 1, "n5 VG")}
+# Each 0.69 um device at 27 C by the model card: 2000 (l - 0.0592) / 0.634 x
+# (1 - 2.47e-3 x 2 + 2.7e-6 x 4) + 2 x 188.2 / 2.044 x (1 - 4.3e-4 x 2 -
+# 1.3e-5 x 4) Ohm, and each cap_unit 2.00 fF/um2 x 7.15 um x 7.15 um.
+PARTS = {"f": (67.295, 211238.8114, 0, "FAR n1"), "s16": (48.88, 153433.6733, 16, "n2 n1"),
+         "s8": (24.475, 76825.7778, 8, "n2 n3"), "s4": (12.27, 38513.9824, 4, "n3 n4"),
+         "s2": (6.17, 19365.9323, 2, "n4 n5"), "s1": (3.12, 9791.9073, 1, "n5 VG")}
+C1_BY_HAND_F = 1e-15 * (5 * 102.245 + 2.0)   # five units and 2 fF of wiring between the plates
 UNIT = "sky130_fd_pr__cap_mim_m3_1 l=7 w=7"
 
 
@@ -369,11 +375,11 @@ def test_the_hand_tau_is_the_hand_sum(code, reverse):
     values = {"bank_trim_in1_switch_ohm": SWITCH_OHM}
     for part, (_, ohm, weight, _) in PARTS.items():
         values |= {f"bank_trim_in1_{part}_ohm": ohm, f"bank_trim_in1_{part}_weight": float(weight)}
-    ohms = [(1e3 * hand_resistance_kohm(0.69, length, 27.0), weight) for length, _, weight, _ in PARTS.values()]
+    ohms = [(ohm, weight) for _, ohm, weight, _ in PARTS.values()]
     resistance = sum(ohm * SWITCH_OHM / (ohm + SWITCH_OHM) if code & weight else ohm for ohm, weight in ohms)
-    capacitance = 1e-15 * (5 * hand_capacitance_ff(7.0, 7.0) + 2.0)
+    capacitance = C1_BY_HAND_F
     read = search_bench.hand_tau(hand_netlist(reverse), values, code, 27.0)
-    assert read == pytest.approx((resistance * capacitance, resistance, capacitance), rel=1e-9)
+    assert read == pytest.approx((resistance * capacitance, resistance, capacitance), rel=1e-8)
 
 
 def test_a_hand_value_without_its_switch_or_of_zero_fails():
@@ -452,7 +458,8 @@ def test_one_search_at_tt_27_c(seven_cells, design_values, tmp_path, capsys):
     assert exit_code == 0, printed.err
     figures = [float(value) for value in re.findall(r"^rc_error_pct = (\S+)$", printed.out, re.MULTILINE)]
     assert len(figures) == 4
-    assert all(math.isfinite(figure) and abs(figure) <= 3.0 for figure in figures)
+    high = bound("signoff/trim.toml", "bank_rc_error", "max")
+    assert all(math.isfinite(figure) and abs(figure) <= high for figure in figures)
     read = search_bench.read_results((tmp_path / "run" / "search.txt").read_text())
     assert set(read.codes) == set(CONSTANTS) and all(0 <= code <= 31 for code in read.codes.values())
     assert re.search(r"^Rin1 C1 at code \d+: [0-9.]+ us read, [0-9.]+ us by hand", printed.out, re.MULTILINE)

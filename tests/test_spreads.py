@@ -73,7 +73,8 @@ def test_the_bisection_matches_a_search_over_p(tmp_path, p_min, p_max):
     searched = np.abs(p[:, None] * values[None, :] - 1.0).min(axis=1).max()
     assert searched == pytest.approx(sized["error"], abs=2e-5)
     assert searched <= sized["error"] + 1e-12
-    assert sized["worst"] == pytest.approx(sized["error"], abs=1e-12)
+    assert sized["worst"] == pytest.approx(searched, abs=2e-5)
+    assert sized["worst"] >= searched - 1e-12
 
 
 @pytest.mark.parametrize("p_min, p_max", RANGES)

@@ -33,15 +33,16 @@ def tt():
 
 # HAND CALCULATION
 def test_hand_value_of_the_string():
-    # 64 units of 62.26 kOhm body and two 112 Ohm heads, the body at tnom
-    unit = leaf_values.hand_resistance_kohm(0.35, 8.5, 25.0)
-    assert unit == pytest.approx(62.48, abs=0.01)
-    assert tile_bench.hand_value(RES, case("res_string_r8c8.spice"), "res") == pytest.approx(64 * unit)
+    # 64 units at tnom, each 2000 x (8.5 - 0.0592) / 0.271152 = 62258.81 Ohm of
+    # body and 2 x 188.2 / (0.271152 + 1.41) = 223.89 Ohm of heads, where
+    # 0.271152 um = 0.35 - 0.056 - 0.0672 x (0.69 - 0.35)
+    assert tile_bench.hand_value(RES, case("res_string_r8c8.spice"), "res") == pytest.approx(3998.8929, abs=1e-3)
 
 
-def test_hand_value_of_the_plate_takes_the_wiring():
+def test_hand_value_of_the_plate_is_its_units_alone():
+    # 64 plates of 2.00 fF/um2 on 7.15 um by 7.15 um, no wiring
     hand = tile_bench.hand_value(CAP, case("cap_plate_r8c8.spice"), "cap")
-    assert hand == pytest.approx(64 * 102.245 + 185.0, abs=0.5)
+    assert hand == pytest.approx(6543.68, abs=1e-6)
 
 
 def test_hand_value_takes_the_extracted_length():
@@ -81,13 +82,21 @@ def test_the_error_is_extracted_over_emitted(tmp_path):
     assert result.error_pct == pytest.approx(-0.990099, abs=1e-6)
 
 
-def test_the_hand_check_is_applied_to_the_extracted_figure(tmp_path):
-    folder = write_figures(tmp_path, "extracted_kohm = 90\nemitted_kohm = 100\n")
-    assert tile_bench.read_result(RES, folder, None).error_pct == pytest.approx(-10.0)
-    with pytest.raises(MeasureError, match="by hand"):
+@pytest.mark.parametrize("extracted, emitted, message", [
+    (100, 90, "90 kOhm emitted against 100 kOhm by hand"), (90, 100, "90 kOhm extracted against 100 kOhm by hand")])
+def test_the_hand_check_holds_both_figures_of_the_string(tmp_path, extracted, emitted, message):
+    folder = write_figures(tmp_path, f"extracted_kohm = {extracted}\nemitted_kohm = {emitted}\n")
+    tile_bench.read_result(RES, folder, None)
+    with pytest.raises(MeasureError, match=message):
         tile_bench.read_result(RES, folder, 100.0)
-    folder = write_figures(tmp_path, "extracted_kohm = 100\nemitted_kohm = 90\n")
-    tile_bench.read_result(RES, folder, 100.0)
+
+
+def test_the_hand_check_holds_the_emitted_plate_and_leaves_its_wiring_to_the_row(tmp_path):
+    folder = write_figures(tmp_path, "extracted_ff = 103\nemitted_ff = 100\n")
+    assert tile_bench.read_result(CAP, folder, 100.0).error_pct == pytest.approx(3.0)
+    folder = write_figures(tmp_path, "extracted_ff = 103\nemitted_ff = 98.9\n")
+    with pytest.raises(MeasureError, match="98.9 fF emitted against 100 fF by hand"):
+        tile_bench.read_result(CAP, folder, 100.0)
 
 
 def test_a_run_without_figures_fails(tmp_path):

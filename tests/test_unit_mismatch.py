@@ -116,7 +116,7 @@ def test_the_drawn_study_reads_the_values_file(tmp_path, capsys):
     assert [line.split(" | ")[0] for line in out[2:4]] == ["| trim_a", "| trim_b"]
     assert out[3].split(" | ")[1] == "0.6500 to 1.5500"
     assert [line.split(" | ")[0] for line in out[7:9]] == ["| trim_a", "| trim_b"]
-    assert out[-1] == "res_xhigh_po devices in the four banks of one side: 12"
+    assert out[-1] == "res_xhigh_po devices in the 2 banks of one side: 12"
 
 
 # EXACT WORST OVER THE RANGE

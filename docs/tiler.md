@@ -109,7 +109,7 @@ signoff/arrays.toml runs two benches through mocra/tile_bench.py at tt, ss and f
 | res_tiles.error_pct, res_string_r8c8 | 0 | 0 | 0 | -1 % to 1 % |
 | cap_tiles.error_pct, cap_plate_r8c8 | 2.83 | 2.47 | 3.27 | -1 % to 5 % |
 
-The string simulates to 3998.78 kOhm at tt against 3998.89 kOhm by hand (64 units of 62.48 kOhm from the model card, with the body at its 25 C value because ngspice applies no tc1 to it, see tests/misses.md). The driver fails at tt beyond 1 % from the hand value, so a string one unit short (-1.56 %) is caught. Because resistor bodies are simulated from the same drawn l and w on both sides, the resistor row sees only an error shared by every unit; lengthening every extracted unit by 0.1 um reads +1.18 % and fails it. The plate's error is its extracted wiring between TOP and BOT, 185.3 fF on 6543.7 fF at tt. The units' own via3 patches account for 64 x 0.94 = 60 fF of it (docs/primitives.md), and the straps, the metal4 pads of the top-plate vias and the metal5 stubs over the plates for the rest.
+The string simulates to 3998.78 kOhm at tt against 3998.89 kOhm by hand (64 units of 62.48 kOhm from the model card, with the body at its 25 C value because ngspice applies no tc1 to it, see tests/misses.md). The driver fails at tt when the string's extracted or emitted figure is beyond 1 % from the hand value, so a string one unit short (-1.56 %) is caught. The plate's hand value is its 64 units alone, 6543.68 fF from the model card and the drawn 7 um plates, which its emitted figure must meet within 1 %. Its extracted figure carries the wiring, which the cap_tile_error row holds to the emitted one. Because resistor bodies are simulated from the same drawn l and w on both sides, the resistor row sees only an error shared by every unit; lengthening every extracted unit by 0.1 um reads +1.18 % and fails it. The plate's error is its extracted wiring between TOP and BOT, 185.3 fF on 6543.7 fF at tt. The units' own via3 patches account for 64 x 0.94 = 60 fF of it (docs/primitives.md), and the straps, the metal4 pads of the top-plate vias and the metal5 stubs over the plates for the rest.
 
 ## Area against Magic's resistor
 

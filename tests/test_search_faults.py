@@ -7,6 +7,7 @@ import sys
 
 import pytest
 
+from limits import bound
 from mocra.search_bench import ROOT
 
 FAULTS = ROOT / "tests" / "faults"
@@ -50,4 +51,5 @@ def test_a_fault_throws_rin1_c1_far_off(patch, temp, design_values, seven_cells,
 @pytest.mark.parametrize("temp", sorted({temp for _, temp in FAULT_CASES}))
 def test_the_unpatched_copy_holds_rin1_c1(temp, design_values, seven_cells, tmp_path):
     rin1 = errors(copy(tmp_path), design_values, seven_cells, temp)[0]
-    assert abs(rin1) <= 3.0
+    low, high = (bound("signoff/trim.toml", "bank_rc_error", side) for side in ("min", "max"))
+    assert low <= rin1 <= high

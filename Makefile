@@ -45,7 +45,7 @@ run-signoff:
 # Every schematic and every netlist that signoff extracted holds only the
 # specification's devices, each MOS at L 0.35 um or more.
 run-devices:
-	$(call STAGE,devices) $(PYTHON) -m mocra.device_check netlist cells \
+	$(call STAGE,devices) $(PYTHON) -m mocra.readers.device_check netlist cells \
 		--extracted build/signoff/arrays/netlists --extracted build/signoff/trim/netlists
 
 # LAYOUT READER AND AREA REPORT
@@ -53,22 +53,22 @@ reader: requirements build
 	$(MAKE) --no-print-directory run-reader
 
 run-reader:
-	$(call STAGE,reader) $(PYTHON) -m mocra.layout_reader build/gds/*.gds
+	$(call STAGE,reader) $(PYTHON) -m mocra.readers.layout_reader build/gds/*.gds
 
 # The guard_ring_edge_deleted fault's command, quiet where the rings are closed.
 ring-check:
-	@$(PYTHON) -m mocra.layout_reader --check ring --quiet build/gds/*.gds
+	@$(PYTHON) -m mocra.readers.layout_reader --check ring --quiet build/gds/*.gds
 
 # The bank_segment_short fault's command, quiet where every part is as the table asks.
 bank-check:
-	@$(PYTHON) -m mocra.layout_reader --check count --quiet build/gds/trim_*.gds
+	@$(PYTHON) -m mocra.readers.layout_reader --check count --quiet build/gds/trim_*.gds
 
 # Printed against Magic's own generated resistor, not gated.
 area: requirements build
 	$(MAKE) --no-print-directory run-area
 
 run-area:
-	$(call STAGE,area) env MAGIC="$(MAGIC)" $(PYTHON) -m mocra.area_report
+	$(call STAGE,area) env MAGIC="$(MAGIC)" $(PYTHON) -m mocra.readers.area_report
 
 pending:
 	@echo "signoff/pending, the items not met yet:"
@@ -96,8 +96,8 @@ values: requirements build
 # TILE BENCHES AT TT
 tiles: requirements build
 	signoff extract signoff/arrays.toml res_string_r8c8 cap_plate_r8c8 --out build/signoff/tiles_extract
-	$(PYTHON) -m mocra.tile_bench res_tiles
-	$(PYTHON) -m mocra.tile_bench cap_tiles
+	$(PYTHON) -m mocra.benches.tile_bench res_tiles
+	$(PYTHON) -m mocra.benches.tile_bench cap_tiles
 
 # TIME CONSTANT SPREADS OVER CORNERS
 # It ends with the drawn banks' worst quantisation, matched and over 4000
@@ -107,7 +107,7 @@ spreads: requirements
 	$(VALUES)
 	$(call STAGE,spreads) tclsh design/spreads_gen.tcl
 	$(VALUES)
-	$(PYTHON) -m mocra.unit_mismatch --banks
+	$(PYTHON) -m mocra.studies.unit_mismatch --banks
 
 # TRIM SWITCH ON-RESISTANCE
 # The run behind ron_ohm_um in design/banks.tcl, at tt, 27 C.
@@ -143,7 +143,7 @@ loop-spice: requirements build
 # The extraction goes to its own folder, because signoff extract empties the one it writes.
 char: requirements build
 	signoff extract signoff/arrays.toml npair_r1c1 ppair_r1c1 nmirror_r1c1 pmirror_r1c1 --out build/signoff/char_extract
-	$(call STAGE,char) $(PYTHON) -m mocra.leaf_char
+	$(call STAGE,char) $(PYTHON) -m mocra.studies.leaf_char
 
 # EVERY SIZE OF EVERY LEAF
 # Outside CI: 64 sizes of the six tiled leaves and of the parallel resistor,
@@ -155,7 +155,7 @@ arrays-all:
 	   printf 'cells = ['; ls build/all/gds | sed 's/\.gds$$//' | awk '{printf "%s\"%s\"", (NR > 1 ? ", " : ""), $$0}'; echo ']'; \
 	   echo 'layout = "build/all/gds/{cell}.gds"'; echo 'schematic = "build/all/spice/{cell}.spice"'; } > build/all/arrays_all.toml
 	$(call STAGE,arrays-all signoff) signoff run build/all/arrays_all.toml --only drc,lvs,pex
-	$(call STAGE,arrays-all reader) $(PYTHON) -m mocra.layout_reader build/all/gds/*.gds
+	$(call STAGE,arrays-all reader) $(PYTHON) -m mocra.readers.layout_reader build/all/gds/*.gds
 
 clean:
 	rm -rf build spec

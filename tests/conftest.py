@@ -6,8 +6,8 @@ import time
 
 import pytest
 
+from mocra.benches.search_bench import CELLS, ROOT, VALUES, design_from
 from mocra.design_values import read_values
-from mocra.search_bench import CELLS, ROOT, VALUES, design_from
 from mocra.spice import MeasureError
 
 

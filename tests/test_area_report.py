@@ -7,8 +7,8 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from mocra import area_report
 from mocra.leaf_values import hand_resistance_kohm
+from mocra.readers import area_report
 from mocra.spice import MeasureError
 
 TESTS = Path(__file__).resolve().parent

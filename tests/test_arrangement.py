@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from mocra import arrangement
 from mocra.spice import MeasureError
+from mocra.studies import arrangement
 
 
 def brute_force(levels, p_least, p_most):

@@ -7,8 +7,8 @@ from dataclasses import replace
 import pytest
 
 from limits import bound
-from mocra import bank_bench
-from mocra.bank_bench import CODES, DRIVES, Bank
+from mocra.benches import bank_bench
+from mocra.benches.bank_bench import CODES, DRIVES, Bank
 from mocra.spice import MeasureError, library
 
 VDD = 1.2

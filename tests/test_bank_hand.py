@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from mocra.bank_bench import HAND_TOLERANCE, check_hand, hand_code0_ohm
+from mocra.benches.bank_bench import HAND_TOLERANCE, check_hand, hand_code0_ohm
 from mocra.spice import MeasureError, library, read_netlist, run_deck, spice_lines
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -7,9 +7,9 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from mocra import bank_reader, layout_reader
-from mocra.bank_reader import BODY, ReaderError
-from mocra.layout import um
+from mocra.readers import bank_reader, layout_reader
+from mocra.readers.bank_reader import BODY, ReaderError
+from mocra.readers.layout import um
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
@@ -63,7 +63,7 @@ def reference(top, cell):
 def test_the_built_banks_pass_every_check():
     paths = [BUILD / "gds" / f"{name}.gds" for name in BANKS]
     assert all(path.exists() for path in paths), "the banks are missing, run make build"
-    result = subprocess.run([sys.executable, "-m", "mocra.layout_reader", *map(str, paths)],
+    result = subprocess.run([sys.executable, "-m", "mocra.readers.layout_reader", *map(str, paths)],
                             cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert (result.returncode, result.stderr) == (0, "")
     lines = result.stdout.splitlines()

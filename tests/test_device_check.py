@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from mocra import device_check
+from mocra.readers import device_check
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "device_check"
@@ -235,7 +235,7 @@ def test_the_leaf_schematics_pass(capsys):
 
 
 def test_the_command_exits_with_1_on_a_failure():
-    command = [sys.executable, "-m", "mocra.device_check", "tests/fixtures/device_check/old_banks"]
+    command = [sys.executable, "-m", "mocra.readers.device_check", "tests/fixtures/device_check/old_banks"]
     failed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert failed.returncode == 1 and failed.stdout.splitlines()[-1] == "devices: FAIL, 20 offences in 4 netlists read"
     clean = subprocess.run(command[:3] + ["tests/cases/device_check/clean.spice"], cwd=ROOT, capture_output=True, text=True)

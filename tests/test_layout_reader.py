@@ -8,7 +8,7 @@ import gdstk
 import pytest
 
 from magic_command import magic
-from mocra import layout, layout_reader
+from mocra.readers import layout, layout_reader
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "reader"
@@ -233,10 +233,10 @@ def test_another_order_is_not_gated(arrays, capsys):
 
 
 def test_the_command_line_gives_the_exit_code(arrays, tmp_path):
-    good = subprocess.run([sys.executable, "-m", "mocra.layout_reader", str(arrays / "gds" / "res_r8c8.gds")],
+    good = subprocess.run([sys.executable, "-m", "mocra.readers.layout_reader", str(arrays / "gds" / "res_r8c8.gds")],
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert good.returncode == 0 and len(good.stdout.splitlines()) == 3
-    bad = subprocess.run([sys.executable, "-m", "mocra.layout_reader", str(tmp_path / "gds" / "none.gds")],
+    bad = subprocess.run([sys.executable, "-m", "mocra.readers.layout_reader", str(tmp_path / "gds" / "none.gds")],
                          cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert bad.returncode == 1
     assert bad.stderr == f"layout_reader: {tmp_path}/gds/none.gds: no such GDS file\n"

@@ -5,9 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from mocra import leaf_char
-from mocra.leaf_char import CORNERS, LEAVES
 from mocra.spice import MeasureError
+from mocra.studies import leaf_char
+from mocra.studies.leaf_char import CORNERS, LEAVES
 
 NPAIR = next(leaf for leaf in LEAVES if leaf.name == "npair")
 NMIRROR = next(leaf for leaf in LEAVES if leaf.name == "nmirror")

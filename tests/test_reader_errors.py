@@ -22,7 +22,7 @@ def copy(folder, values=True):
 
 
 def reader(folder):
-    return subprocess.run([sys.executable, "-m", "mocra.layout_reader", "build/gds/trim_in1.gds"], cwd=folder,
+    return subprocess.run([sys.executable, "-m", "mocra.readers.layout_reader", "build/gds/trim_in1.gds"], cwd=folder,
                           capture_output=True, text=True, timeout=120)
 
 
@@ -61,35 +61,52 @@ def test_the_unchanged_bank_passes(tmp_path):
 
 
 # NO IMPORT CIRCLE
-def imports(path):
+PACKAGE = ROOT / "mocra"
+
+
+def module_name(path, package=PACKAGE):
+    return ".".join(path.relative_to(package).with_suffix("").parts)
+
+
+def imports(path, package=PACKAGE):
+    """The modules of the package that a module imports, by dotted name under mocra."""
     found = set()
     for node in ast.walk(ast.parse(path.read_text())):
-        if isinstance(node, ast.ImportFrom) and node.module == "mocra":
-            found |= {alias.name for alias in node.names}
-        elif isinstance(node, ast.ImportFrom) and node.module and node.module.startswith("mocra."):
-            found.add(node.module.split(".")[1])
+        if isinstance(node, ast.ImportFrom) and node.module and node.module.split(".")[0] == "mocra":
+            base = node.module.split(".")[1:]
+            for alias in node.names:
+                inner = base + [alias.name]
+                found.add(".".join(inner) if (package.joinpath(*inner).with_suffix(".py")).exists() else ".".join(base))
         elif isinstance(node, ast.Import):
-            found |= {alias.name.split(".")[1] for alias in node.names if alias.name.startswith("mocra.")}
-    return found
+            found |= {".".join(alias.name.split(".")[1:]) for alias in node.names if alias.name.startswith("mocra.")}
+    return {name for name in found if name}
 
 
-def test_no_module_of_mocra_imports_itself_through_others():
-    graph = {path.stem: imports(path) for path in (ROOT / "mocra").glob("*.py")}
-    circles = []
+def circles(graph):
+    found = []
     for start in graph:
         seen, stack = set(), [(start, (start,))]
         while stack:
             name, trail = stack.pop()
             for following in graph.get(name, ()):
                 if following == start:
-                    circles.append(" -> ".join(trail + (start,)))
+                    found.append(" -> ".join(trail + (start,)))
                 elif following not in seen:
                     seen.add(following)
                     stack.append((following, trail + (following,)))
-    assert circles == []
+    return found
+
+
+def test_no_module_of_mocra_imports_itself_through_others():
+    graph = {module_name(path): imports(path) for path in PACKAGE.rglob("*.py") if path.name != "__init__.py"}
+    assert "readers.layout_reader" in graph and "readers.bank_reader" in graph["readers.layout_reader"]
+    assert circles(graph) == []
 
 
 def test_the_circle_finder_finds_one(tmp_path):
-    (tmp_path / "a.py").write_text("from mocra import b\n")
-    (tmp_path / "b.py").write_text("def f():\n    from mocra.a import g\n")
-    assert imports(tmp_path / "a.py") == {"b"} and imports(tmp_path / "b.py") == {"a"}
+    (tmp_path / "readers").mkdir()
+    (tmp_path / "readers" / "a.py").write_text("from mocra.readers import b\n")
+    (tmp_path / "readers" / "b.py").write_text("def f():\n    from mocra.readers.a import g\n")
+    graph = {module_name(path, tmp_path): imports(path, tmp_path) for path in tmp_path.rglob("*.py")}
+    assert graph == {"readers.a": {"readers.b"}, "readers.b": {"readers.a"}}
+    assert len(circles(graph)) == 2

@@ -6,8 +6,8 @@ import shutil
 import pytest
 
 from limits import bound
-from mocra import search_bench
-from mocra.search_bench import CONSTANTS, READINGS_MOST, Result, design_from
+from mocra.benches import search_bench
+from mocra.benches.search_bench import CONSTANTS, READINGS_MOST, Result, design_from
 from mocra.spice import MeasureError, spice_lines
 
 ROOT = search_bench.ROOT

@@ -8,7 +8,7 @@ import sys
 import pytest
 
 from limits import bound
-from mocra.search_bench import ROOT
+from mocra.benches.search_bench import ROOT
 
 FAULTS = ROOT / "tests" / "faults"
 FAULT_CASES = [("search_segment_open.patch", 85.0), ("search_virtual_ground_shorted.patch", 27.0)]
@@ -28,7 +28,7 @@ def copy(folder, patch=None):
 def errors(folder, values, netlist, temp):
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT must be set"
     assert shutil.which("ngspice"), "ngspice must be on PATH"
-    command = [sys.executable, "-m", "mocra.search_bench", "--values", values, "--netlist", netlist,
+    command = [sys.executable, "-m", "mocra.benches.search_bench", "--values", values, "--netlist", netlist,
                "--out", folder / "run", "--temp", str(temp)]
     run = subprocess.run(command, cwd=folder, env=os.environ | {"PYTHONPATH": str(folder)},
                          capture_output=True, text=True, timeout=600)

@@ -4,9 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from mocra import leaf_values, tile_bench
+from mocra import leaf_values
+from mocra.benches import tile_bench
+from mocra.benches.tile_bench import BENCHES
 from mocra.spice import MeasureError, library
-from mocra.tile_bench import BENCHES
 
 TESTS = Path(__file__).resolve().parent
 CASES = TESTS / "cases" / "tiles"

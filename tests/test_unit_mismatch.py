@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from mocra import unit_mismatch
+from mocra.studies import unit_mismatch
 
 
 def test_unit_sigma_against_the_kit_term():
@@ -82,7 +82,7 @@ PARTS_OHM = np.array([600.0, 160.0, 80.0, 40.0, 20.0, 10.0])
 
 
 def sized_parts():
-    from mocra.arrangement import series_closed_form
+    from mocra.studies.arrangement import series_closed_form
     _, fixed, lsb = series_closed_form(0.65, 1.55)
     return 1000.0 * np.array([fixed, 16 * lsb, 8 * lsb, 4 * lsb, 2 * lsb, lsb])
 

@@ -10,7 +10,7 @@ from pathlib import Path
 from mocra.spice import (MeasureError, check_log, evaluate, library, parse_figures, read_netlist,
                          run_deck, spice_lines, spice_number)
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 DECKS = ROOT / "benches" / "leaves"
 EXTRACTED = ROOT / "build" / "extracted"
 OUT = ROOT / "build" / "char"
@@ -468,7 +468,7 @@ with mu = u0 (T / Tnom)^ute from the binned model card, Cox = epsrox eps0 / toxe
 
 # COMMAND LINE
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m mocra.leaf_char")
+    parser = argparse.ArgumentParser(prog="python3 -m mocra.studies.leaf_char")
     parser.add_argument("--source", choices=("extracted", "kit"), default="extracted")
     parser.add_argument("--netlists", type=Path, default=EXTRACTED,
                         help="folder of the extracted NAME_r1c1.spice netlists")
@@ -481,7 +481,7 @@ def main(argv=None):
     if not pdk_root:
         print("leaf_char: PDK_ROOT is not set", file=sys.stderr)
         return 1
-    command = "python3 -m mocra.leaf_char"
+    command = "python3 -m mocra.studies.leaf_char"
     if args.source == "kit":
         command += " --source kit"
     elif args.netlists.resolve() != EXTRACTED:

@@ -3,7 +3,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from mocra.layout import CONDUCTORS, RING_TYPES, ReaderError, place_name, read_text
+from mocra.readers.layout import CONDUCTORS, RING_TYPES, ReaderError, place_name, read_text
 
 
 # PLACEMENT FILE

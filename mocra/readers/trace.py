@@ -1,6 +1,6 @@
 from dataclasses import dataclass, field
 
-from mocra.layout import RING_CELLS, TOLERANCE_UM, Instance, ReaderError, place_name, um
+from mocra.readers.layout import RING_CELLS, TOLERANCE_UM, Instance, ReaderError, place_name, um
 
 
 # UNITS

@@ -10,7 +10,7 @@ from mocra.leaf_values import RES_TNOM_C, device, hand_capacitance_ff, hand_resi
 from mocra.spice import (MeasureError, check_operating_point, hand_check_skipped, kit_library, parse_figures,
                          read_netlist, run_deck, spice_lines)
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 DECKS = ROOT / "benches" / "tiles"
 EMITTED = ROOT / "build" / "spice"
 EXTRACTED = ROOT / "build" / "extracted"
@@ -203,7 +203,7 @@ def report(bench, corner, result):
 
 def main(argv=None, environment=None):
     environment = os.environ if environment is None else environment
-    parser = argparse.ArgumentParser(prog="python3 -m mocra.tile_bench",
+    parser = argparse.ArgumentParser(prog="python3 -m mocra.benches.tile_bench",
                                      description="Inside a signoff command bench it reads the SIGNOFF_ "
                                                  "variables. Alone it runs at tt, 27 C.")
     parser.add_argument("bench", choices=sorted(BENCHES))

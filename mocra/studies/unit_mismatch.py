@@ -1,9 +1,10 @@
 import argparse
 import math
 import sys
-from pathlib import Path
 
 import numpy as np
+
+from mocra import design_values
 
 # RANGE AND KIT
 P_LEAST = 0.63  # resistance times capacitance factor against nominal
@@ -82,7 +83,7 @@ def study(sigma, lsb_per_unit, samples, seed, points=2001):
 
 # ONE DEVICE A SEGMENT
 # The chosen arrangement: a plain series bank, fixed part and segments of 1 to
-# 16 LSB sized by mocra.arrangement's closed form, each one device of the
+# 16 LSB sized by mocra.studies.arrangement's closed form, each one device of the
 # unit's width and its own length.
 ETCH_UM = 0.056
 CROWDING_UM = 0.0672
@@ -97,7 +98,7 @@ def ohm_per_um(w_um):
 def device_bank(resistance, w_um, p_least=P_LEAST, p_most=P_MOST):
     """Fixed part and segment values in Ohm, lengths in um and sigmas of the
     series bank for a resistor of the given nominal value."""
-    from mocra.arrangement import series_closed_form
+    from mocra.studies.arrangement import series_closed_form
     _, fixed, lsb = series_closed_form(p_least, p_most)
     values = np.array([fixed] + [lsb * 2 ** bit for bit in range(5)]) * resistance
     lengths = values / ohm_per_um(w_um)
@@ -124,7 +125,7 @@ def device_study(resistance, w_um, samples, seed, sized=(P_LEAST, P_MOST), held=
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m mocra.unit_mismatch")
+    parser = argparse.ArgumentParser(prog="python3 -m mocra.studies.unit_mismatch")
     parser.add_argument("--samples", type=int, default=4000)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--device", action="store_true", help="study one device a segment")
@@ -184,14 +185,14 @@ def device_table(samples, seed, held):
 # Each bank of design/banks.tcl as drawn: the parts' values and sizes from
 # build/design/dsm.values, a closed switch at its on-resistance in parallel
 # with its segment.
-VALUES = str(Path(__file__).resolve().parents[1] / "build" / "design" / "dsm.values")
+VALUES = str(design_values.VALUES)
 PARTS = ("f", "s16", "s8", "s4", "s2", "s1")
 EXTRACTED_EXTRA_UM = 0.16
 
 
 def read_banks(path=VALUES):
-    from mocra.bank_reader import read_values, table
-    from mocra.layout import ReaderError
+    from mocra.readers.bank_reader import read_values, table
+    from mocra.readers.layout import ReaderError
     try:
         values = read_values(path)
         names = sorted({key[5:-4] for key in values if key.startswith("bank_") and key.endswith("_dac")})

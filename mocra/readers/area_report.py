@@ -12,7 +12,7 @@ import gdstk
 from mocra.leaf_values import device, hand_resistance_kohm
 from mocra.spice import MeasureError, read_netlist
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build"
 OUT = BUILD / "area"
 DEVICE = "sky130_fd_pr__res_xhigh_po_0p35"
@@ -360,7 +360,7 @@ def table(rows):
 
 def main(argv=None, environment=None):
     environment = os.environ if environment is None else environment
-    parser = argparse.ArgumentParser(prog="python3 -m mocra.area_report")
+    parser = argparse.ArgumentParser(prog="python3 -m mocra.readers.area_report")
     parser.add_argument("--gds", type=Path, default=BUILD / "gds")
     parser.add_argument("--place", type=Path, default=BUILD / "place")
     parser.add_argument("--spice", type=Path, default=BUILD / "spice")

@@ -316,7 +316,7 @@ def summary(tally):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        prog="python3 -m mocra.device_check",
+        prog="python3 -m mocra.readers.device_check",
         description="Reads every *.spice file under each PATH and fails on any device outside "
                     "nfet_01v8_lvt and pfet_01v8_lvt of l 0.35 um or more, res_xhigh_po (any width variant) "
                     "and cap_mim_m3_1, on any ideal element, on an X instance of a subcircuit that is neither "

@@ -1,4 +1,4 @@
-from mocra.layout import RING_CELLS, TOLERANCE_UM, ReaderError, um
+from mocra.readers.layout import RING_CELLS, TOLERANCE_UM, ReaderError, um
 
 
 # GUARD RING

@@ -150,7 +150,7 @@ def optimise(arrangement, p_least=P_LEAST, p_most=P_MOST, seed=SEED, iterations=
 
 # COMMAND LINE
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m mocra.arrangement")
+    parser = argparse.ArgumentParser(prog="python3 -m mocra.studies.arrangement")
     parser.add_argument("--p-least", type=float, default=P_LEAST)
     parser.add_argument("--p-most", type=float, default=P_MOST)
     args = parser.parse_args(argv)

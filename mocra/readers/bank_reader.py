@@ -9,8 +9,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from mocra import design_values
-from mocra.layout import RING_TYPES, TITLES, TOLERANCE_UM, Layout, ReaderError, read_text, um
-from mocra import ring_check
+from mocra.readers import ring_check
+from mocra.readers.layout import RING_TYPES, TITLES, TOLERANCE_UM, Layout, ReaderError, read_text, um
 
 PARTS = ("f", "s16", "s8", "s4", "s2", "s1")
 STACK = ("s8", "s4", "s2", "s1")

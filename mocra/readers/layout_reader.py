@@ -2,12 +2,12 @@ import argparse
 import sys
 from pathlib import Path
 
-from mocra import bank_reader
-from mocra.count_check import check_count
-from mocra.layout import CHECKS, TITLES, Layout, ReaderError, gdstk, read_text
-from mocra.order_check import check_order
-from mocra.placement import read_place
-from mocra.ring_check import check_ring
+from mocra.readers import bank_reader
+from mocra.readers.count_check import check_count
+from mocra.readers.layout import CHECKS, TITLES, Layout, ReaderError, gdstk, read_text
+from mocra.readers.order_check import check_order
+from mocra.readers.placement import read_place
+from mocra.readers.ring_check import check_ring
 
 
 # COMMAND LINE
@@ -37,7 +37,7 @@ def read_array(gds, place_path, checks):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m mocra.layout_reader")
+    parser = argparse.ArgumentParser(prog="python3 -m mocra.readers.layout_reader")
     parser.add_argument("gds", nargs="+", type=Path)
     parser.add_argument("--place", type=Path, help="placement file, for one GDS only")
     parser.add_argument("--check", action="append", choices=CHECKS,

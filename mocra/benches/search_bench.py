@@ -29,7 +29,7 @@ from mocra.design_values import VALUES, read_values
 from mocra.spice import (MeasureError, check_operating_point, hand_check_skipped, kit_library, read_netlist,
                          read_text, run_deck, signoff_run, spice_lines)
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 OTA_MODEL = ROOT / "benches" / "trim" / "ota_model.spice"
 OUT = ROOT / "build" / "search"
 CELLS = ("trim_in1", "trim_dac1", "trim_2", "trim_dac2", "c1_a", "c1_b", "c2")
@@ -649,7 +649,7 @@ def mismatch_on(header):
 
 def main(argv=None, environment=None):
     environment = os.environ if environment is None else environment
-    parser = argparse.ArgumentParser(prog="python3 -m mocra.search_bench",
+    parser = argparse.ArgumentParser(prog="python3 -m mocra.benches.search_bench",
                                      description="Inside a signoff command bench it reads the SIGNOFF_ "
                                                  "variables. Alone it runs at tt, 27 C, 1.2 V.")
     parser.add_argument("--values", type=Path, default=VALUES)

@@ -21,7 +21,7 @@ from mocra.leaf_values import RES_TNOM_C, hand_resistance_kohm
 from mocra.spice import (MeasureError, hand_check_skipped, kit_library, read_netlist, read_text, run_deck,
                          signoff_run, spice_lines, spice_number)
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 EXTRACTED = ROOT / "build" / "extracted"
 OUT = ROOT / "build" / "bank"
 PARTS = ("f", "s16", "s8", "s4", "s2", "s1")
@@ -316,7 +316,7 @@ def run(banks, netlist, header, vdd, temp_c, folder, process, typical=False):
 
 def main(argv=None, environment=None):
     environment = os.environ if environment is None else environment
-    parser = argparse.ArgumentParser(prog="python3 -m mocra.bank_bench",
+    parser = argparse.ArgumentParser(prog="python3 -m mocra.benches.bank_bench",
                                      description="Inside a signoff command bench it reads the SIGNOFF_ "
                                                  "variables. Alone it runs at tt, 27 C, 1.2 V.")
     parser.add_argument("--values", type=Path, default=VALUES)

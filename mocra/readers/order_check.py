@@ -1,5 +1,5 @@
-from mocra.layout import RESIDUAL_TOLERANCE, ReaderError, place_name, unit_words
-from mocra.trace import traced, undecided
+from mocra.readers.layout import RESIDUAL_TOLERANCE, ReaderError, place_name, unit_words
+from mocra.readers.trace import traced, undecided
 
 
 # UNIT ORDER

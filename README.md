@@ -11,7 +11,7 @@ Python (numpy, scipy, pytest, gdstk) measures and checks. It draws nothing.
 
 `make check` fails when a build, a sign-off run or a test fails. The tests end with one line, `N passed, N failed`. tests/run.sh empties build/tests first, and every Tcl test file writes into a folder of its own there. A Tcl file that stops before `cleanupTests`, a skipped test and a pytest run that collects nothing each count as a failure. A test that fails on the current design is kept as a strict expected failure and named, with its reason, in tests/misses.md. The runner counts it as a listed miss, and as a failure when the file does not name it or when it passes.
 
-`make check` also runs the device check (mocra/device_check.py) on netlist/, cells/ and every netlist that signoff extracted, which fails on any device but nfet_01v8_lvt and pfet_01v8_lvt of L 0.35 um or more, res_xhigh_po and cap_mim_m3_1, and on any ideal element outside the extracted wiring. It runs the layout reader (`make reader`, mocra/layout_reader.py) on every array and bank it builds and prints the resistor area report (`make area`). `make tiles` extracts the two 8x8 tile arrays with `signoff extract` and runs the two tile benches on them at tt, outside a sign-off run. `make switch-ron` runs benches/trim/switch_ron.sp, the trim switch's on-resistance at L 0.35 um that design/banks.tcl takes. `make spreads` measures the time constants' spread over corners and temperature into design/spreads.tcl and ends with the drawn banks' worst quantisation over every p in the range, with the p where it falls, and over 4000 mismatch samples. `make mc SAMPLES=300` runs the trim search on that many mismatch samples at every corner, and `make crossings` runs it at the plan's crossing corners, both outside CI. `make loop-doc` runs the behavioural loop's studies and its ngspice twin and writes docs/loop.md (mocra/loop_doc.py). `make arrays-all` builds every size from 1x1 to 8x8 of every tiled leaf into build/all and runs drc, lvs and pex on them, outside CI. Two more targets make the figures in docs/primitives.md and docs/leaf_characterisation.md. `make values` extracts the 1x1 resistor and capacitor and measures them at tt. `make char` extracts the transistor leaves' 1x1 arrays and characterises them at every corner, then writes docs/leaf_characterisation.md. Both scripts read build/extracted unless `--netlists DIR` names another folder, and both read every netlist before the first ngspice run, so that a missing or garbled netlist ends in one error line that names the file.
+`make check` also runs the device check (mocra/readers/device_check.py) on netlist/, cells/ and every netlist that signoff extracted, which fails on any device but nfet_01v8_lvt and pfet_01v8_lvt of L 0.35 um or more, res_xhigh_po and cap_mim_m3_1, and on any ideal element outside the extracted wiring. It runs the layout reader (`make reader`, mocra/readers/layout_reader.py) on every array and bank it builds and prints the resistor area report (`make area`). `make tiles` extracts the two 8x8 tile arrays with `signoff extract` and runs the two tile benches on them at tt, outside a sign-off run. `make switch-ron` runs benches/trim/switch_ron.sp, the trim switch's on-resistance at L 0.35 um that design/banks.tcl takes. `make spreads` measures the time constants' spread over corners and temperature into design/spreads.tcl and ends with the drawn banks' worst quantisation over every p in the range, with the p where it falls, and over 4000 mismatch samples. `make mc SAMPLES=300` runs the trim search on that many mismatch samples at every corner, and `make crossings` runs it at the plan's crossing corners, both outside CI. `make loop-doc` runs the behavioural loop's studies and its ngspice twin and writes docs/loop.md (mocra/loop_doc.py). `make arrays-all` builds every size from 1x1 to 8x8 of every tiled leaf into build/all and runs drc, lvs and pex on them, outside CI. Two more targets make the figures in docs/primitives.md and docs/leaf_characterisation.md. `make values` extracts the 1x1 resistor and capacitor and measures them at tt. `make char` extracts the transistor leaves' 1x1 arrays and characterises them at every corner, then writes docs/leaf_characterisation.md. Both scripts read build/extracted unless `--netlists DIR` names another folder, and both read every netlist before the first ngspice run, so that a missing or garbled netlist ends in one error line that names the file.
 
 ## Tools
 
@@ -71,7 +71,7 @@ Inside Magic:
     source design/banks.tcl
     mocra::bank trim_in1 [banks::width trim_in1] [banks::switch_w trim_in1] $banks::switch_l [banks::parts trim_in1]
 
-This writes build/mag/trim_in1.mag, build/gds/trim_in1.gds, build/place/trim_in1.place and the device cells into build/bank_cells. The bank refuses a width that is not one of the kit's res_xhigh_po widths, a switch shorter than 0.35 um, a part of no length and a name that a tiled array holds in the same folder. signoff/trim.toml signs off the four banks and the capacitor arrays of C1 and C2 against netlist/, runs the bank bench at every code, corner and temperature, and runs the trim search (mocra/search_bench.py) on both integrators around the extracted banks and arrays, with an OTA model, at every corner and temperature and over 40 mismatch samples a corner. docs/trim_bank.md and docs/trim_search.md give the designs and the figures.
+This writes build/mag/trim_in1.mag, build/gds/trim_in1.gds, build/place/trim_in1.place and the device cells into build/bank_cells. The bank refuses a width that is not one of the kit's res_xhigh_po widths, a switch shorter than 0.35 um, a part of no length and a name that a tiled array holds in the same folder. signoff/trim.toml signs off the four banks and the capacitor arrays of C1 and C2 against netlist/, runs the bank bench at every code, corner and temperature, and runs the trim search (mocra/benches/search_bench.py) on both integrators around the extracted banks and arrays, with an OTA model, at every corner and temperature and over 40 mismatch samples a corner. docs/trim_bank.md and docs/trim_search.md give the designs and the figures.
 
 ## Layout
 
@@ -81,7 +81,10 @@ This writes build/mag/trim_in1.mag, build/gds/trim_in1.gds, build/place/trim_in1
 | design/ | the modulator's design table dsm.tcl, the banks' table banks.tcl, the generated spreads.tcl with its generator, schematics.tcl, which writes netlist/, and export.tcl, which `make` runs to write build/design/dsm.values |
 | netlist/ | block schematics at device level, written by design/schematics.tcl from the design tables |
 | tcl/ | the mocra package (mocra.tcl loads leaves, place, ring, straps, netlist, layout, tiler and bank) and the build script |
-| mocra/ | Python measurements: the ngspice helpers (spice.py), the one reader of build/design/dsm.values (design_values.py), leaf values, leaf characterisation, the resistor unit's and the banks' mismatch study, the layout reader (layout_reader.py, on the GDS and connectivity of layout.py and the placement of placement.py, with one module for each check: ring_check.py, order_check.py with trace.py, count_check.py, and bank_reader.py for the banks), the tile and bank benches, the area report, the SNDR measurement (spectrum.py), the behavioural loop (loop.py), its ngspice twin (loop_spice.py) and the writer of docs/loop.md (loop_doc.py) |
+| mocra/ | the shared Python pieces: the ngspice helpers (spice.py), the one reader of build/design/dsm.values (design_values.py), the leaf values and their model-card hand values (leaf_values.py), the SNDR measurement (spectrum.py), the behavioural loop (loop.py), its ngspice twin (loop_spice.py) and the writer of docs/loop.md (loop_doc.py) |
+| mocra/benches/ | the drivers that signoff runs: bank_bench.py, search_bench.py and tile_bench.py |
+| mocra/readers/ | the layout reader (layout_reader.py, on the GDS and connectivity of layout.py and the placement of placement.py, with a module for each check: ring_check.py, order_check.py with trace.py, count_check.py, and bank_reader.py for the banks), the device check of netlists (device_check.py) and the area report (area_report.py) |
+| mocra/studies/ | the bank arrangement study (arrangement.py), the unit and bank mismatch study (unit_mismatch.py) and the leaf characterisation (leaf_char.py) |
 | benches/ | ngspice decks |
 | signoff/ | sign-off configurations, the locked limits and pending |
 | tests/ | tcltest and pytest files, the runner tests/run.sh, cases/ (own inputs), fixtures/ (copies of emitted netlists), faults/ (deliberate test bugs applied to copies), misses.md |

@@ -19,7 +19,7 @@ We use the narrowest width because it gives the least area for a given resistanc
 
 The length makes the unit 62.5 kOhm at tt. The trim LSB is about 3.1 % of a resistor's nominal value, so the unit is 2 LSB of a 1 MOhm resistor. Its 16-LSB segment is then 8 units in series, its 1-LSB segment 2 units in parallel and its fixed part 10 units, 25 units in all instead of about 55. A longer unit would spend less area on heads (they are a third of this unit's length) but would force more units in parallel for the low bits. The second review's case 3 (docs/second_review.md) may bring Rin1 and Rdac1 down to 235 kOhm or less. The first integrator would then need a second unit, shorter and wider than this one (see the mismatch study below), while R2 and Rdac2, whose noise the first integrator's gain suppresses, keep this unit.
 
-The kit's mismatch term for this device is 4.64 % um divided by the square root of W times L, which gives 2.7 % (one sigma) per unit. The trim code of each time constant takes out the mismatch of its resistor as a whole, but not the mismatch between segments, which makes the code's steps uneven. `python3 -m mocra.unit_mismatch` draws 4000 banks with fixed seeds, finds the nearest code at every p from 0.63 to 1.60 and keeps each bank's worst error:
+The kit's mismatch term for this device is 4.64 % um divided by the square root of W times L, which gives 2.7 % (one sigma) per unit. The trim code of each time constant takes out the mismatch of its resistor as a whole, but not the mismatch between segments, which makes the code's steps uneven. `python3 -m mocra.studies.unit_mismatch` draws 4000 banks with fixed seeds, finds the nearest code at every p from 0.63 to 1.60 and keeps each bank's worst error:
 
 | width (um) | unit length (um) | unit sigma | unit in LSB | median | 99th percentile | worst |
 | --- | --- | --- | --- | --- | --- | --- |

@@ -34,13 +34,13 @@ The design review of the plan was held in three rounds: DR1 to DR13 on the first
 | DR28 | Nothing held VGT inside its window | the trim_gate bench prints VGT's mean and ripple peak at every corner and crossing, and the bank bench's pulse row at the lowest VGT | The trim_gate bench is not built yet (VGT doubler). The bank bench drives every closed gate at the lowest VGT that the trim_gate rows allow, VDD + 0.40 V at tt and ss and VDD + 0.25 V at ff (DR37). Its pulse row reads 0.066 % at worst over the rc corners (trim_dac1, ff, 85 C, code 16, `signoff run signoff/trim.toml` at 5ee90f0) and 0.117 % at the ff, 85 C, 1.08 V crossing, against 0.2 %. The search bench still gates at VDD + 0.45 V, the pump's level |
 | DR29 | The instance budget contradicted the banks as described | a test of every resistor's device count against the design table, the timed integrator pair, then CI's per-stage processor time | design/dsm.tcl sets six res_xhigh_po devices a trimmed resistor, three a T-network and one a leak resistor, 58 for both sides, which tests/test_loop.py holds. The banks as redrawn with L 0.35 um switches still have six devices each, 24 a side (tests/tcl/bank.test). tests/test_schematics.py holds each bank schematic to six resistors and five switches, and the bank reader finds one resistor body in each part's cell and fails a second. The timed integrator pair and the modulator's count are not built yet (integrators, modulator) |
 | DR30 | OTA2 had no output margin at ss and -4 dBFS, and OTA1 little | the loop bench prints each OTA's output range against its linear range at every corner and the crossing | not built yet (OTA, modulator). C1 is 41 cap_unit and the second integrator's scale 7.6, chosen by `python3 -m mocra.loop --size` for 85 % of both ranges at ss |
-| DR31 | No 5-bit binary bank fits the 2.0 % share that the plan gave quantisation with segment mismatch | `make spreads` and the drawn banks' mismatch study for the shares, `make mc SAMPLES=300` for the sampled worst | The window is split into 2.2 % of quantisation, 0.3 % of segment mismatch at the 99th percentile, 0.3 % for the search method and 0.2 % for the switches, and the banks stay plain series. `make spreads` at 5ee90f0 puts the drawn banks' exact matched worst at 2.192 % to 2.219 % (DR38), against 2.150 % for the best shunt arrangement of the four that `python3 -m mocra.arrangement` studied (nested shunts, 16.3 R in all its elements against 1.55 R for the series bank). Its study of 4000 drawn banks (seed 1) puts the 99th percentile at 2.37 % to 2.47 %, against a matched worst of 2.18 % to 2.22 % on the study's grid, inside the 0.3 % share. The switches take 0.066 % of pulse excess at the rc corners and 0.117 % at the ff, 85 C, 1.08 V crossing (DR21). The search method misses its share, with readings up to 1.33 % off R C at tt, 27 C (DR24, DR34). `make mc SAMPLES=300` at 5ee90f0 measured all 900 runs and gives 3600 errors from -2.43 % to +2.91 %, the worst Rdac1 C1 in tt sample 226 |
+| DR31 | No 5-bit binary bank fits the 2.0 % share that the plan gave quantisation with segment mismatch | `make spreads` and the drawn banks' mismatch study for the shares, `make mc SAMPLES=300` for the sampled worst | The window is split into 2.2 % of quantisation, 0.3 % of segment mismatch at the 99th percentile, 0.3 % for the search method and 0.2 % for the switches, and the banks stay plain series. `make spreads` at 5ee90f0 puts the drawn banks' exact matched worst at 2.192 % to 2.219 % (DR38), against 2.150 % for the best shunt arrangement of the four that `python3 -m mocra.studies.arrangement` studied (nested shunts, 16.3 R in all its elements against 1.55 R for the series bank). Its study of 4000 drawn banks (seed 1) puts the 99th percentile at 2.37 % to 2.47 %, against a matched worst of 2.18 % to 2.22 % on the study's grid, inside the 0.3 % share. The switches take 0.066 % of pulse excess at the rc corners and 0.117 % at the ff, 85 C, 1.08 V crossing (DR21). The search method misses its share, with readings up to 1.33 % off R C at tt, 27 C (DR24, DR34). `make mc SAMPLES=300` at 5ee90f0 measured all 900 runs and gives 3600 errors from -2.43 % to +2.91 %, the worst Rdac1 C1 in tt sample 226 |
 | DR32 | MiM plates over other blocks break capm.10, and no check that signoff runs would see it | the layout reader's test of a plate drawn over a resistor, and its check of every cell that holds capm | not built yet. The layout reader does not yet check for capm over nwell, diff, tap, poly, li1 or met1 (pending row plan:proof:mim_clear). The cells that hold capm today are the cap_unit arrays of the CI list and c1_a, c1_b and c2, and none has been read for it |
 | DR33 | The capacitor arrays take twice the area that the plan gave them | signoff's area of the integrators' capacitor arrays against 9500 um2 for both sides, and the modulator's area row | The dense arrays are not built yet (integrators). C1 and C2 as tiled, with strap channels and a ring per array, take 16361 um2 for both sides (c1_a 5765 um2, c1_b 5497 um2, c2 5099 um2, signoff's areas in docs/trim_search.md). The area row is not built yet (modulator) |
 | DR34 | The pulse reading of a DAC time constant is biased by more than the search method's share | the trim search on the extracted integrators with the real OTAs, every reading against R C at internal nodes within 0.3 %, under the pending row plan:proof:search_method | not built yet (OTAs, integrators), and the pending row plan:proof:search_method stays. On the extracted banks and arrays with the OTA model, the tt, 27 C run of `signoff run signoff/trim.toml` at 5ee90f0 reads Rdac1 C1 1.33 % low by the pulse, against 1.03 % with the L 0.15 um switches (`make check` at 2dd5ba0). A copy with trim_dac1's switches at W 12 um read -1.20 %, so 0.17 % of the growth comes with the longer gates and 0.13 % with the wider ones. The split of the 1.03 % into 0.38 % of pulse-charge shortfall and 0.65 % of delay in the w^2 slope has not been repeated on the redrawn banks. The near ties that the bias decides leave Rdac1 C1 at +2.25 % at ff, -40 C (code 13), +1.99 % at ff, 27 C and +1.85 % at tt, 85 C in the same run, +2.74 % in tt sample 36 of the rows and +2.91 % in tt sample 226 of `make mc SAMPLES=300`. None of the three corrections is made yet, and the noise-gain term is a listed miss (DR24) |
 | DR35 | The order of work landed the integrators' search and the trim faults before the blocks that they run on | the integrators' issue, with the search's share on the extracted integrators and the two trim faults caught by the bank rows | not built yet (comparator, DAC, trim_gate, integrators). The two faults exist so far only as patches of the search bench, run by tests/test_search_faults.py (DR8), and signoff/trim.toml holds neither as a fault entry |
 | DR36 | model_gap compared a loop with finite OTAs against a numpy loop with ideal ones | the loop bench's model_gap row, with the numpy loop's OTAs at the DC gain and unity-gain frequency that the ota bench measures at each corner | not built yet (OTAs, modulator). mocra/loop.py already models a finite OTA. At ss and -4 dBFS with 27 uV in band, a 50 dB, 10 MHz OTA gives a median of 71.31 dB against 72.55 dB with ideal OTAs (`python3 -m mocra.loop --doc docs/loop.md`). Neither the ota bench's figures nor extracted R and C reach it yet (pending row plan:proof:behavioural_loop) |
-| DR37 | The VGT rows left an 80 mV window at ff, 1.32 V | the trim_gate bench's rows at each corner and temperature, and the bank bench at the lowest VGT that trim_gate measures | The trim_gate bench is not built yet. The switches are redrawn at L 0.35 um, the specification's least length, and the bank bench gates every closed switch at the rows' floors, VDD + 0.40 V at tt and ss and VDD + 0.25 V at ff. It reads bank_pulse_excess at 0.066 % at worst (trim_dac1, ff, 85 C, code 16) and bank_switch at 0.84 kOhm at worst (trim_dac2, ss, 85 C) (`signoff run signoff/trim.toml` at 5ee90f0), and 0.117 % and 1.27 kOhm at the ff, 85 C, 1.08 V crossing, where VGT is 1.33 V. The device check that `make check` runs on netlist/, cells/ and signoff's extracted netlists (mocra/device_check.py) failed the banks as first drawn with 40 offences, every trim switch at l=0.15 in netlist/ and in build/signoff/trim/netlists, and passes on the redrawn banks |
+| DR37 | The VGT rows left an 80 mV window at ff, 1.32 V | the trim_gate bench's rows at each corner and temperature, and the bank bench at the lowest VGT that trim_gate measures | The trim_gate bench is not built yet. The switches are redrawn at L 0.35 um, the specification's least length, and the bank bench gates every closed switch at the rows' floors, VDD + 0.40 V at tt and ss and VDD + 0.25 V at ff. It reads bank_pulse_excess at 0.066 % at worst (trim_dac1, ff, 85 C, code 16) and bank_switch at 0.84 kOhm at worst (trim_dac2, ss, 85 C) (`signoff run signoff/trim.toml` at 5ee90f0), and 0.117 % and 1.27 kOhm at the ff, 85 C, 1.08 V crossing, where VGT is 1.33 V. The device check that `make check` runs on netlist/, cells/ and signoff's extracted netlists (mocra/readers/device_check.py) failed the banks as first drawn with 40 offences, every trim switch at l=0.15 in netlist/ and in build/signoff/trim/netlists, and passes on the redrawn banks |
 | DR38 | The plan's sizing formula for the banks leaves 2.38 %, not 2.2 %, and the worst lies between the rows' corners | `make spreads`, which prints the worst over the range and where it falls | The banks are sized with both ends placed for equal worst error. `make spreads` at 5ee90f0 takes each drawn bank's matched worst exactly, at both ends of its p range and at every tie of neighbouring codes, and prints the p where it falls. It gives 2.212 % at p 1.5201 for trim_in1, 2.208 % at 1.5885 for trim_dac1, 2.219 % at 0.6327 for trim_2 and 2.192 % at 1.5173 for trim_dac2. Near p 1.52 the worst sits between the p of the rows' corners, where no rc row runs |
 | DR39 | ota2_range was locked at OTA2's whole output room | the ota bench's range rows, then the loop bench's swing against the range | not built yet (OTAs, modulator). ota2_range is locked at 0.125 V. design/dsm.tcl still sets the second integrator's scale (7.6) for 85 % of the earlier 0.15 V at ss, where the numpy loop peaks at 0.127 V per side (docs/loop.md). That is above 85 % of 0.125 V (0.106 V), so the scale waits on OTA2's measured range |
 | DR40 | The CI budget assumed an 8-core machine, while CI may run on 2 cores | CI's per-stage processor time on every landing, and the timed integrator pair | `bash .ci/run` on a clean clone of 1ac1e22, with the trim switches at L 0.15 um, took 29 CPU-min (1665.0 s user, 47.9 s system) and 431 s of wall time, against 200 CPU-min. On the banks with L 0.35 um switches the 129 search runs of the rows took 22.3 CPU-min in `make check` at 5ee90f0, and `bash .ci/run` on a clean clone of 5ee90f0 took 31.2 CPU-min (1820 s user, 55 s system) and 487 s of wall time. `make mc SAMPLES=300` took 169 CPU-min and 1291 s of wall time outside CI. No run on 2 cores is recorded. The loop runs, the block benches and the timed integrator pair are not built yet (OTAs, comparator, DAC, trim_gate, integrators, modulator) |

@@ -88,7 +88,7 @@ The channels cost most: a two-group cap_r8c8 has a row pitch of 13.5 um for 8.0 
 
 ## Layout reader
 
-mocra/layout_reader.py holds a GDS to what the placement file (build/place/NAME.place, written with every array) asked, on three points that extraction cannot see:
+mocra/readers/layout_reader.py holds a GDS to what the placement file (build/place/NAME.place, written with every array) asked, on three points that extraction cannot see:
 
 | check | how it is read from the GDS |
 | --- | --- |
@@ -102,7 +102,7 @@ The reader does not catch a unit or dummy moved off its place when no other acti
 
 ## Tile benches
 
-signoff/arrays.toml runs two benches through mocra/tile_bench.py at tt, ss and ff, each with the extracted array and a renamed copy of its emitted netlist side by side in one deck (benches/tiles). From `signoff run signoff/arrays.toml` in `make check` on the landing of this work:
+signoff/arrays.toml runs two benches through mocra/benches/tile_bench.py at tt, ss and ff, each with the extracted array and a renamed copy of its emitted netlist side by side in one deck (benches/tiles). From `signoff run signoff/arrays.toml` in `make check` on the landing of this work:
 
 | figure | tt | ss | ff | limit |
 | --- | --- | --- | --- | --- |
@@ -113,7 +113,7 @@ The string simulates to 3998.78 kOhm at tt against 3998.89 kOhm by hand (64 unit
 
 ## Area against Magic's resistor
 
-mocra/area_report.py, in `make check`, prints each resistor group of the CI list against one straight sky130_fd_pr__res_xhigh_po_0p35 of the same value drawn by Magic's device generator in the same run, with the generator's own guard ring. A group's tiled area is its share, by unit count, of the array's box with its ring and any dummies. The figure is not gated. On the landing of this work the series arrays take 1.3 to 2.3 times the generated resistor (res_r8c8 1.75, res_string_r8c8 1.51), because of the strap channels, the trunks and a ring sized in whole pieces, and parallel groups of a few units are far larger than a low-value strip (18 to 32 times). The generated box is held to its hand value, 0.35 + 2 (0.48 + 0.17 + 0.125) um wide and l + 5.71 um tall (1.90 um by 14.21 um at l = 8.5 um).
+mocra/readers/area_report.py, in `make check`, prints each resistor group of the CI list against one straight sky130_fd_pr__res_xhigh_po_0p35 of the same value drawn by Magic's device generator in the same run, with the generator's own guard ring. A group's tiled area is its share, by unit count, of the array's box with its ring and any dummies. The figure is not gated. On the landing of this work the series arrays take 1.3 to 2.3 times the generated resistor (res_r8c8 1.75, res_string_r8c8 1.51), because of the strap channels, the trunks and a ring sized in whole pieces, and parallel groups of a few units are far larger than a low-value strip (18 to 32 times). The generated box is held to its hand value, 0.35 + 2 (0.48 + 0.17 + 0.125) um wide and l + 5.71 um tall (1.90 um by 14.21 um at l = 8.5 um).
 
 ## Magic
 

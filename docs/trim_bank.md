@@ -63,7 +63,7 @@ The transistor corner does not move either factor. The kit adds sw_polycd, a len
 
 A bank that steps by an even ratio over the range would leave 1.5 % at worst, because 31 steps of 3.0 % span the 2.54 ratio of 1.60 to 0.63. A bank whose segments add in series cannot do that. Its steps are all the same in ohms, so its ratio steps are largest at the low-resistance end, and no choice of segment weights helps, because every code transition of one kind recurs across the whole range. Only shunts, whose effect depends on other bits, can shape the steps.
 
-We held four arrangements to the same p range with a global optimiser (`python3 -m mocra.arrangement`, differential evolution with seed 1, the worst error taken on 4001 values of p):
+We held four arrangements to the same p range with a global optimiser (`python3 -m mocra.studies.arrangement`, differential evolution with seed 1, the worst error taken on 4001 values of p):
 
 | arrangement | devices | switches | worst error | largest step | resistance in all elements |
 | --- | --- | --- | --- | --- | --- |
@@ -76,7 +76,7 @@ The shunts do not come near 1.5 % for a reason that holds for any arrangement of
 
 ## Segment mismatch
 
-Each device carries the kit's mismatch, 4.64 % um over the square root of its drawn area, and the segments' errors make the steps uneven. `python3 -m mocra.unit_mismatch --banks` draws 4000 banks with seed 1 for each drawn bank of the table, with its parts' values and sizes and the closed switches, held to p from 0.644 to 1.564, the range without the resistor's own mismatch, so that it counts once (`make spreads` on the banks with L 0.35 um switches):
+Each device carries the kit's mismatch, 4.64 % um over the square root of its drawn area, and the segments' errors make the steps uneven. `python3 -m mocra.studies.unit_mismatch --banks` draws 4000 banks with seed 1 for each drawn bank of the table, with its parts' values and sizes and the closed switches, held to p from 0.644 to 1.564, the range without the resistor's own mismatch, so that it counts once (`make spreads` on the banks with L 0.35 um switches):
 
 | bank | width (um) | devices | LSB sigma | poly area (um2) | matched | median | 99th percentile | worst |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -87,7 +87,7 @@ Each device carries the kit's mismatch, 4.64 % um over the square root of its dr
 
 The segments are drawn one switch resistance longer than their weight, so the switches at L 0.35 um moved trim_in1's 1 LSB segment from 2.96 um to 3.045 um of body and changed its sigma and worst slightly. The leaf res_unit_wide keeps the 2.96 um of the earlier segment, because the banks draw their own device cells. The 99th percentile sits 0.19 % to 0.25 % above each bank's matched worst in this table, inside the 0.3 % share for segment mismatch. The matched column here is held to the narrower range on a grid and so reads a little under the exact worst above.
 
-The widths were chosen with `python3 -m mocra.unit_mismatch --device`, which sizes a generic bank for 0.63 to 1.60 at each width:
+The widths were chosen with `python3 -m mocra.studies.unit_mismatch --device`, which sizes a generic bank for 0.63 to 1.60 at each width:
 
 | resistor | width (um) | LSB device length (um) | LSB sigma | poly area (um2) | median | 99th percentile | worst |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -119,7 +119,7 @@ The before column is the bank bench of `signoff run signoff/trim.toml` at a064d6
 
 ## Bank bench
 
-The bench named bank (mocra/bank_bench.py, a command bench of signoff/trim.toml) runs each bank's extracted netlist at all 32 codes with VG held at VCM (VDD/4) and every closed gate at the corner's lowest VGT. It solves three operating points a code, with the far end 10 mV above VCM for the AC reading, and at VDD and at VSS for the pulse drive. The resistance is read from the current and the voltages across the parts. Each closed switch's resistance is its segment's pair resistance with the open segment taken out in parallel. pulse_excess_pct is the largest over all codes and both drives of the sum over closed switches of pulse resistance less AC resistance, against the bank's resistance at that code. At tt, 27 C the bench also holds each bank's code 0 against the sum of its six extracted devices by the kit's model card, and stops beyond 0.5 %. A 1 LSB segment is 1.9 % of code 0.
+The bench named bank (mocra/benches/bank_bench.py, a command bench of signoff/trim.toml) runs each bank's extracted netlist at all 32 codes with VG held at VCM (VDD/4) and every closed gate at the corner's lowest VGT. It solves three operating points a code, with the far end 10 mV above VCM for the AC reading, and at VDD and at VSS for the pulse drive. The resistance is read from the current and the voltages across the parts. Each closed switch's resistance is its segment's pair resistance with the open segment taken out in parallel. pulse_excess_pct is the largest over all codes and both drives of the sum over closed switches of pulse resistance less AC resistance, against the bank's resistance at that code. At tt, 27 C the bench also holds each bank's code 0 against the sum of its six extracted devices by the kit's model card, and stops beyond 0.5 %. A 1 LSB segment is 1.9 % of code 0.
 
 | row | limit | worst | where |
 | --- | --- | --- | --- |
@@ -172,7 +172,7 @@ The table comes from `signoff run signoff/trim.toml` on the banks with L 0.35 um
 
 ## Unit counts
 
-LVS does not compare resistor bodies, so a segment drawn short would pass it. The layout reader (mocra/bank_reader.py, called by `python3 -m mocra.layout_reader` on every build/gds file) finds one resistor body in each part's cell and holds its width and length to the table in build/design/dsm.values. It also checks that the stacked segments fall from 8 LSB to 1 LSB towards VG and that the ring is closed. The fault bank_segment_short (tests/faults/bank_segment_short.patch) draws every 16 LSB segment one LSB short. DRC and LVS pass it, and the reader's count, run as `make bank-check`, fails with "the s16 part is 45.67 um long, the table asks 48.72 um, 1.00 LSB short" for trim_in1.
+LVS does not compare resistor bodies, so a segment drawn short would pass it. The layout reader (mocra/readers/bank_reader.py, called by `python3 -m mocra.readers.layout_reader` on every build/gds file) finds one resistor body in each part's cell and holds its width and length to the table in build/design/dsm.values. It also checks that the stacked segments fall from 8 LSB to 1 LSB towards VG and that the ring is closed. The fault bank_segment_short (tests/faults/bank_segment_short.patch) draws every 16 LSB segment one LSB short. DRC and LVS pass it, and the reader's count, run as `make bank-check`, fails with "the s16 part is 45.67 um long, the table asks 48.72 um, 1.00 LSB short" for trim_in1.
 
 ## Where this leaves the window
 

@@ -1,6 +1,6 @@
 # Trim search
 
-The calibration finds each time constant's 5-bit code at the operating temperature. Until the modulator exists, the search bench (mocra/search_bench.py, the bench named search in signoff/trim.toml) builds both integrators of one side around the extracted banks and capacitor arrays and searches them the way the calibration will. The rc rows then read the time constant at the codes found, at internal nodes, so that the search's own error counts against the 3 % window.
+The calibration finds each time constant's 5-bit code at the operating temperature. Until the modulator exists, the search bench (mocra/benches/search_bench.py, the bench named search in signoff/trim.toml) builds both integrators of one side around the extracted banks and capacitor arrays and searches them the way the calibration will. The rc rows then read the time constant at the codes found, at internal nodes, so that the search's own error counts against the 3 % window.
 
 ## Bench
 

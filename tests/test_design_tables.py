@@ -87,18 +87,20 @@ def project(folder):
     return folder
 
 
-def make_build(folder):
+def make_build(folder, rin1, earlier):
+    """make build in a copy whose Rin1 is rin1, over a file that an earlier build left."""
+    path = folder / earlier[0]
+    path.parent.mkdir(parents=True)
+    path.write_text(earlier[1])
+    dsm = folder / "design" / "dsm.tcl"
+    dsm.write_text(dsm.read_text().replace("variable rin1 330e3 ", f"variable rin1 {rin1} "))
     return subprocess.run(["make", "--no-print-directory", "build"], cwd=folder, capture_output=True, text=True,
                           timeout=600)
 
 
 def test_a_build_that_stops_part_way_fails_and_leaves_no_stale_view(tmp_path):
     folder = project(tmp_path)
-    (folder / "build" / "gds").mkdir(parents=True)
-    (folder / "build" / "gds" / "c1_a.gds").write_text("from an earlier build\n")
-    dsm = folder / "design" / "dsm.tcl"
-    dsm.write_text(dsm.read_text().replace("variable rin1 330e3 ", "variable rin1 400e3 "))
-    run = make_build(folder)
+    run = make_build(folder, "400e3", ("build/gds/c1_a.gds", "from an earlier build\n"))
     assert run.returncode != 0
     assert "build: error: banks: the arrays hold 18 units of c2 a side, design/dsm.tcl asks 20" in run.stdout
     assert not (folder / "build" / "gds" / "c1_a.gds").exists()
@@ -107,11 +109,7 @@ def test_a_build_that_stops_part_way_fails_and_leaves_no_stale_view(tmp_path):
 
 def test_a_refused_export_keeps_the_last_values_and_builds_nothing(tmp_path):
     folder = project(tmp_path)
-    (folder / "build" / "design").mkdir(parents=True)
-    (folder / "build" / "design" / "dsm.values").write_text("fs_hz = 2000000\n")
-    dsm = folder / "design" / "dsm.tcl"
-    dsm.write_text(dsm.read_text().replace("variable rin1 330e3 ", "variable rin1 0 "))
-    run = make_build(folder)
+    run = make_build(folder, "0", ("build/design/dsm.values", "fs_hz = 2000000\n"))
     assert run.returncode != 0
     assert "export: dsm: rin1 is 0, not a positive number" in run.stderr
     assert (folder / "build" / "design" / "dsm.values").read_text() == "fs_hz = 2000000\n"

@@ -201,6 +201,14 @@ def signoff_number(environment, name):
         raise MeasureError(f"{name} is no number: {environment[name]!r}") from error
 
 
+def signoff_header(environment):
+    """The line that includes the header signoff wrote, which must exist."""
+    path = environment["SIGNOFF_HEADER"]
+    if not Path(path).is_file():
+        raise MeasureError(f"signoff's header {path} does not exist")
+    return f".include \"{path}\""
+
+
 def signoff_run(environment):
     """The run that a signoff command bench is handed in its SIGNOFF_ variables."""
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_PROCESS"):
@@ -208,11 +216,9 @@ def signoff_run(environment):
             raise MeasureError(f"signoff left {name} unset")
     vdd, temp_c = signoff_number(environment, "SIGNOFF_VDD"), signoff_number(environment, "SIGNOFF_TEMP")
     check_operating_point(environment["SIGNOFF_PROCESS"], vdd, temp_c)
-    if not Path(environment["SIGNOFF_HEADER"]).is_file():
-        raise MeasureError(f"signoff's header {environment['SIGNOFF_HEADER']} does not exist")
     typical = (environment.get("SIGNOFF_PROCESS") == "tt" and temp_c == 27.0
                and environment.get("SIGNOFF_RES", "typ") in ("typ", "nom")
                and environment.get("SIGNOFF_CAP", "typ") in ("typ", "nom"))
-    return SignoffRun(f".include \"{environment['SIGNOFF_HEADER']}\"", vdd, temp_c,
+    return SignoffRun(signoff_header(environment), vdd, temp_c,
                       Path(environment["SIGNOFF_NETLIST"]), Path(environment["SIGNOFF_DIR"]),
                       f"{environment['SIGNOFF_CORNER']}, {temp_c:g} C", typical, environment["SIGNOFF_PROCESS"])

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from mocra.leaf_values import RES_TNOM_C, device, hand_capacitance_ff, hand_resistance_kohm
 from mocra.spice import (MeasureError, check_operating_point, hand_check_skipped, kit_library, parse_figures,
-                         read_netlist, run_deck, spice_lines)
+                         read_netlist, run_deck, signoff_header, spice_lines)
 
 ROOT = Path(__file__).resolve().parents[2]
 DECKS = ROOT / "benches" / "tiles"
@@ -81,10 +81,8 @@ def signoff_corner(environment):
         raise MeasureError(f"SIGNOFF_TEMP is no number: {environment['SIGNOFF_TEMP']!r}") from error
     # The arrays have no supply pin, so only the corner and the temperature are held to the kit's.
     check_operating_point(environment["SIGNOFF_PROCESS"], None, temp_c)
-    if not Path(environment["SIGNOFF_HEADER"]).is_file():
-        raise MeasureError(f"signoff's header {environment['SIGNOFF_HEADER']} does not exist")
     return Corner(environment["SIGNOFF_CORNER"], environment["SIGNOFF_PROCESS"], temp_c,
-                  f".include \"{environment['SIGNOFF_HEADER']}\"\n",
+                  signoff_header(environment) + "\n",
                   environment.get("SIGNOFF_RES", "typ"), environment.get("SIGNOFF_CAP", "typ"))
 
 

@@ -40,13 +40,15 @@ run-tests:
 run-signoff:
 	$(call STAGE,signoff arrays) signoff run signoff/arrays.toml
 	$(call STAGE,signoff trim) signoff run signoff/trim.toml
+	$(call STAGE,signoff dsm) signoff run signoff/dsm.toml
 
 # DEVICES
 # Every schematic and every netlist that signoff extracted holds only the
 # specification's devices, each MOS at L 0.35 um or more.
 run-devices:
 	$(call STAGE,devices) $(PYTHON) -m mocra.readers.device_check netlist cells \
-		--extracted build/signoff/arrays/netlists --extracted build/signoff/trim/netlists
+		--extracted build/signoff/arrays/netlists --extracted build/signoff/trim/netlists \
+		--extracted build/signoff/dsm/netlists
 
 # LAYOUT READER AND AREA REPORT
 reader: requirements build
@@ -147,7 +149,7 @@ char: requirements build
 
 # EVERY SIZE OF EVERY LEAF
 # Outside CI: 64 sizes of the six tiled leaves and of the parallel resistor,
-# drawn, extracted and held to the schematic.
+# and 52 of each long-channel leaf, drawn, extracted and held to the schematic.
 arrays-all:
 	@mkdir -p build/all
 	$(call STAGE,arrays-all build) sh -c 'env MOCRA_ARRAYS=all $(MAGIC) tcl/build.tcl < /dev/null > build/all/build.log 2>&1; code=$$?; grep -c "^build:" build/all/build.log; exit $$code'

@@ -47,6 +47,12 @@ namespace eval dsm {
 
     # TEST MODE
     variable leak_ratio 4.0       ;# leak resistor against the input resistor
+
+    # LOADS
+    # The comparator's input capacitance on each of OTA2's outputs, which the
+    # ota bench places until the comparator is drawn: a pfet pair of about
+    # 8 um2 of gate and its wiring.
+    variable comparator_cin 20e-15
 }
 
 # OWN CHECKS
@@ -57,7 +63,7 @@ proc dsm::check {} {
         fs positive osr whole vdd_sizing positive temp_sizing celsius vdd_nominal positive
         zero_ratio fraction noise_total positive share_first fraction share_resonator fraction
         rin1 positive ota1_range positive ota2_range positive swing_use share c1_units whole
-        v2_scale positive cap_unit positive p_min fraction leak_ratio positive
+        v2_scale positive cap_unit positive p_min fraction leak_ratio positive comparator_cin positive
     }
     foreach {name rule} $rules {
         set value [set [namespace current]::$name]

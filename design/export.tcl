@@ -18,7 +18,8 @@ set values [list \
     r2_ohm [dsm::r2] rdac2_ohm [dsm::rdac2] c2_f [dsm::c2] tau2_s [dsm::tau2] taud2_s [dsm::taud2] \
     taures_s [dsm::taures] rres_ohm [dsm::rres] arm_ohm [dsm::arm] shunt_ohm [dsm::shunt] \
     leak1_ohm [dsm::leak1] leak2_ohm [dsm::leak2] quantiser_g_v [dsm::quantiser_g] \
-    res_area_um2_per_ohm $dsm::res_area cap_area_um2_per_f $dsm::cap_area]
+    res_area_um2_per_ohm $dsm::res_area cap_area_um2_per_f $dsm::cap_area \
+    comparator_cin_f $dsm::comparator_cin]
 dict for {name count} $dsm::devices {
     lappend values devices_$name $count
 }

@@ -1,7 +1,9 @@
-# Writes netlist/NAME.spice for every trim bank of design/banks.tcl: the
-# block schematics at device level, from the design table alone (DR6).
+# Writes netlist/NAME.spice for every trim bank of design/banks.tcl and
+# every OTA of design/ota.tcl: the block schematics at device level, from the
+# design tables alone (DR6).
 # tclsh design/schematics.tcl [FOLDER], netlist/ by default
 source [file join [file dirname [info script]] banks.tcl]
+source [file join [file dirname [info script]] ota.tcl]
 
 namespace eval schematics {
     variable ports {FAR VG B0 B1 B2 B3 B4 VSS}
@@ -59,6 +61,23 @@ proc schematics::cap_array {name} {
     return [join $lines \n]
 }
 
+# One OTA, a device per group of every array with its fingers as m. The
+# arrays' dummies are shorted devices, which LVS drops, so they are left out.
+proc schematics::ota {name} {
+    set lines [list "* $name: two-stage Miller OTA, fully differential, pfet input pair. Written by" \
+        "* design/schematics.tcl from design/ota.tcl; do not edit." ".subckt $name [join [ota::ports $name]]"]
+    foreach device [ota::devices $name] {
+        lassign $device label model d g s b w l m
+        if {$model eq "mim"} {
+            lappend lines "XC_$label $d $g sky130_fd_pr__cap_mim_m3_1 w=$w l=$l m=$m"
+        } else {
+            lappend lines "XM_$label $d $g $s $b sky130_fd_pr__${model}_01v8_lvt w=$w l=$l m=$m"
+        }
+    }
+    lappend lines ".ends $name"
+    return [join $lines \n]
+}
+
 set folder [file join [file dirname [file normalize [info script]]] .. netlist]
 if {$argc > 0} {
     set folder [lindex $argv 0]
@@ -72,5 +91,10 @@ foreach name [banks::names] {
 foreach name [banks::cap_names] {
     set handle [open [file join $folder $name.spice] w]
     puts $handle [schematics::cap_array $name]
+    close $handle
+}
+foreach name $ota::names {
+    set handle [open [file join $folder $name.spice] w]
+    puts $handle [schematics::ota $name]
     close $handle
 }

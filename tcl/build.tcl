@@ -16,12 +16,16 @@ proc groups_for {rows cols} {
 proc build_all {} {
     global env
     set leaves {res_unit cap_unit npair_unit ppair_unit nmirror_finger pmirror_finger}
+    set long_leaves {ppair_long nmirror_long pmirror_long}
     set calls {}
     if {[info exists env(MOCRA_ARRAYS)] && $env(MOCRA_ARRAYS) eq "all"} {
         set out build/all
         for {set rows 1} {$rows <= 8} {incr rows} {
             for {set cols 1} {$cols <= 8} {incr cols} {
-                foreach leaf $leaves {
+                foreach leaf [concat $leaves $long_leaves] {
+                    # A long-channel array past 4 rows by 5 columns has devices more
+                    # than 15 um from the ring, its only tap, and fails LU.2 or LU.3.
+                    if {$leaf in $long_leaves && $rows > 4 && $cols > 5} continue
                     lappend calls [list $leaf -rows $rows -cols $cols -groups [groups_for $rows $cols]]
                 }
                 lappend calls [list res_unit -rows $rows -cols $cols -groups [groups_for $rows $cols] \
@@ -40,10 +44,17 @@ proc build_all {} {
                 lappend calls $call
             }
         }
+        # long-channel leaves, at three sizes
+        foreach leaf $long_leaves {
+            foreach size {{1 1} {2 2} {3 5}} {
+                lassign $size rows cols
+                lappend calls [list $leaf -rows $rows -cols $cols -groups [groups_for $rows $cols]]
+            }
+        }
         lappend calls {ndummy} {pdummy}
 
         # one ring of dummies, and shielded nets
-        foreach leaf $leaves {
+        foreach leaf [concat $leaves $long_leaves] {
             lappend calls [list $leaf -rows 2 -cols 2 -groups {A B} -dummies 1]
         }
         lappend calls {cap_unit -rows 2 -cols 2 -groups {A B} -shield {A_TOP B_TOP} -name cap_shield_r2c2}
@@ -59,7 +70,7 @@ proc build_all {} {
         lappend calls {res_unit_wide -rows 2 -cols 2 -groups {A B} -name res_wide_r2c2}
     }
 
-    foreach kind {mag gds spice place bank_cells} {
+    foreach kind {mag gds spice place bank_cells arrays} {
         file delete -force [file join $out $kind]
     }
 
@@ -95,6 +106,18 @@ proc build_all {} {
                 set code 1
             } else {
                 puts "build: $name, $units units of [string toupper $cap] a side"
+            }
+        }
+
+        # The two OTAs, each built by mocra::block from design/ota.tcl.
+        uplevel #0 [list source [file join $mocra::root design ota.tcl]]
+        foreach name $ota::names {
+            if {[catch {mocra::block $name -arrays [ota::arrays $name] -rows [ota::rows $name] \
+                    -ports [ota::ports $name] -out $out} message]} {
+                puts stderr "build: $name: $message"
+                set code 1
+            } else {
+                puts "build: $name, [dict size [ota::arrays $name]] arrays"
             }
         }
     }

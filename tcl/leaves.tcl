@@ -52,6 +52,25 @@ namespace eval mocra {
         ports {D G S SUB}
         shared {S} groups 8 dummy pdummy
     }
+    dict set leaves ppair_long {
+        width 5.25 height 3.3 ring ntap kind mos
+        pins {{DA 0.335 1.5 metal1} {GA 1.48 3.005 metal1} {S 2.625 1.5 metal1}
+              {GB 3.77 3.005 metal1} {DB 4.915 1.5 metal1}}
+        ports {DA GA DB GB S SUB}
+        shared {DA GA DB GB S} groups 2 dummy pdummy
+    }
+    dict set leaves nmirror_long {
+        width 4.96 height 3.3 ring ptap kind mos
+        pins {{D 0.335 1.5 metal1} {G 2.48 3.005 metal1} {S 2.48 0.15 metal1}}
+        ports {D G S SUB}
+        shared {S} groups 8 dummy ndummy
+    }
+    dict set leaves pmirror_long {
+        width 4.96 height 3.3 ring ntap kind mos
+        pins {{D 0.335 1.5 metal1} {G 2.48 3.005 metal1} {S 2.48 0.15 metal1}}
+        ports {D G S SUB}
+        shared {S} groups 8 dummy pdummy
+    }
     dict set leaves ndummy {
         width 1.46 height 3.3 ring ptap kind mos
         pins {{TIE 0.73 3.005 metal1}}

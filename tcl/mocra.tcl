@@ -44,7 +44,7 @@ proc mocra::um {nm} {
     return [format %.3f [expr {$nm / 1000.0}]]
 }
 
-foreach part {leaves place ring straps netlist layout tiler bank} {
+foreach part {leaves place ring straps netlist layout tiler bank block} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 unset part

@@ -74,11 +74,23 @@ namespace eval mocra {
             G {x 0.98 y 3.005 dir up tier 0 via via1 via_size 0.32 pad {metal1 -0.16 -0.19 0.16 0.19}}
             S {rail metal1 y0 0.0 y1 0.3}
         }
+        ppair_long {
+            DA {x 0.335 y 1.5 dir up tier 0 via via1 via_size 0.32 pad {metal1 -0.16 -0.19 0.16 0.19}}
+            GA {x 1.48 y 3.005 dir up tier 0 via via1 via_size 0.32 pad {metal1 -0.16 -0.19 0.16 0.19}}
+            S {x 2.625 y 1.5 dir up tier 0 via via1 via_size 0.32 pad {metal1 -0.16 -0.19 0.16 0.19}}
+            GB {x 3.77 y 3.005 dir up tier 0 via via1 via_size 0.32 pad {metal1 -0.16 -0.19 0.16 0.19}}
+            DB {x 4.915 y 1.5 dir up tier 0 via via1 via_size 0.32 pad {metal1 -0.16 -0.19 0.16 0.19}}
+        }
+        nmirror_long {
+            D {x 0.335 y 1.5 dir up tier 0 via via1 via_size 0.32 pad {metal1 -0.16 -0.19 0.16 0.19}}
+            G {x 2.48 y 3.005 dir up tier 0 via via1 via_size 0.32 pad {metal1 -0.16 -0.19 0.16 0.19}}
+            S {rail metal1 y0 0.0 y1 0.3}
+        }
         ndummy {
             TIE {x 0.73 y 3.005 dir up tier 0 via via1 via_size 0.26}
         }
     }
-    foreach {copy from} {ppair_unit npair_unit pmirror_finger nmirror_finger pdummy ndummy} {
+    foreach {copy from} {ppair_unit npair_unit pmirror_finger nmirror_finger pmirror_long nmirror_long pdummy ndummy} {
         dict set stubs $copy [dict get $stubs $from]
     }
     unset copy from

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-TABLES = ("dsm.tcl", "banks.tcl", "spreads.tcl", "export.tcl")
+TABLES = ("dsm.tcl", "banks.tcl", "spreads.tcl", "export.tcl", "ota.tcl")
 
 
 def tables(folder, file=None, pattern=None, value=None):
@@ -115,3 +115,36 @@ def test_a_refused_export_keeps_the_last_values_and_builds_nothing(tmp_path):
     assert (folder / "build" / "design" / "dsm.values").read_text() == "fs_hz = 2000000\n"
     assert not (folder / "build" / "design" / "dsm.values.new").exists()
     assert not (folder / "build" / "gds").exists()
+
+
+# OTA TABLE
+def ota_check(design):
+    return subprocess.run(["tclsh", str(design / "ota.tcl")], capture_output=True, text=True, timeout=60)
+
+
+def test_the_ota_table_takes_its_own_values(tmp_path):
+    assert ota_check(tables(tmp_path)).returncode == 0
+
+
+@pytest.mark.parametrize("pattern, value, message", [
+    (r"(ppair_long    \{pfet 2 )2", "0.3", "under the 0.35 um"),
+    (r"(nmirror_long  \{nfet 2 )4", "0.34", "under the 0.35 um"),
+    (r"(bias \{leaf nmirror_finger rows 1 cols )3", "4", "holds 3 units in 1x4"),
+    (r"(sense_p \{leaf pmirror_long rows 1 cols 6 groups \{SA 3 SB )3", "0", "0 fingers"),
+    (r"(NB_D IBIAS NB_G IBIAS NP_D )PB", "PQ", "reaches one pin only"),
+    (r"(ports \{INP INN OUTP OUTN IBIAS VDD VSS)\}", " TEST}", "port TEST reaches no device"),
+])
+def test_an_ota_table_that_cannot_be_built_is_refused(tmp_path, pattern, value, message):
+    run = ota_check(tables(tmp_path, "ota.tcl", pattern, value))
+    assert run.returncode == 1 and message in run.stderr, run.stderr
+
+
+def test_every_ota_device_is_a_specification_device_at_l_035_or_more():
+    lines = (ROOT / "netlist" / "ota1.spice").read_text() + (ROOT / "netlist" / "ota2.spice").read_text()
+    devices = re.findall(r"^X\S+ .* (sky130_fd_pr__\S+) w=(\S+) l=(\S+) m=(\d+)$", lines, re.MULTILINE)
+    assert len(devices) == 55
+    for model, w, l, m in devices:
+        assert model in ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__cap_mim_m3_1")
+        if "fet" in model:
+            assert float(l) >= 0.35
+    assert "res_xhigh_po" not in lines

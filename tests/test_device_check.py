@@ -230,7 +230,7 @@ def test_the_old_banks_fail_on_their_switches(capsys):
 
 def test_the_leaf_schematics_pass(capsys):
     summary = passes(*run(capsys, ROOT / "cells"))
-    assert summary.startswith("devices: 13 netlists, 11 devices, every MOS nfet_01v8_lvt or pfet_01v8_lvt of "
+    assert summary.startswith("devices: 16 netlists, 15 devices, every MOS nfet_01v8_lvt or pfet_01v8_lvt of "
                               "L 0.35 um or more (least 0.5 um), ")
 
 

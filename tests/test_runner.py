@@ -169,5 +169,6 @@ def test_a_body_off_the_ring_is_caught(tmp_path):
     code, _, _, _ = run(root)
     log = (root / "build" / "tests" / "tcl.log").read_text()
     assert code != 0
-    for name in ("npair", "ppair", "nmirror", "pmirror", "ndummy", "pdummy"):
+    for name in ("npair", "ppair", "nmirror", "pmirror", "ppair_long", "nmirror_long", "pmirror_long",
+                 "ndummy", "pdummy"):
         assert f"==== {name}_r1c1-body FAILED" in log

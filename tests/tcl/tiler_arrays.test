@@ -110,6 +110,9 @@ set two_group_ports {
     ppair_unit {DA GA DB GB S NW}
     nmirror_finger {A_D A_G B_D B_G S VSS}
     pmirror_finger {A_D A_G B_D B_G S NW}
+    ppair_long {DA GA DB GB S NW}
+    nmirror_long {A_D A_G B_D B_G S VSS}
+    pmirror_long {A_D A_G B_D B_G S NW}
 }
 foreach {rows cols} {2 3 1 4} {
     dict for {leaf ports} $two_group_ports {
@@ -168,6 +171,12 @@ test npair-mirrored "the second group of a pair is mirrored, so its A device sit
     }]
 } -result {{A 0} {B h}}
 
+test ppair-long-mirrored "the long pair mirrors its second group as the short pair does" -body {
+    lsort -unique [lmap unit [dict get $results(ppair_long) placement] {
+        list [dict get $unit group] [dict get $unit orient]
+    }]
+} -result {{A 0} {B h}}
+
 test res-series-chain "a series group chains its units head to head from A to B" -body {
     set result [mocra::tile res_unit -rows 2 -cols 2 -out $::mocra_out -name res_chain]
     lmap unit [dict get $result placement] {lrange [dict get $unit nets] 0 1}
@@ -198,6 +207,9 @@ set dummy_leaves {
     ppair_unit pdummy NW
     nmirror_finger ndummy VSS
     pmirror_finger pdummy NW
+    ppair_long pdummy NW
+    nmirror_long ndummy VSS
+    pmirror_long pdummy NW
 }
 foreach {leaf dummy ring_net} $dummy_leaves {
     set result [mocra::tile $leaf -rows 2 -cols 2 -groups {A B} -dummies 1 -out $::mocra_out]

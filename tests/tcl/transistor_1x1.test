@@ -10,6 +10,9 @@ set transistor_leaves {
     ppair_unit ppair_r1c1 ntap NW
     nmirror_finger nmirror_r1c1 ptap VSS
     pmirror_finger pmirror_r1c1 ntap NW
+    ppair_long ppair_long_r1c1 ntap NW
+    nmirror_long nmirror_long_r1c1 ptap VSS
+    pmirror_long pmirror_long_r1c1 ntap NW
     ndummy ndummy_r1c1 ptap VSS
     pdummy pdummy_r1c1 ntap NW
 }
@@ -77,7 +80,7 @@ foreach {leaf name ring_type body} $transistor_leaves {
 }
 
 # WELL
-foreach name {ppair_r1c1 pmirror_r1c1 pdummy_r1c1} {
+foreach name {ppair_r1c1 pmirror_r1c1 ppair_long_r1c1 pmirror_long_r1c1 pdummy_r1c1} {
     test $name-well "the top cell's n-well covers the ring and its interior" -body {
         lassign [dict get $results($name) size] width height
         set covered 0
@@ -92,11 +95,94 @@ foreach name {ppair_r1c1 pmirror_r1c1 pdummy_r1c1} {
     } -result 1
 }
 
-foreach name {npair_r1c1 nmirror_r1c1 ndummy_r1c1} {
+foreach name {npair_r1c1 nmirror_r1c1 nmirror_long_r1c1 ndummy_r1c1} {
     test $name-no-well "no n-well is painted around an nfet array" -body {
         mag_rects [file join $::mocra_out mag $name.mag] nwell
     } -result {}
 }
+
+# DEVICE SIZES
+# W and L of each device in um, in the order of the leaf's netlist
+set device_sizes {
+    npair_unit {2 0.5 2 0.5}
+    ppair_unit {2 0.5 2 0.5}
+    nmirror_finger {2 1}
+    pmirror_finger {2 1}
+    ppair_long {2 2 2 2}
+    nmirror_long {2 4}
+    pmirror_long {2 4}
+    ndummy {2 0.5}
+    pdummy {2 0.5}
+}
+
+proc device_sizes {path leaf} {
+    set sizes {}
+    set inside 0
+    foreach line [split [read_text $path] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $leaf}]
+        } elseif {$first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string index $first 0] eq "x"} {
+            foreach key {w l} {
+                foreach word $words {
+                    if {[regexp -nocase "^$key=(.*)\$" $word - value]} {lappend sizes $value}
+                }
+            }
+        }
+    }
+    return $sizes
+}
+
+foreach {leaf name - -} $transistor_leaves {
+    test $name-sizes "the emitted netlist gives every device of $leaf its drawn W and L" -body {
+        device_sizes [dict get $results($name) netlist] $leaf
+    } -result [dict get $device_sizes $leaf]
+}
+
+# STUBS
+# A stub starts with a via on its pin, so every stub with a via must sit on
+# the pin of the leaf table and on metal1 or its contact in the drawing.
+test stub-on-pin "every via stub of a transistor leaf starts on its pin's metal1" -body {
+    set wrong {}
+    foreach {leaf - - -} $transistor_leaves {
+        set drawn [concat [mag_rects [file join $::mocra_root cells $leaf.mag] metal1] \
+            [mag_rects [file join $::mocra_root cells $leaf.mag] viali]]
+        foreach pin [dict get $mocra::leaves $leaf pins] {
+            lassign $pin port x y
+            set stub [dict get $mocra::stubs $leaf $port]
+            if {![dict exists $stub via]} continue
+            if {[dict get $stub x] != $x || [dict get $stub y] != $y} {
+                lappend wrong $leaf/$port
+                continue
+            }
+            set x [expr {[mocra::nm $x] / 5.0}]
+            set y [expr {[mocra::nm $y] / 5.0}]
+            set found 0
+            foreach rect $drawn {
+                lassign $rect x0 y0 x1 y1
+                if {$x0 <= $x && $x <= $x1 && $y0 <= $y && $y <= $y1} {set found 1}
+            }
+            if {!$found} {lappend wrong $leaf/$port}
+        }
+    }
+    set wrong
+} -result {}
+
+test rail-across "the source rail of every mirror leaf runs across its whole width" -body {
+    set wrong {}
+    foreach leaf {nmirror_finger pmirror_finger nmirror_long pmirror_long} {
+        set rail [dict get $mocra::stubs $leaf S]
+        set width [expr {[mocra::nm [dict get $mocra::leaves $leaf width]] / 5}]
+        set band [list 0 [expr {[mocra::nm [dict get $rail y0]] / 5}] $width [expr {[mocra::nm [dict get $rail y1]] / 5}]]
+        if {$band ni [mag_rects [file join $::mocra_root cells $leaf.mag] metal1]} {
+            lappend wrong $leaf
+        }
+    }
+    set wrong
+} -result {}
 
 # PITCH
 test leaf-heights "all n leaves share one height and all p leaves another" -body {

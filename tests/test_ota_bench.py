@@ -1,0 +1,252 @@
+import math
+import os
+import subprocess
+
+import numpy as np
+import pytest
+
+from mocra.benches import ota_bench
+from mocra.benches.ota_bench import (GAIN_DROP_DB, OtaFigures, band_rms, check_hand, check_point, icm_errors,
+                                     linear_range, loads_from, loop_figures, printed_values, read_table, report, take)
+from mocra.spice import MeasureError
+
+ROOT = ota_bench.ROOT
+VALUES = {"rin1_ohm": 330e3, "rdac1_ohm": 330e3, "c1_f": 4.23e-12, "arm_ohm": 2e6, "shunt_ohm": 144e3,
+          "r2_ohm": 1.25e6, "rdac2_ohm": 1.99e6, "c2_f": 1.86e-12, "comparator_cin_f": 20e-15,
+          "bank_trim_2_code0_ohm": 1.93e6, "bank_trim_2_code16_ohm": 1.35e6, "bank_trim_2_code31_ohm": 0.80e6}
+
+
+def figures(gain=60.0, ugf=12.0, margin=65.0, span=0.4, idd=30.0, ground=3.0, noise=None):
+    return OtaFigures(gain, ugf, margin, span, idd, ground, 0.55, noise)
+
+
+# RANGE
+STEPS = [0.0, 0.1, 0.2, 0.3, 0.4]
+
+
+def test_the_range_ends_where_the_gain_falls_six_db_between_two_steps():
+    assert linear_range(STEPS, [60.0, 59.0, 57.0, 56.0, 50.0]) == pytest.approx(0.3 + 0.1 * 2 / 6)
+
+
+def test_a_gain_exactly_six_db_down_is_inside_and_just_past_is_outside():
+    assert linear_range(STEPS, [60.0, 59.0, 54.0, 40.0, 30.0]) == pytest.approx(0.2)
+    assert linear_range(STEPS, [60.0, 59.0, 53.99, 40.0, 30.0]) < 0.2
+
+
+def test_the_first_fall_ends_the_range_even_where_the_gain_comes_back():
+    assert linear_range(STEPS, [60.0, 50.0, 59.0, 59.0, 59.0]) < 0.1
+
+
+def test_a_range_that_never_falls_is_read_as_the_sweep_end():
+    assert linear_range(STEPS, [60.0] * 5) == 0.4
+
+
+@pytest.mark.parametrize("steps, gains", [([0.1, 0.2], [60.0, 50.0]), (STEPS, [60.0] * 4),
+                                          (STEPS, [60.0, float("nan"), 60.0, 60.0, 60.0])])
+def test_a_garbled_range_sweep_fails(steps, gains):
+    with pytest.raises(MeasureError):
+        linear_range(steps, gains)
+
+
+# LOOP GAIN
+# A two-pole loop gain of known crossing: wu / (j f) / (1 + j f / p2).
+def two_pole(ugf0, pole, low=1e3, high=1e9):
+    freq = np.logspace(np.log10(low), np.log10(high), 1201)
+    return freq, ugf0 / (1j * freq) / (1 + 1j * freq / pole)
+
+
+def test_the_loop_figures_match_a_two_pole_loop_by_hand():
+    freq, loop = two_pole(20e6, 30e6)
+    ugf, margin = loop_figures(freq, loop)
+    # |T| = 1 where f^2 (1 + f^2 / p2^2) = wu^2
+    x = (-1 + math.sqrt(1 + 4 * (20e6 / 30e6) ** 2)) / 2
+    exact = 30e6 * math.sqrt(x)
+    assert ugf == pytest.approx(exact, rel=2e-3)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(exact / 30e6)), abs=0.2)
+
+
+def test_a_swapped_sense_reads_a_margin_of_about_minus_ninety():
+    freq, loop = two_pole(20e6, 1e12)
+    _, margin = loop_figures(freq, -loop)
+    assert margin == pytest.approx(-90, abs=1)
+
+
+def test_a_loop_that_never_falls_through_one_fails():
+    freq, loop = two_pole(1e2, 1e12)
+    with pytest.raises(MeasureError, match="never falls"):
+        loop_figures(freq, loop)
+
+
+# NOISE
+def test_white_noise_integrates_to_its_density_times_the_root_bandwidth():
+    freq = np.logspace(1, np.log10(15625), 400)
+    rms = band_rms(freq, np.full_like(freq, 20e-9))
+    assert rms == pytest.approx(20e-9 * math.sqrt(15625 - 10), rel=1e-3)
+
+
+def test_a_noise_sweep_with_one_point_in_band_fails():
+    with pytest.raises(MeasureError):
+        band_rms(np.array([1.0, 20e3]), np.array([1e-8, 1e-8]))
+
+
+# NGSPICE OUTPUT
+def test_a_value_printed_fewer_times_than_asked_fails():
+    found = printed_values("rest = 60\nrest = 59\n")
+    assert take(found, "rest", 2) == [60.0, 59.0]
+    with pytest.raises(MeasureError):
+        take(found, "rest", 3)
+    with pytest.raises(MeasureError):
+        take(found, "v(outp)")
+
+
+def test_a_line_that_is_no_number_is_not_taken():
+    assert printed_values("Reference value :  0.00000e+00\nrest = nan(garbled)\nv(ap) = 3e-1") == [("v(ap)", 0.3)]
+
+
+@pytest.mark.parametrize("text", ["", "freq a b\n1 2\n", "freq a b\n1 2 nan\n2 3 4\n", "freq a b\n1 x 3\n2 3 4\n"])
+def test_a_missing_or_garbled_table_fails(tmp_path, text):
+    path = tmp_path / "loop.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_table(path, 3)
+    with pytest.raises(MeasureError):
+        read_table(tmp_path / "absent.txt", 3)
+
+
+# OPERATING POINT
+def point(outp=0.6, outn=0.6, ap=0.3, an=0.3):
+    return printed_values(f"v(outp) = {outp}\nv(outn) = {outn}\nv(ap) = {ap}\nv(an) = {an}\n")
+
+
+def test_an_output_on_a_rail_fails_the_run():
+    check_point(point(outp=0.051), 1.2, 0.3, "ota1")
+    with pytest.raises(MeasureError, match="OUTP"):
+        check_point(point(outp=0.049), 1.2, 0.3, "ota1")
+    with pytest.raises(MeasureError, match="OUTN"):
+        check_point(point(outn=1.151), 1.2, 0.3, "ota1")
+
+
+def test_the_ground_error_is_the_worse_side_in_either_order():
+    assert check_point(point(ap=0.31, an=0.28), 1.2, 0.3, "ota1")[0] == pytest.approx(20)
+    assert check_point(point(ap=0.28, an=0.31), 1.2, 0.3, "ota1")[0] == pytest.approx(20)
+
+
+def test_the_icm_error_is_the_mean_of_both_grounds_against_vcm():
+    text = "".join(f"v(ap) = {ap}\nv(an) = {an}\nv(outp) = 0.3\nv(outn) = 0.3\n"
+                   for ap, an in ((0.31, 0.33), (0.30, 0.30), (0.28, 0.26)))
+    assert icm_errors(text, 0.3, 1.2) == pytest.approx([20.0, 0.0, -30.0])
+    with pytest.raises(MeasureError):
+        icm_errors(text.rsplit("v(ap)", 1)[0], 0.3, 1.2)
+
+
+@pytest.mark.parametrize("order", [(1, -2.0), (-2.0, 1)])
+def test_the_report_takes_the_largest_errors_in_either_order(order):
+    one = {"ota1": figures(ground=order[0] * 10 if order[0] > 0 else 5, noise=6.0),
+           "ota2": figures(ground=5 if order[0] > 0 else 10)}
+    lines = report(one, [order[0] * 7, order[1] * 7, 0.5], "tt, 27 C").splitlines()
+    assert "dc_point_error_mv = 10" in lines
+    assert "icm_error_mv = 14" in lines
+    assert lines.count(next(line for line in lines if line.startswith("dc_gain_db"))) == 2
+
+
+# LOADS
+def test_the_loads_come_from_the_design_values():
+    loads = loads_from(VALUES)
+    assert loads.c1 == 4.23e-12 and loads.r2_codes == (1.93e6, 1.35e6, 0.80e6)
+
+
+@pytest.mark.parametrize("name, value", [("c1_f", None), ("rdac2_ohm", -1.0), ("bank_trim_2_code31_ohm", None)])
+def test_a_missing_or_negative_load_fails(name, value):
+    values = dict(VALUES)
+    if value is None:
+        del values[name]
+    else:
+        values[name] = value
+    with pytest.raises(MeasureError, match=name):
+        loads_from(values)
+
+
+# HAND CHECKS
+def test_a_hand_gain_just_past_two_db_fails():
+    check_hand("ota1", 61.99, 12.0, figures(gain=60.0))
+    with pytest.raises(MeasureError, match="DC gain"):
+        check_hand("ota1", 62.01, 12.0, figures(gain=60.0))
+    with pytest.raises(MeasureError, match="DC gain"):
+        check_hand("ota1", 57.99, 12.0, figures(gain=60.0))
+
+
+def test_a_hand_unity_gain_past_a_quarter_is_reported_outside():
+    assert "within 25%" in check_hand("ota1", 60.0, 14.9, figures(ugf=12.0))
+    assert "outside 25%" in check_hand("ota1", 60.0, 15.1, figures(ugf=12.0))
+
+
+# RUNS ON THE SCHEMATICS
+@pytest.fixture(scope="module")
+def schematic_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ota")
+    both = folder / "both.spice"
+    both.write_text((ROOT / "netlist" / "ota1.spice").read_text() + (ROOT / "netlist" / "ota2.spice").read_text())
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    run = subprocess.run([os.environ.get("PYTHON", "python3"), "-m", "mocra.benches.ota_bench", "--netlist", str(both),
+                          "--out", str(folder / "run")], cwd=ROOT, capture_output=True, text=True,
+                         env=environment, timeout=600)
+    assert run.returncode == 0, run.stderr
+    return run.stdout
+
+
+def test_the_dc_gain_by_hand_agrees_with_the_bench_on_both_otas(schematic_run):
+    hands = [line for line in schematic_run.splitlines() if line.startswith("hand check of")]
+    assert len(hands) == 2
+
+
+@pytest.mark.xfail(strict=True, reason="tests/misses.md: the unity-gain hand model reads 26 % to 28 % high")
+def test_the_unity_gain_by_hand_is_within_a_quarter_of_the_bench(schematic_run):
+    hands = [line for line in schematic_run.splitlines() if line.startswith("hand check of")]
+    assert all("within 25%" in line for line in hands)
+
+
+def test_a_run_without_the_ota_cells_is_refused(tmp_path):
+    netlist = tmp_path / "one.spice"
+    netlist.write_text((ROOT / "netlist" / "ota1.spice").read_text())
+    assert ota_bench.main(["--netlist", str(netlist), "--out", str(tmp_path / "run")], environment={}) == 1
+
+
+def test_a_signoff_run_without_its_header_is_refused(tmp_path):
+    environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+                   "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27",
+                   "SIGNOFF_HEADER": str(tmp_path / "absent.spice")}
+    assert ota_bench.main([], environment=environment) == 1
+    del environment["SIGNOFF_HEADER"]
+    assert ota_bench.main([], environment=environment) == 1
+
+
+def test_the_range_drop_is_the_rows_six_db():
+    assert GAIN_DROP_DB == 6.0
+
+
+# RANGE SWEEP FILE
+def sweep_text(gains):
+    lines = []
+    for step, gain in zip(ota_bench.range_steps(), gains):
+        lines.append(f"step {step:g}")
+        if gain is not None:
+            lines.append(f"rest = {gain}")
+    return "\n".join(lines) + "\n"
+
+
+def test_a_step_without_a_gain_past_the_range_cuts_the_sweep():
+    gains = [60.0, 59.0, 50.0] + [None] * (len(ota_bench.range_steps()) - 3)
+    steps, read = ota_bench.range_sweep(sweep_text(gains))
+    assert read == [60.0, 59.0, 50.0] and steps == [0.0, 0.01, 0.02]
+
+
+def test_a_step_without_a_gain_inside_the_range_fails():
+    gains = [60.0, None] + [59.0] * (len(ota_bench.range_steps()) - 2)
+    with pytest.raises(MeasureError, match="inside the range"):
+        ota_bench.range_sweep(sweep_text(gains))
+
+
+@pytest.mark.parametrize("text", ["step 0\nrest = 60\nrest = 61\n", "step 0\ngarbled\n", ""])
+def test_a_garbled_or_short_sweep_file_fails(text):
+    with pytest.raises(MeasureError):
+        ota_bench.range_sweep(text)

@@ -7,7 +7,7 @@ Python (numpy, scipy, pytest, gdstk) measures and checks. It draws nothing.
 ## Commands
 
     make          # builds the CI list of arrays, the four trim banks of one side and the C1 and C2 arrays from source in Magic, into build/
-    make check    # installs the Python requirements, builds, runs signoff on arrays and trim, prints signoff/pending and tests/misses.md, runs the tests
+    make check    # installs the Python requirements, builds, runs signoff on arrays, trim and dsm, prints signoff/pending and tests/misses.md, runs the tests
 
 `make check` fails when a build, a sign-off run or a test fails. The tests end with one line, `N passed, N failed`. tests/run.sh empties build/tests first, and every Tcl test file writes into a folder of its own there. A Tcl file that stops before `cleanupTests`, a skipped test and a pytest run that collects nothing each count as a failure. A test that fails on the current design is kept as a strict expected failure and named, with its reason, in tests/misses.md. The runner counts it as a listed miss, and as a failure when the file does not name it or when it passes.
 
@@ -34,7 +34,7 @@ Every Python command of the project, the benches and fault commands that signoff
 
 ## Sign-off
 
-`make signoff` builds and runs both configurations. By hand, after `make requirements` and `make`, `signoff run signoff/NAME.toml` judges one configuration: DRC in the kit's KLayout deck and in Magic, LVS, extraction, and the benches on the extracted netlists at the tt, ss and ff corners. The last line of its output decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which `make check` prints.
+`make signoff` builds and runs the three configurations. By hand, after `make requirements` and `make`, `signoff run signoff/NAME.toml` judges one configuration: DRC in the kit's KLayout deck and in Magic, LVS, extraction, and the benches on the extracted netlists at the tt, ss and ff corners. The last line of its output decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which `make check` prints.
 
 The limits are the locked files signoff/arrays.limits.toml, signoff/trim.limits.toml and signoff/dsm.limits.toml, copied unchanged from the project's lock. signoff/pending holds every row, cell and fault that is not met or not built yet.
 
@@ -73,16 +73,44 @@ Inside Magic:
 
 This writes build/mag/trim_in1.mag, build/gds/trim_in1.gds, build/place/trim_in1.place and the device cells into build/bank_cells. The bank refuses a width that is not one of the kit's res_xhigh_po widths, a switch shorter than 0.35 um, a part of no length and a name that a tiled array holds in the same folder. signoff/trim.toml signs off the four banks and the capacitor arrays of C1 and C2 against netlist/, runs the bank bench at every code, corner and temperature, and runs the trim search (mocra/benches/search_bench.py) on both integrators around the extracted banks and arrays, with an OTA model, at every corner and temperature and over 40 mismatch samples a corner. docs/trim_bank.md and docs/trim_search.md give the designs and the figures.
 
+The two OTAs are built by mocra::block from the arrays of design/ota.tcl, whose schematics design/schematics.tcl writes into netlist/. signoff/dsm.toml signs them off and runs the ota bench (mocra/benches/ota_bench.py) on both at every corner and temperature: DC gain, the integrator's loop gain by injection at the gate, OTA1's input noise, both linear output ranges, the current and OTA2's input common mode at three codes of R2. docs/ota.md gives the design and the figures.
+
+## Blocks
+
+Inside Magic:
+
+    lappend auto_path tcl
+    package require mocra
+    mocra::block ota -rows {{load} {pair tail}} -ports {INP INN OUT BIAS VDD VSS} -out build/ota -arrays {
+        pair {leaf ppair_unit rows 2 cols 2 groups {A 2 B 2} dummies 1
+              nets {DA X GA INP DB OUT GB INN S TAIL NW TAIL}}
+        load {leaf nmirror_finger rows 1 cols 2 groups {A 1 B 1}
+              nets {A_D X A_G X B_D OUT B_G X S VSS VSS VSS}}
+        tail {leaf pmirror_finger rows 1 cols 2 groups {A 1 B 1}
+              nets {A_D TAIL A_G BIAS B_D BIAS B_G BIAS S VDD NW VDD}}
+    }
+
+This tiles each array as ota_pair, ota_load and ota_tail into build/ota/arrays/, and writes build/ota/mag/ota.mag, build/ota/gds/ota.gds with the arrays and leaves in it, build/ota/spice/ota.spice and build/ota/place/ota.place. The netlist instantiates the arrays' own netlists on the block nets and is meant for checking; the schematic of a block is written apart from its layout.
+
+| option | accepted |
+| --- | --- |
+| -arrays | instance name and array: leaf (a transistor or cap leaf), rows, cols, groups and dummies as for the tiler, and nets, which gives every port of the array's netlist its block net |
+| -rows | rows of instance names, bottom row first, each instance placed once |
+| -ports | the block nets that are pins, each used by an array |
+| -out | the folder that receives mag/, gds/, spice/, place/ and arrays/, not empty |
+
+The rows are stacked bottom first, and the arrays of a row stand on its floor, left to right and at least 2 um apart. A port that a block net joins to another port, or that is a pin, leaves its array on a straight metal4 line. The transistor arrays never use metal4, and on the cap arrays the line starts from the port's own metal4. The escape is found on the array's flattened layout: from the port's metal it climbs a via stack, after a short leg on that metal where needed, and every shape keeps its layer's spacing to the other nets, including 1.34 um of metal3 from a MIM plate. Between the rows run channels in which a net takes one metal3 track, ordered so that no drop from the row above meets one from the row below, and a net in more than one channel is joined by a metal4 trunk right of the rows. An escape through an array's side turns down a column beside it. Each pin is labelled once on its track, on metal3. Arguments are refused as the tiler refuses them, and a port with no clear way out of its array stops the call. The views are staged and moved in together, so that a block that fails leaves none of them behind.
+
 ## Layout
 
 | path | content |
 | --- | --- |
 | cells/ | leaf cells drawn by hand, NAME.mag with NAME.spice |
-| design/ | the modulator's design table dsm.tcl, the banks' table banks.tcl, the generated spreads.tcl with its generator, schematics.tcl, which writes netlist/, and export.tcl, which `make` runs to write build/design/dsm.values |
+| design/ | the modulator's design table dsm.tcl, the banks' table banks.tcl, the OTAs' table ota.tcl, the generated spreads.tcl with its generator, schematics.tcl, which writes netlist/, and export.tcl, which `make` runs to write build/design/dsm.values |
 | netlist/ | block schematics at device level, written by design/schematics.tcl from the design tables |
-| tcl/ | the mocra package (mocra.tcl loads leaves, place, ring, straps, netlist, layout, tiler and bank) and the build script |
+| tcl/ | the mocra package (mocra.tcl loads leaves, place, ring, straps, netlist, layout, tiler, bank and block) and the build script |
 | mocra/ | the shared Python pieces: the ngspice helpers (spice.py), the one reader of build/design/dsm.values (design_values.py), the leaf values and their model-card hand values (leaf_values.py), the SNDR measurement (spectrum.py), the behavioural loop (loop.py), its ngspice twin (loop_spice.py) and the writer of docs/loop.md (loop_doc.py) |
-| mocra/benches/ | the drivers that signoff runs: bank_bench.py, search_bench.py and tile_bench.py |
+| mocra/benches/ | the drivers that signoff runs: bank_bench.py, search_bench.py, tile_bench.py and ota_bench.py |
 | mocra/readers/ | the layout reader (layout_reader.py, on the GDS and connectivity of layout.py and the placement of placement.py, with a module for each check: ring_check.py, order_check.py with trace.py, count_check.py, and bank_reader.py for the banks), the device check of netlists (device_check.py) and the area report (area_report.py) |
 | mocra/studies/ | the bank arrangement study (arrangement.py), the unit and bank mismatch study (unit_mismatch.py) and the leaf characterisation (leaf_char.py) |
 | benches/ | ngspice decks |

@@ -89,9 +89,12 @@ The tiler places edge pieces along the four sides (turned by 90 degrees on the l
 | ppair_unit | the same in pfet_01v8_lvt, in its own n-well | 2.0 um, 0.5 um | 2.25 um by 3.3 um | DA GA DB GB S SUB |
 | nmirror_finger | one nfet_01v8_lvt finger, source on a met1 rail along the bottom edge | 2.0 um, 1.0 um | 1.96 um by 3.3 um | D G S SUB |
 | pmirror_finger | the same in pfet_01v8_lvt | 2.0 um, 1.0 um | 1.96 um by 3.3 um | D G S SUB |
+| ppair_long | two pfet_01v8_lvt fingers A and B on one source, in its own n-well | 2.0 um, 2.0 um | 5.25 um by 3.3 um | DA GA DB GB S SUB |
+| nmirror_long | one nfet_01v8_lvt finger, source on the bottom met1 rail | 2.0 um, 4.0 um | 4.96 um by 3.3 um | D G S SUB |
+| pmirror_long | the same in pfet_01v8_lvt, in its own n-well | 2.0 um, 4.0 um | 4.96 um by 3.3 um | D G S SUB |
 | ndummy, pdummy | one finger with gate, source and drain on TIE | 2.0 um, 0.5 um | 1.46 um by 3.3 um | TIE SUB |
 
-SUB is the body. In an array it is the ring's net, VSS for the nfet leaves in a ptap ring and NW for the pfet leaves in an ntap ring. The ppair_unit's well is brought out as NW so that the user can tie it to the pair's source, as the OTAs do.
+SUB is the body. In an array it is the ring's net, VSS for the nfet leaves in a ptap ring and NW for the pfet leaves in an ntap ring. The well of ppair_unit and ppair_long is brought out as NW so that the user can tie it to the pair's source, as the OTAs do.
 
 Every transistor leaf is 3.3 um high, so rows of any of them abut. From the bottom up a leaf holds a 0.3 um met1 rail band (used by the mirrors), the diffusion from 0.5 um to 2.5 um, the poly contacts 0.25 um above the diffusion, and 0.29 um met1 gate pads. The diffusion sits 0.19 um in from the side edges, which covers the n-well's 0.18 um overlap of p diffusion and leaves 0.38 um between neighbours. The n and p leaves differ only in diffusion type and well, and a p leaf's well covers its whole box so that neighbouring wells merge.
 
@@ -102,3 +105,11 @@ Two adjacent switches of a trim bank share a node, which is what an npair_unit p
 The ntap pieces have the ptap pieces' box and contact pattern, with n+ tap diffusion in n-well. Their well reaches 0.18 um past the box on every side, so an ntap ring is 0.36 um wider and taller than the size the tiler reports. For an ntap ring the tiler paints n-well over the whole ring in the top cell, so the taps and the leaves' wells are one well.
 
 The characterisation of these leaves at each corner is in docs/leaf_characterisation.md.
+
+### Long-channel leaves
+
+ppair_long, nmirror_long and pmirror_long give the OTAs longer devices than the pair and mirror leaves. They are drawn from ppair_unit, nmirror_finger and pmirror_finger. Each gate is stretched to its new length, and everything beyond it is moved over by the extra length. The height, the rail band, the diffusion height and the pads stay as they were, and long and short leaves abut in rows. The poly contact and its met1 pad sit at the middle of the stretched gate (GA at 1.48 um and GB at 3.77 um in ppair_long, G at 2.48 um in the mirrors), and the strap plan starts each gate stub there. The tiler takes them as it takes their short siblings, with the same ports, groups and straps, and ndummy or pdummy as their dummies. Those dummies keep L 0.5 um, so the edge units of a long array face a shorter gate than their inner neighbours.
+
+An array of a long leaf must stay within 4 rows or within 5 columns. The ring is its only tap, and LU.2 and LU.3 want every diffusion within 15 um of one. We ran `signoff run --only drc,lvs` on all 64 sizes from 1x1 to 8x8 of each long leaf, built by mocra::tile with the groups of tcl/build.tcl. LVS passed on all 192 arrays and DRC on 156. The 36 that failed were exactly the arrays of 5 rows or more and 6 columns or more, on LU.2 for nmirror_long and LU.3 for the pfet leaves. A larger array would need tap rows inside it, which the tiler does not draw.
+
+The long leaves are not yet characterised in docs/leaf_characterisation.md.

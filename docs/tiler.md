@@ -27,8 +27,8 @@ With two groups or more a group's own nets take its name as a prefix. A pair lea
 | --- | --- |
 | res_unit | A_A A_B B_A B_B VSS |
 | cap_unit | A_TOP A_BOT B_TOP B_BOT VSS |
-| npair_unit, ppair_unit | DA GA DB GB S, then VSS or NW |
-| nmirror_finger, pmirror_finger | A_D A_G B_D B_G S, then VSS or NW |
+| npair_unit, ppair_unit, ppair_long | DA GA DB GB S, then VSS or NW |
+| nmirror_finger, pmirror_finger, nmirror_long, pmirror_long | A_D A_G B_D B_G S, then VSS or NW |
 
 A series group is chained in serpentine order (even rows left to right, odd rows right to left). Its first unit takes the group's A net at its bottom head, each unit passes the chain to the next at alternate heads, and the last unit ends on B. The inner nodes are named s1, s2 and so on. netgen merges series resistors, so array LVS does not see a chain that skips a unit. The layout reader of the next issue counts the units.
 
@@ -121,6 +121,6 @@ Magic drops the urpm layer (79/20) of res_unit from every GDS after the first th
 
 ## Checks
 
-`make` builds the CI list: 1x1, 2x2, 3x3, 8x8, 1x8, 8x1 and 3x5 of each of the six tiled leaves, two groups in centroid order from two units up (the smaller group first), res_unit in series except for a parallel 3x5, a 2x2 of each leaf with one ring of dummies, three arrays with shielded nets, one-group 8x8 arrays of res_unit (res_string_r8c8) and cap_unit (cap_plate_r8c8) for the tile benches, and the two dummies' 1x1 arrays, 55 cells. signoff/arrays.toml signs them off, with the fault res_spacing_cut (tests/faults/res_spacing_cut.patch), which moves the resistor tiler's second column 0.5 um towards the first and must fail drc.
+`make` builds the CI list: 1x1, 2x2, 3x3, 8x8, 1x8, 8x1 and 3x5 of each of the six tiled leaves, 1x1, 2x2 and 3x5 of each long-channel leaf, two groups in centroid order from two units up (the smaller group first), res_unit in series except for a parallel 3x5, a 2x2 of each of the nine leaves with one ring of dummies, three arrays with shielded nets, one-group 8x8 arrays of res_unit (res_string_r8c8) and cap_unit (cap_plate_r8c8) for the tile benches, the two dummies' 1x1 arrays, and res_wide_r1c1 and res_wide_r2c2, 69 cells. The long-channel leaves take fewer sizes to keep the arrays sign-off short. signoff/arrays.toml signs them off, with the fault res_spacing_cut (tests/faults/res_spacing_cut.patch), which moves the resistor tiler's second column 0.5 um towards the first and must fail drc.
 
-`make arrays-all` builds every size from 1x1 to 8x8 of the six leaves and of the parallel resistor, 448 arrays, into build/all and runs drc, lvs and pex on them.
+`make arrays-all` builds every size from 1x1 to 8x8 of the six leaves and of the parallel resistor, and every size of the long-channel leaves up to 4 rows or 5 columns, 604 arrays, into build/all and runs drc, lvs and pex on them. Larger long-channel arrays fail the latch-up rules (docs/primitives.md).

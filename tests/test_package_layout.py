@@ -3,7 +3,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 ROLES = {
-    "benches": {"bank_bench", "search_bench", "tile_bench"},
+    "benches": {"bank_bench", "search_bench", "tile_bench", "ota_bench"},
     "readers": {"layout_reader", "layout", "placement", "trace", "ring_check", "order_check", "count_check",
                 "bank_reader", "device_check", "area_report"},
     "studies": {"arrangement", "unit_mismatch", "leaf_char"},

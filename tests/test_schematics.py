@@ -27,10 +27,25 @@ def test_each_schematic_has_six_resistors_and_five_switches(tmp_path):
 def test_a_changed_table_shows(tmp_path):
     table = tmp_path / "design"
     table.mkdir()
-    for name in ("banks.tcl", "dsm.tcl", "spreads.tcl", "schematics.tcl"):
+    for name in ("banks.tcl", "dsm.tcl", "spreads.tcl", "schematics.tcl", "ota.tcl"):
         text = (ROOT / "design" / name).read_text()
         if name == "banks.tcl":
             text = text.replace("trim_dac2 rdac2 0.35 8.0", "trim_dac2 rdac2 0.35 6.0")
         (table / name).write_text(text)
     subprocess.run(["tclsh", str(table / "schematics.tcl"), str(tmp_path)], check=True, capture_output=True)
     assert (tmp_path / "trim_dac2.spice").read_text() != (ROOT / "netlist" / "trim_dac2.spice").read_text()
+
+
+def test_a_changed_ota_table_shows_in_both_otas_schematics(tmp_path):
+    table = tmp_path / "design"
+    table.mkdir()
+    for name in ("banks.tcl", "dsm.tcl", "spreads.tcl", "schematics.tcl", "ota.tcl"):
+        text = (ROOT / "design" / name).read_text()
+        if name == "ota.tcl":
+            text = text.replace("cap_unit      {mim 7 7}", "cap_unit      {mim 7 6}")
+        (table / name).write_text(text)
+    subprocess.run(["tclsh", str(table / "schematics.tcl"), str(tmp_path)], check=True, capture_output=True)
+    for cell in ("ota1", "ota2"):
+        written = (tmp_path / f"{cell}.spice").read_text()
+        assert written != (ROOT / "netlist" / f"{cell}.spice").read_text()
+        assert "w=7 l=6" in written

@@ -51,15 +51,20 @@ run-devices:
 		--extracted build/signoff/dsm/netlists
 
 # LAYOUT READER AND AREA REPORT
+# The reader holds tiled arrays and banks, so a block such as an OTA is read
+# through the arrays that mocra::block tiled for it into build/arrays.
+BLOCKS = build/gds/ota1.gds build/gds/ota2.gds
+READ_GDS = $(filter-out $(BLOCKS),$(wildcard build/gds/*.gds)) $(wildcard build/arrays/gds/*.gds)
+
 reader: requirements build
 	$(MAKE) --no-print-directory run-reader
 
 run-reader:
-	$(call STAGE,reader) $(PYTHON) -m mocra.readers.layout_reader build/gds/*.gds
+	$(call STAGE,reader) $(PYTHON) -m mocra.readers.layout_reader $(READ_GDS)
 
 # The guard_ring_edge_deleted fault's command, quiet where the rings are closed.
 ring-check:
-	@$(PYTHON) -m mocra.readers.layout_reader --check ring --quiet build/gds/*.gds
+	@$(PYTHON) -m mocra.readers.layout_reader --check ring --quiet $(READ_GDS)
 
 # The bank_segment_short fault's command, quiet where every part is as the table asks.
 bank-check:

@@ -6,8 +6,9 @@ import numpy as np
 import pytest
 
 from mocra.benches import ota_bench
-from mocra.benches.ota_bench import (GAIN_DROP_DB, OtaFigures, band_rms, check_hand, check_point, icm_errors,
-                                     linear_range, loads_from, loop_figures, printed_values, read_table, report, take)
+from mocra.benches.ota_bench import (GAIN_DROP_DB, KICK_AT_S, KICK_LATE_S, KICK_STOP_S, OtaFigures, band_rms,
+                                     check_hand, check_point, icm_errors, kick_deck_text, kick_residue, linear_range,
+                                     loads_from, loop_figures, printed_values, read_table, report, take)
 from mocra.spice import MeasureError
 
 ROOT = ota_bench.ROOT
@@ -16,8 +17,8 @@ VALUES = {"rin1_ohm": 330e3, "rdac1_ohm": 330e3, "c1_f": 4.23e-12, "arm_ohm": 2e
           "bank_trim_2_code0_ohm": 1.93e6, "bank_trim_2_code16_ohm": 1.35e6, "bank_trim_2_code31_ohm": 0.80e6}
 
 
-def figures(gain=60.0, ugf=12.0, margin=65.0, span=0.4, idd=30.0, ground=3.0, noise=None):
-    return OtaFigures(gain, ugf, margin, span, idd, ground, 0.55, noise)
+def figures(gain=60.0, ugf=12.0, margin=65.0, span=0.4, idd=30.0, ground=3.0, noise=None, kick=0.01):
+    return OtaFigures(gain, ugf, margin, span, idd, ground, 0.55, noise, kick)
 
 
 # RANGE
@@ -147,6 +148,87 @@ def test_the_report_takes_the_largest_errors_in_either_order(order):
     assert "dc_point_error_mv = 10" in lines
     assert "icm_error_mv = 14" in lines
     assert lines.count(next(line for line in lines if line.startswith("dc_gain_db"))) == 2
+
+
+def test_the_report_prints_each_otas_kick_residue():
+    lines = report({"ota1": figures(noise=6.0, kick=0.02), "ota2": figures(kick=40.0)}, [1, 2, 3], "tt").splitlines()
+    assert [line for line in lines if line.startswith("cm_residue_pct")] == ["cm_residue_pct = 0.02",
+                                                                            "cm_residue_pct = 40"]
+
+
+# COMMON-MODE KICK
+# A common mode that leaves its rest by A at the kick and decays as
+# exp(-t / tau) keeps exp(-(KICK_STOP_S - KICK_LATE_S - KICK_AT_S) / tau) of
+# it at the start of the late window: with tau = 0.5 us that is exp(-4.6),
+# 1.005 %, and with tau = 0.49 us 0.914 %.
+def kicked(tau=0.5e-6, amplitude=0.01, rest=0.6, swing=None):
+    time = np.arange(0.0, KICK_STOP_S + 0.5e-9, 1e-9)
+    since = np.clip(time - KICK_AT_S, 0.0, None)
+    if swing is None:
+        offset = amplitude * np.exp(-since / tau)
+    else:
+        offset = amplitude * np.exp(since / tau) * np.sin(2 * np.pi * swing * since + np.pi / 2)
+    return time, rest + np.where(time >= KICK_AT_S, offset, 0.0)
+
+
+def test_a_decaying_kick_leaves_the_share_that_its_time_constant_gives_by_hand():
+    late = KICK_STOP_S - KICK_LATE_S - KICK_AT_S
+    for tau in (0.5e-6, 0.49e-6, 0.25e-6):
+        assert kick_residue(*kicked(tau)) == pytest.approx(100 * math.exp(-late / tau), rel=2e-3)
+    assert kick_residue(*kicked(0.5e-6)) > 1.0 > kick_residue(*kicked(0.49e-6))
+
+
+def test_a_growing_common_mode_oscillation_reads_about_all_of_it():
+    assert kick_residue(*kicked(2e-6, amplitude=1e-3, swing=2e6)) > 90
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_the_kick_is_read_in_either_sense(sign):
+    assert kick_residue(*kicked(0.5e-6, amplitude=sign * 0.01)) == pytest.approx(kick_residue(*kicked(0.5e-6)))
+
+
+def test_the_larger_excursion_after_the_kick_is_the_reference_in_either_order():
+    time, common = kicked(0.25e-6)
+    late = time >= KICK_STOP_S - KICK_LATE_S
+    common[late] = 0.6 + 1e-4
+    for first, second in ((0.01, -0.02), (-0.02, 0.01)):
+        bent = common.copy()
+        bent[np.searchsorted(time, 1e-6)] = 0.6 + first
+        bent[np.searchsorted(time, 1.5e-6)] = 0.6 + second
+        assert kick_residue(time, bent) == pytest.approx(100 * 1e-4 / 0.02)
+
+
+@pytest.mark.parametrize("cut", ["short", "late start", "unordered", "flat", "lengths"])
+def test_a_short_garbled_or_unkicked_run_fails(cut):
+    time, common = kicked()
+    if cut == "short":
+        time, common = time[time < 2e-6], common[time < 2e-6]
+    elif cut == "late start":
+        time, common = time[time > 0.15e-6], common[time > 0.15e-6]
+    elif cut == "unordered":
+        time = time.copy()
+        time[100], time[101] = time[101], time[100]
+    elif cut == "flat":
+        common = np.full_like(common, 0.6)
+    else:
+        common = common[:-1]
+    with pytest.raises(MeasureError):
+        kick_residue(time, common)
+
+
+def test_the_kick_puts_ten_femtocoulombs_on_each_output():
+    text = kick_deck_text("ota1", "* header", "/x/cells.spice", ["XOTA ip in outp outn ibias vdd 0 ota1"], 27)
+    pulses = [line.split() for line in text.splitlines() if line.startswith("IKICK")]
+    assert [pulse[1:3] for pulse in pulses] == [["0", "outp"], ["0", "outn"]]
+    for pulse in pulses:
+        amplitude, rise, fall, flat = (float(pulse[4]), 1e-9, 1e-9, float(pulse[8]))
+        assert amplitude * (flat + (rise + fall) / 2) == pytest.approx(10e-15)
+    assert "tran 1e-09 3e-06 0 1e-09" in text
+
+
+def test_a_missing_kick_table_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read_table(tmp_path / "ota1_kick.txt", 2)
 
 
 # LOADS

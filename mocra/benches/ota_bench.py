@@ -26,6 +26,14 @@ BAND_HZ = (10.0, 15625.0)
 R2_CODES = (0, 16, 31)
 HAND_GAIN_DB = 2.0
 HAND_UGF = 0.25
+# The common-mode kick: a charge on each output at the DC point, and the
+# window late in the run where what is left of it is read.
+KICK_A = 2e-6
+KICK_AT_S = 200e-9
+KICK_WIDTH_S = 5e-9
+KICK_STOP_S = 3e-6
+KICK_LATE_S = 0.5e-6
+KICK_STEP_S = 1e-9
 
 
 # LOADS
@@ -134,6 +142,21 @@ def deck_text(tag, header, netlist, body, noise, temp_c):
                       ".option num_threads=1", *body, *control_lines(tag, noise), ".end", ""])
 
 
+def kick_deck_text(tag, header, netlist, body, temp_c):
+    """A transient from the DC point in which a pulse of KICK_A for
+    KICK_WIDTH_S (10 fC, 1 ns edges counted at half) goes into each output
+    at KICK_AT_S, with the servo frozen at its DC value."""
+    flat = KICK_WIDTH_S - 1e-9
+    lines = [f"* ota bench, {tag}, a common-mode kick on both outputs", header, f".include \"{netlist}\"",
+             f".temp {temp_c:g}", ".option num_threads=1", *body,
+             f"IKICKP 0 outp PULSE(0 {KICK_A:g} {KICK_AT_S:g} 1n 1n {flat:g} 1)",
+             f"IKICKN 0 outn PULSE(0 {KICK_A:g} {KICK_AT_S:g} 1n 1n {flat:g} 1)",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             f"tran {KICK_STEP_S:g} {KICK_STOP_S:g} 0 {KICK_STEP_S:g}",
+             "let cm = (v(outp)+v(outn))/2", f"wrdata {tag}_kick.txt cm", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 def icm_deck_text(header, netlist, loads, vdd, temp_c):
     lines = ["* ota bench, OTA2's input common mode over R2's code", header, f".include \"{netlist}\"",
              f".temp {temp_c:g}", *ota2_lines(loads, vdd), ".control", "set num_threads=1"]
@@ -236,6 +259,7 @@ class OtaFigures:
     ground_error_mv: float
     output_cm_v: float
     noise_uv: float = None
+    kick_residue_pct: float = None
 
 
 def check_point(found, vdd, expected_ground, label):
@@ -295,6 +319,27 @@ def ota_figures(folder, tag, text, vdd, noise):
                                f"{total:.3f} uV from ngspice's integral differ by more than 5 %")
     del gain, text
     return figures
+
+
+def kick_residue(time, common):
+    """What is left of the common-mode kick in the last KICK_LATE_S of the
+    run, in % of its largest excursion after the kick, both taken from the
+    mean output common mode before the kick."""
+    if len(time) != len(common) or np.any(np.diff(time) <= 0):
+        raise MeasureError("kick: the time points are not in order")
+    if time[0] > 0.5 * KICK_AT_S or time[-1] < KICK_STOP_S * (1 - 1e-6):
+        raise MeasureError(f"kick: the run spans {time[0]:g} s to {time[-1]:g} s, not 0 to {KICK_STOP_S:g} s")
+    before = (time >= 0.5 * KICK_AT_S) & (time < KICK_AT_S)
+    after = time >= KICK_AT_S
+    late = time >= KICK_STOP_S - KICK_LATE_S
+    if before.sum() < 2 or late.sum() < 2:
+        raise MeasureError("kick: fewer than two points before the kick or in the late window")
+    rest = common[before].mean()
+    peak = np.abs(common[after] - rest).max()
+    if peak < 1e-4:
+        raise MeasureError(f"kick: the output common mode moves {peak * 1e3:.3g} mV after the kick, so the "
+                           "kick did not reach the outputs")
+    return 100.0 * np.abs(common[late] - rest).max() / peak
 
 
 def icm_errors(text, vcm, vdd):
@@ -414,6 +459,12 @@ def run(header, netlist, vdd, temp_c, folder, loads, typical):
         run_deck(folder, deck)
         figures[tag] = ota_figures(folder, tag, (folder / "ngspice.log").read_text(errors="replace"), vdd, noise)
         (folder / "ngspice.log").rename(folder / f"{tag}.log")
+        (folder / f"{tag}_kick.txt").unlink(missing_ok=True)
+        (folder / f"{tag}_kick.sp").write_text(kick_deck_text(tag, header, netlist, body, temp_c))
+        run_deck(folder, f"{tag}_kick.sp")
+        data = read_table(folder / f"{tag}_kick.txt", 2)
+        figures[tag].kick_residue_pct = kick_residue(data[:, 0], data[:, 1])
+        (folder / "ngspice.log").rename(folder / f"{tag}_kick.log")
     (folder / "icm.sp").write_text(icm_deck_text(header, netlist, loads, vdd, temp_c))
     run_deck(folder, "icm.sp")
     icm = icm_errors(read_text(folder / "icm.txt", "operating points"), VCM_OF_VDD * vdd, vdd)
@@ -437,12 +488,14 @@ def report(figures, icm, where):
         lines.append(f"{tag} at {where}: gain {figure.dc_gain_db:.2f} dB, unity gain {figure.unity_gain_mhz:.2f} MHz, "
                      f"phase margin {figure.phase_margin_deg:.1f} deg, range {figure.range_v:.3f} V per side about "
                      f"{figure.output_cm_v:.3f} V, {figure.idd_ua:.2f} uA"
-                     + (f", noise {figure.noise_uv:.3f} uV" if figure.noise_uv is not None else ""))
+                     + (f", noise {figure.noise_uv:.3f} uV" if figure.noise_uv is not None else "")
+                     + f", common mode after a kick {figure.kick_residue_pct:.3g} % left")
     lines.append("OTA2's second virtual ground against VCM at R2 codes "
                  + ", ".join(f"{code}: {error:+.2f} mV" for code, error in zip(R2_CODES, icm)))
     for figure in figures.values():
         lines += [f"dc_gain_db = {figure.dc_gain_db:.6g}", f"unity_gain_mhz = {figure.unity_gain_mhz:.6g}",
-                  f"phase_margin_deg = {figure.phase_margin_deg:.6g}", f"idd_ua = {figure.idd_ua:.6g}"]
+                  f"phase_margin_deg = {figure.phase_margin_deg:.6g}", f"idd_ua = {figure.idd_ua:.6g}",
+                  f"cm_residue_pct = {figure.kick_residue_pct:.6g}"]
     lines += [f"ota1_noise_uv = {figures['ota1'].noise_uv:.6g}",
               f"ota1_range_v = {figures['ota1'].range_v:.6g}", f"ota2_range_v = {figures['ota2'].range_v:.6g}",
               f"dc_point_error_mv = {max(figure.ground_error_mv for figure in figures.values()):.6g}",

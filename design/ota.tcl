@@ -1,10 +1,14 @@
 # Design table of the two OTAs. Every array of a block is one tiled array,
 # so the schematic (design/schematics.tcl) and the layout (tcl/build.tcl with
 # mocra::block) are both written from the lists below. Finger counts are per
-# group; a pair leaf gives one A finger and one B finger per unit. No array
-# of long leaves is more than four of them wide, because a wider one leaves
-# diffusion over 15 um from its ring's tap (LU.2, LU.3), so the input pair
-# and the loads of OTA1 are two arrays each, side by side.
+# group; a pair leaf gives one A finger and one B finger per unit. A group
+# SP is spare fingers with every terminal on VDD, which fill an array to its
+# rectangle; LVS drops them as it drops the rings' dummies, and the
+# schematic leaves them out. No array of long leaves with more than four
+# rows is more than four of them wide, because a wider one leaves diffusion
+# over 15 um from its ring's tap (LU.2, LU.3), and the strap channels of
+# many groups make an array taller, so the input pairs and the loads of
+# both OTAs are two arrays each, side by side.
 namespace eval ota {
     variable names {ota1 ota2}
     variable ibias 2e-6           ;# A, sunk into IBIAS
@@ -25,8 +29,12 @@ namespace eval ota {
     # OTA1
     # pfet pair at L 2 um for flicker noise and gain, nfet loads at L 4 um,
     # nfet common-source outputs, and a CMFB that reads both outputs with two
-    # complementary inverters into the loads' diode. The inverters' trip point
-    # is the output common mode's reference, near VDD/2.
+    # complementary inverters. The inverters' trip point is the output common
+    # mode's reference, near VDD/2. Most of each load (LA, LB) sits on BN, a
+    # fixed share of the tail current from the tail's own mirror; only CA and
+    # CB sit on CMG, whose diode CD is short, so that the common-mode loop
+    # crosses unity below its CMG and output poles. The tail is a mirror of
+    # long pfets on PT, which stays in saturation at ss, -40 C, 1.08 V.
     variable ota1 {
         ports {INP INN OUTP OUTN IBIAS VDD VSS}
         arrays {
@@ -37,32 +45,40 @@ namespace eval ota {
             output {leaf npair_unit rows 8 cols 8 groups {A 32 B 32} dummies 0
                 nets {DA OUTP GA XA DB OUTN GB XB S VSS VSS VSS}}
             loads_a {leaf nmirror_long rows 8 cols 4 groups {LA 16 LB 16} dummies 0
-                nets {LA_D XA LA_G CMG LB_D XB LB_G CMG S VSS VSS VSS}}
-            loads_b {leaf nmirror_long rows 8 cols 4 groups {LA 16 LB 16} dummies 0
-                nets {LA_D XA LA_G CMG LB_D XB LB_G CMG S VSS VSS VSS}}
-            sense_n {leaf nmirror_long rows 6 cols 4 groups {CD 22 SA 1 SB 1} dummies 0
-                nets {CD_D CMG CD_G CMG SA_D CMG SA_G OUTP SB_D CMG SB_G OUTN S VSS VSS VSS}}
+                nets {LA_D XA LA_G BN LB_D XB LB_G BN S VSS VSS VSS}}
+            loads_b {leaf nmirror_long rows 8 cols 4 groups {LA 14 LB 14 CA 2 CB 2} dummies 0
+                nets {LA_D XA LA_G BN LB_D XB LB_G BN CA_D XA CA_G CMG CB_D XB CB_G CMG S VSS VSS VSS}}
+            sense_n {leaf nmirror_long rows 7 cols 2 groups {BD 12 SA 1 SB 1} dummies 0
+                nets {BD_D BN BD_G BN SA_D CMG SA_G OUTP SB_D CMG SB_G OUTN S VSS VSS VSS}}
             sense_p {leaf pmirror_long rows 1 cols 6 groups {SA 3 SB 3} dummies 0
                 nets {SA_D CMG SA_G OUTP SB_D CMG SB_G OUTN S VDD NW VDD}}
-            sources {leaf pmirror_finger rows 7 cols 8 groups {PB 2 TL 12 PA 19 PN 19 CC 4} dummies 0
-                nets {PB_D PB PB_G PB TL_D TAIL TL_G PB PA_D OUTP PA_G PB PN_D OUTN PN_G PB
-                      CC_D CMG CC_G PB S VDD NW VDD}}
-            bias {leaf nmirror_finger rows 1 cols 3 groups {NB 2 NP 1} dummies 0
-                nets {NB_D IBIAS NB_G IBIAS NP_D PB NP_G IBIAS S VSS VSS VSS}}
+            tail {leaf pmirror_long rows 8 cols 4 groups {PT 4 TL 24 BF 4} dummies 0
+                nets {PT_D PT PT_G PT TL_D TAIL TL_G PT BF_D BN BF_G PT S VDD NW VDD}}
+            sources {leaf pmirror_finger rows 6 cols 8 groups {PB 2 PA 19 PN 19 CC 4 SP 4} dummies 0
+                nets {PB_D PB PB_G PB PA_D OUTP PA_G PB PN_D OUTN PN_G PB CC_D CMG CC_G PB
+                      SP_D VDD SP_G VDD S VDD NW VDD}}
+            bias {leaf nmirror_finger rows 1 cols 8 groups {NB 2 NP 1 NT 1 CD 4} dummies 0
+                nets {NB_D IBIAS NB_G IBIAS NP_D PB NP_G IBIAS NT_D PT NT_G IBIAS CD_D CMG CD_G CMG
+                      S VSS VSS VSS}}
             miller {leaf cap_unit rows 2 cols 4 groups {A 4 B 4} dummies 0
                 nets {A_TOP XA A_BOT OUTP B_TOP XB B_BOT OUTN VSS VSS}}
         }
-        rows {{output loads_a loads_b} {bias sense_n miller} {input_a input_b} {sense_p sources}}
+        rows {{output loads_a loads_b} {bias sense_n miller} {input_a input_b tail} {sense_p sources}}
     }
 
     # OTA2
     # The same core at less area, a CMFB that compares both outputs with VCM
     # through long pfets, and the input common-mode loop: two pfet pairs read
     # INP and INN against VCM and a pair of matched sinks takes R2's current.
+    # The loads are split as in OTA1. CC, the feed of CMG, is one finger, less
+    # than the reference's mirror RM at every corner, so that outputs driven
+    # high, which turn the sensing pfets off, pull CMG down and come back.
     variable ota2 {
         ports {INP INN OUTP OUTN VCM IBIAS VDD VSS}
         arrays {
-            input {leaf ppair_long rows 4 cols 4 groups {A 8 B 8} dummies 1
+            input_a {leaf ppair_long rows 8 cols 2 groups {A 8 B 8} dummies 1
+                nets {DA XA GA INP DB XB GB INN S TAIL NW TAIL}}
+            input_b {leaf ppair_long rows 8 cols 2 groups {A 8 B 8} dummies 1
                 nets {DA XA GA INP DB XB GB INN S TAIL NW TAIL}}
             icm_p {leaf ppair_long rows 1 cols 2 groups {A 1 B 1} dummies 0
                 nets {DA QS GA INP DB QR GB VCM S ITA NW ITA}}
@@ -70,22 +86,29 @@ namespace eval ota {
                 nets {DA QS GA INN DB QR GB VCM S ITB NW ITB}}
             output {leaf npair_unit rows 6 cols 8 groups {A 24 B 24} dummies 0
                 nets {DA OUTP GA XA DB OUTN GB XB S VSS VSS VSS}}
-            loads {leaf nmirror_long rows 4 cols 8 groups {LA 16 LB 16} dummies 0
-                nets {LA_D XA LA_G CMG LB_D XB LB_G CMG S VSS VSS VSS}}
-            sinks {leaf nmirror_long rows 5 cols 4 groups {CD 8 QS 2 QR 4 KA 1 KB 1 RD 2 RM 2} dummies 0
-                nets {CD_D CMG CD_G CMG QS_D QS QS_G QS QR_D QR QR_G QR KA_D INP KA_G QR
+            loads_a {leaf nmirror_long rows 4 cols 4 groups {LA 8 LB 8} dummies 0
+                nets {LA_D XA LA_G BN LB_D XB LB_G BN S VSS VSS VSS}}
+            loads_b {leaf nmirror_long rows 4 cols 4 groups {LA 6 LB 6 CA 1 CB 1 BD 2} dummies 0
+                nets {LA_D XA LA_G BN LB_D XB LB_G BN CA_D XA CA_G CMG CB_D XB CB_G CMG BD_D BN BD_G BN
+                      S VSS VSS VSS}}
+            sinks {leaf nmirror_long rows 4 cols 3 groups {QS 2 QR 4 KA 1 KB 1 RD 2 RM 2} dummies 0
+                nets {QS_D QS QS_G QS QR_D QR QR_G QR KA_D INP KA_G QR
                       KB_D INN KB_G QR RD_D RF RD_G RF RM_D CMG RM_G RF S VSS VSS VSS}}
-            sources {leaf pmirror_finger rows 5 cols 8 groups {PB 2 TL 8 PA 12 PN 12 CC 2 IA 2 IB 2} dummies 0
-                nets {PB_D PB PB_G PB TL_D TAIL TL_G PB PA_D OUTP PA_G PB PN_D OUTN PN_G PB
-                      CC_D CMG CC_G PB IA_D ITA IA_G PB IB_D ITB IB_G PB S VDD NW VDD}}
+            tail {leaf pmirror_long rows 7 cols 4 groups {PT 5 TL 20 BF 1 SP 2} dummies 0
+                nets {PT_D PT PT_G PT TL_D TAIL TL_G PT BF_D BN BF_G PT SP_D VDD SP_G VDD S VDD NW VDD}}
+            sources {leaf pmirror_finger rows 4 cols 8 groups {PB 2 PA 12 PN 12 CC 1 IA 2 IB 2 SP 1} dummies 0
+                nets {PB_D PB PB_G PB PA_D OUTP PA_G PB PN_D OUTN PN_G PB
+                      CC_D CMG CC_G PB IA_D ITA IA_G PB IB_D ITB IB_G PB SP_D VDD SP_G VDD S VDD NW VDD}}
             sense {leaf pmirror_long rows 1 cols 4 groups {SA 1 SB 1 SR 2} dummies 0
                 nets {SA_D CMG SA_G OUTP SB_D CMG SB_G OUTN SR_D RF SR_G VCM S VDD NW VDD}}
-            bias {leaf nmirror_finger rows 1 cols 3 groups {NB 2 NP 1} dummies 0
-                nets {NB_D IBIAS NB_G IBIAS NP_D PB NP_G IBIAS S VSS VSS VSS}}
+            bias {leaf nmirror_finger rows 1 cols 4 groups {NB 2 NP 1 NT 1} dummies 0
+                nets {NB_D IBIAS NB_G IBIAS NP_D PB NP_G IBIAS NT_D PT NT_G IBIAS S VSS VSS VSS}}
+            cmg {leaf nmirror_finger rows 1 cols 1 groups {CD 1} dummies 0
+                nets {D CMG G CMG S VSS VSS VSS}}
             miller {leaf cap_unit rows 2 cols 2 groups {A 2 B 2} dummies 0
                 nets {A_TOP XA A_BOT OUTP B_TOP XB B_BOT OUTN VSS VSS}}
         }
-        rows {{output loads} {bias sinks miller} {input icm_p icm_n} {sense sources}}
+        rows {{output loads_a loads_b} {bias cmg sinks miller} {input_a input_b icm_p icm_n} {sense sources tail}}
     }
 }
 
@@ -136,9 +159,12 @@ proc ota::devices {name} {
                 }
             }
             default {
+                # An array of one group has ports D and G, not GROUP_D and GROUP_G.
+                set single [expr {[dict size $groups] == 1}]
                 dict for {group count} $groups {
-                    lappend devices [list ${array}_$group $model [dict get $nets ${group}_D] \
-                        [dict get $nets ${group}_G] [dict get $nets S] $body $w $l $count]
+                    set prefix [expr {$single ? "" : "${group}_"}]
+                    lappend devices [list ${array}_$group $model [dict get $nets ${prefix}D] \
+                        [dict get $nets ${prefix}G] [dict get $nets S] $body $w $l $count]
                 }
             }
         }

@@ -62,7 +62,8 @@ proc schematics::cap_array {name} {
 }
 
 # One OTA, a device per group of every array with its fingers as m. The
-# arrays' dummies are shorted devices, which LVS drops, so they are left out.
+# arrays' dummies and spare groups are shorted devices, which LVS drops, so
+# they are left out.
 proc schematics::ota {name} {
     set lines [list "* $name: two-stage Miller OTA, fully differential, pfet input pair. Written by" \
         "* design/schematics.tcl from design/ota.tcl; do not edit." ".subckt $name [join [ota::ports $name]]"]
@@ -70,6 +71,8 @@ proc schematics::ota {name} {
         lassign $device label model d g s b w l m
         if {$model eq "mim"} {
             lappend lines "XC_$label $d $g sky130_fd_pr__cap_mim_m3_1 w=$w l=$l m=$m"
+        } elseif {$d eq $g && $g eq $s && $s eq $b} {
+            continue
         } else {
             lappend lines "XM_$label $d $g $s $b sky130_fd_pr__${model}_01v8_lvt w=$w l=$l m=$m"
         }

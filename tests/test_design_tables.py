@@ -129,7 +129,7 @@ def test_the_ota_table_takes_its_own_values(tmp_path):
 @pytest.mark.parametrize("pattern, value, message", [
     (r"(ppair_long    \{pfet 2 )2", "0.3", "under the 0.35 um"),
     (r"(nmirror_long  \{nfet 2 )4", "0.34", "under the 0.35 um"),
-    (r"(bias \{leaf nmirror_finger rows 1 cols )3", "4", "holds 3 units in 1x4"),
+    (r"(bias \{leaf nmirror_finger rows 1 cols )8", "9", "holds 8 units in 1x9"),
     (r"(sense_p \{leaf pmirror_long rows 1 cols 6 groups \{SA 3 SB )3", "0", "0 fingers"),
     (r"(NB_D IBIAS NB_G IBIAS NP_D )PB", "PQ", "reaches one pin only"),
     (r"(ports \{INP INN OUTP OUTN IBIAS VDD VSS)\}", " TEST}", "port TEST reaches no device"),
@@ -142,7 +142,7 @@ def test_an_ota_table_that_cannot_be_built_is_refused(tmp_path, pattern, value, 
 def test_every_ota_device_is_a_specification_device_at_l_035_or_more():
     lines = (ROOT / "netlist" / "ota1.spice").read_text() + (ROOT / "netlist" / "ota2.spice").read_text()
     devices = re.findall(r"^X\S+ .* (sky130_fd_pr__\S+) w=(\S+) l=(\S+) m=(\d+)$", lines, re.MULTILINE)
-    assert len(devices) == 55
+    assert len(devices) == 71
     for model, w, l, m in devices:
         assert model in ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__cap_mim_m3_1")
         if "fet" in model:

@@ -356,7 +356,7 @@ def icm_errors(text, vcm, vdd):
 # At tt, 27 C the schematics' operating point gives the DC gain from the
 # four devices of each half circuit, and the unity-gain frequency from the
 # pair's gm, the Miller capacitor and the integrator's feedback factor.
-HAND_ROLES = {"pair": r"input\w*_A", "load": r"loads\w*_LA", "output": r"output\w*_A", "source": r"sources_PA"}
+HAND_ROLES = {"pair": r"input\w*_A", "load": r"loads\w*_(?:LA|CA)", "output": r"output\w*_A", "source": r"sources_PA"}
 HAND_QUANTITIES = ("gm", "gds", "cgg")
 
 

@@ -1,12 +1,16 @@
 # OTA1 and OTA2
 
-Both OTAs are two-stage Miller amplifiers, fully differential, with a pfet_01v8_lvt input pair in its own n-well tied to the tail. The pair's drains are loaded by long nfets whose gates come from the common-mode feedback, and each drain drives an nfet common-source output stage whose pfet current source sits on the bias line PB. A Miller capacitor of cap_unit plates joins each output to its first-stage node, with its top plate on the first-stage node. IBIAS sinks 2 uA into an nfet diode, and a mirror of half of it sets PB, so every pmirror_finger on PB carries 0.5 uA. No resistor is used, and every device is nfet_01v8_lvt or pfet_01v8_lvt of L 0.5 um or more.
+Both OTAs are two-stage Miller amplifiers, fully differential, with a pfet_01v8_lvt input pair in its own n-well tied to the tail. The pair's drains are loaded by long nfets, a small part of which take their gates from the common-mode feedback, and each drain drives an nfet common-source output stage whose pfet current source sits on the bias line PB. A Miller capacitor of cap_unit plates joins each output to its first-stage node, with its top plate on the first-stage node. IBIAS sinks 2 uA into an nfet diode. A mirror of half of it sets PB, so every pmirror_finger on PB carries 0.5 uA, and another half feeds PT, the tail's diode. No resistor is used, and every device is nfet_01v8_lvt or pfet_01v8_lvt of L 0.5 um or more.
 
-The common-mode feedback senses the outputs with transistors only:
+The common-mode feedback senses the outputs with transistors only, and it moves a small part of each first-stage load:
 
-- OTA1 holds its outputs near VDD/2 with two complementary inverters, one per output, whose shared drain is the diode of the loads' mirror (CMG). A current source on PB feeds that diode the share that the loads need, so at rest the inverters pass equal currents and the output common mode sits at their trip point. With the pfets three times the nfets the trip point is 0.52 V to 0.67 V over the corners, and its sum over both outputs stays nearly odd about it, so a swing of 0.35 V per side moves the common mode little. The inverters are the reference made inside the block.
-- OTA2 holds its outputs at VCM. Two long pfets read the outputs and two read VCM, and a mirror subtracts the reference pair's current from the sensing pair's at CMG.
+- Each load is split. Most of its fingers (LA, LB) sit on BN, an nfet diode that a few fingers of the tail's mirror feed with a fixed share of the tail current, so that share follows the tail over corners and temperature. The rest (CA, CB), two fingers a side in OTA1 and one in OTA2, sit on CMG, the feedback's node, whose diode CD is a short nfet (L 1 um). So the common-mode loop drives only about a fifth of each load, and CMG carries little capacitance: the loop crosses unity below the CMG pole and the output pole. Were every load on CMG, CMG would hold about 3 pF of long gates on a diode of about 49 uS, a pole near 2.6 MHz, far under the loop's crossing.
+- The tail of each OTA is a mirror of long pfets (pmirror_long, L 4 um) on its own diode PT, which an nfet finger of the bias mirror feeds with 1 uA. Above a few hundred kHz the input common mode follows the outputs through C1 and C2, and a tail in triode turns that into a change of tail current, a second common-mode path of the wrong sense. The long tail stays in saturation at ss, -40 C, 1.08 V, where a tail of L 1 um fingers would not.
+- OTA1 holds its outputs near VDD/2 with two complementary inverters, one per output, whose shared drain is CMG. A current source on PB (CC) feeds CMG about the current that CD carries at rest, so the inverters pass nearly equal currents and the output common mode sits near their trip point, 0.53 V to 0.67 V over the corners. Its sum over both outputs stays nearly odd about it, so a swing of 0.35 V per side moves the common mode little. The inverters are the reference made inside the block. Their current, and so the loop's gain, rises about tenfold from ss, -40 C to ff, 85 C.
+- OTA2 holds its outputs at VCM. Two long pfets read the outputs and two read VCM, and a mirror (RD, RM) subtracts the reference pair's current from the sensing pair's at CMG. CC is one finger, less than RM's current at every corner, so outputs driven high, which turn the sensing pfets off, pull CMG down and come back rather than latch.
 - OTA2's input common-mode loop reads INP and INN against VCM with two pfet pairs, and a matched pair of long nfet sinks on INP and INN takes R2's current from OTA1's output at VDD/2, a quarter of the reference side's current.
+
+The loads' split was sized on the schematics in scratch decks (not kept) that break the common-mode loop at the gates of CA and CB, with a replica of their load on CMG. There the loop crosses unity at 1.7 MHz to 6.0 MHz with 59 to 75 degrees of margin in OTA1, and at 2.9 MHz to 8.0 MHz with 56 to 71 degrees in OTA2, over tt, ss and ff at -40, 27 and 85 C, the least margin at ss, -40 C in both. The row that holds the loop on the extracted cells is ota_cm_settle (Bench).
 
 ## Sizes
 
@@ -14,41 +18,45 @@ The design table is design/ota.tcl. The arrays below are the layout's, and netli
 
 | device | leaf (W/L um) | OTA1 fingers a side | OTA2 fingers a side |
 | --- | --- | --- | --- |
-| input pair | ppair_long (2/2) | 48, in two 8x3 arrays with dummies | 16, one 4x4 array with dummies |
-| first-stage loads | nmirror_long (2/4) | 32, in two 8x4 arrays | 16 |
+| input pair | ppair_long (2/2) | 48, in two 8x3 arrays with dummies | 32, in two 8x2 arrays with dummies |
+| first-stage loads on BN | nmirror_long (2/4) | 30, in two 8x4 arrays | 14, in two 4x4 arrays |
+| first-stage loads on CMG | nmirror_long (2/4) | 2, in the second load array | 1, in the second load array |
 | output devices | npair_unit (2/0.5) | 64 | 24 |
 | output current sources | pmirror_finger (2/1) | 19 (9.5 uA) | 12 (6 uA) |
-| tail | pmirror_finger (2/1) | 12 (6 uA) | 8 (4 uA) |
+| tail | pmirror_long (2/4) | 24 on a diode of 4 (6 uA) | 20 on a diode of 5 (4 uA) |
+| BN diode and its feed | nmirror_long, pmirror_long | 12, fed by 4 tail fingers | 2, in the second load array, fed by 1 tail finger |
+| CMG diode and its feed | nmirror_finger (2/1), pmirror_finger | 4 and 4 | 1 and 1 |
 | Miller capacitor | cap_unit | 4 (0.41 pF) | 2 (0.21 pF) |
 | CMFB sense | nmirror_long, pmirror_long | 1 nfet and 3 pfets an output | 1 pfet an output, 2 on VCM |
-| CMG diode and feed | nmirror_long, pmirror_finger | 22 and 4 | 8 and 2 |
 | input common-mode loop | ppair_long, nmirror_long, pmirror_finger | none | 2 pairs of 2, sinks 1 of 4, tails 2 each |
 
-The long leaves exist for this block. In the sizing runs on scratch decks (not kept), a pair at L 0.5 um left the first stage's gain under 10 at ff, 85 C, where the pair's source rises little above its gate and the pair runs near triode, and loads at L 1 um took most of OTA1's noise budget in flicker noise alone. No array of long leaves is more than four wide, because a wider one leaves diffusion more than 15 um from its ring's tap (LU.2, LU.3).
+Spare fingers with every terminal on VDD fill two arrays to their rectangles: 4 in OTA1's sources and 1 in OTA2's, and 2 in OTA2's tail. LVS drops them, and the schematics leave them out.
+
+The long leaves exist for this block. In the sizing runs on scratch decks (not kept), a pair at L 0.5 um left the first stage's gain under 10 at ff, 85 C, where the pair's source rises little above its gate and the pair runs near triode, and loads at L 1 um took most of OTA1's noise budget in flicker noise alone; for the same reason the loads on CMG are long, while CD, which carries only common-mode noise, is short. No array of long leaves with more than four rows is more than four wide, because a wider one leaves diffusion more than 15 um from its ring's tap (LU.2, LU.3).
 
 ## Figures
 
-These figures come from `signoff run signoff/dsm.toml` on the extracted cells, on the tree committed with this note. Each corner runs at its own supply (tt 1.2 V, ss 1.08 V, ff 1.32 V) and each temperature. A single figure is the least over both OTAs for the gain and the larger for the others.
+These figures come from `signoff run signoff/dsm.toml` on the extracted cells, on the tree committed with this note. Each corner runs at its own supply (tt 1.2 V, ss 1.08 V, ff 1.32 V) and each temperature. The last column is the larger over both OTAs of the output common mode left 2.3 us to 2.8 us after a 10 fC kick on each output, in % of its largest excursion.
 
-| corner | gain OTA1 / OTA2 (dB) | unity gain (MHz) | phase margin (deg) | OTA1 noise (uV) | range OTA1 / OTA2 (V) | current OTA1 / OTA2 (uA) |
-| --- | --- | --- | --- | --- | --- | --- |
-| tt, -40 C | 64.79 / 64.83 | 10.78 / 12.74 | 56.7 / 53.8 | 5.21 | 0.419 / 0.411 | 30.8 / 28.7 |
-| tt, 27 C | 63.03 / 63.12 | 9.72 / 11.46 | 53.8 / 51.8 | 6.08 | 0.431 / 0.421 | 34.4 / 33.1 |
-| tt, 85 C | 59.61 / 59.90 | 8.99 / 10.60 | 51.4 / 50.0 | 6.64 | 0.403 / 0.431 | 37.3 / 36.7 |
-| ss, -40 C | 64.26 / 64.57 | 8.66 / 10.03 | 62.5 / 60.2 | 5.47 | 0.352 / 0.331 | 26.6 / 20.9 |
-| ss, 27 C | 63.24 / 63.45 | 8.33 / 9.85 | 58.7 / 55.6 | 6.24 | 0.366 / 0.352 | 29.7 / 25.3 |
-| ss, 85 C | 60.82 / 61.15 | 7.87 / 9.34 | 55.7 / 53.0 | 6.76 | 0.367 / 0.365 | 32.1 / 28.6 |
-| ff, -40 C | 65.01 / 64.83 | 12.67 / 14.81 | 51.2 / 50.2 | 5.07 | 0.490 / 0.476 | 37.1 / 39.8 |
-| ff, 27 C | 62.40 / 62.38 | 11.14 / 13.00 | 49.1 / 48.7 | 5.98 | 0.474 / 0.484 | 41.0 / 44.0 |
-| ff, 85 C | 57.70 / 57.89 | 10.20 / 11.90 | 47.5 / 47.4 | 6.56 | 0.415 / 0.492 | 44.4 / 47.4 |
+| corner | gain OTA1 / OTA2 (dB) | unity gain (MHz) | phase margin (deg) | OTA1 noise (uV) | range OTA1 / OTA2 (V) | current OTA1 / OTA2 (uA) | common mode left (%) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt, -40 C | 64.88 / 64.83 | 10.91 / 11.66 | 56.1 / 54.7 | 5.24 | 0.421 / 0.432 | 32.7 / 30.3 | 9.4e-05 |
+| tt, 27 C | 63.04 / 62.66 | 9.52 / 10.20 | 54.4 / 53.3 | 6.19 | 0.431 / 0.448 | 36.1 / 34.7 | 0.00018 |
+| tt, 85 C | 59.50 / 58.28 | 8.64 / 9.24 | 52.8 / 52.0 | 6.80 | 0.407 / 0.462 | 38.9 / 38.2 | 0.00032 |
+| ss, -40 C | 64.38 / 64.42 | 9.20 / 9.97 | 59.7 / 59.0 | 5.35 | 0.360 / 0.367 | 28.7 / 22.7 | 0.0028 |
+| ss, 27 C | 63.30 / 62.96 | 8.43 / 9.11 | 58.0 / 56.4 | 6.25 | 0.370 / 0.390 | 31.6 / 27.0 | 0.00049 |
+| ss, 85 C | 60.82 / 59.84 | 7.76 / 8.38 | 56.0 / 54.7 | 6.85 | 0.367 / 0.406 | 33.9 / 30.2 | 0.00059 |
+| ff, -40 C | 65.03 / 64.93 | 12.38 / 13.15 | 52.0 / 51.6 | 5.17 | 0.490 / 0.492 | 38.8 / 41.3 | 4.9e-05 |
+| ff, 27 C | 62.32 / 61.74 | 10.64 / 11.30 | 50.9 / 50.4 | 6.14 | 0.478 / 0.500 | 42.6 / 45.5 | 9.6e-05 |
+| ff, 85 C | 57.40 / 55.54 | 9.57 / 10.12 | 50.0 / 50.0 | 6.79 | 0.425 / 0.500 | 45.8 / 48.9 | 0.00016 |
 
-The gain (at least 50 dB), OTA1's noise (at most 7.4 uV) and both ranges (at least 0.35 V and 0.125 V) hold everywhere. The unity gain misses 10 MHz at 7 of 18 points and the phase margin misses 60 degrees at 16 of 18, so both rows stay in signoff/pending. On the schematics the same bench reads 13.3 MHz and 66.0 degrees for OTA1 and 15.9 MHz and 65.4 degrees for OTA2 at tt, 27 C, so the drawn wiring on the first-stage and output nodes costs about a quarter of the unity gain and 12 degrees. The Miller capacitors and the output current have to be sized again on the extracted cells.
+The gain (at least 50 dB), OTA1's noise (at most 7.4 uV), both ranges (at least 0.35 V and 0.125 V), the DC point (each virtual ground within 50 mV of VCM, at most 21.7 mV at ss, -40 C) and the common-mode settling (at most 1 %) hold everywhere. OTA2's range reads 0.500 V at ff, the sweep's end. The unity gain misses 10 MHz at 10 of 18 points and the phase margin misses 60 degrees at all 18, so both rows stay in signoff/pending. On the schematics the same bench reads 13.1 MHz and 66.5 degrees for OTA1 and 15.5 MHz and 65.4 degrees for OTA2 at tt, 27 C, so the drawn wiring on the first-stage and output nodes costs about a quarter of OTA1's unity gain and a third of OTA2's. OTA2's input pair of 32 fingers a side, which lowers the pair's source at ss, -40 C and keeps the tail in saturation there, adds gate capacitance against C2 and takes about a tenth of OTA2's unity gain. The Miller capacitors and the output current have to be sized again on the extracted cells.
 
-OTA2's second virtual ground sits 30 mV to 56 mV below VCM at R2's code 0 and 32 mV to 62 mV above it at code 31 (icm_error_mv, at most 61.7 mV at ss, -40 C), against 10 mV. The loop's transconductance into the sinks is a quarter of the sensing pairs', which cannot carry R2's current over its 0.63 to 1.6 spread within 10 mV. A fixed sink at the nominal current with the loop correcting only the spread is the next step.
+OTA2's second virtual ground sits 10 mV to 56 mV below VCM at R2's code 0 and 32 mV to 62 mV above it at code 31 (icm_error_mv, at most 61.6 mV at ss, -40 C), against 10 mV. The loop's transconductance into the sinks is a quarter of the sensing pairs', which cannot carry R2's current over its 0.63 to 1.6 spread within 10 mV. A fixed sink at the nominal current with the loop correcting only the spread is the next step.
 
 The currents exceed the plan's 22 uA and 10 uA. Most of the excess at ff is the CMFB's sensing devices, whose gates sit 0.6 V to 1.0 V from their sources there.
 
-The areas from signoff are 20657 um2 (OTA1) and 16323 um2 (OTA2), against 6000 um2 for both in the plan. The arrays alone take about half of that, and the rest is empty space left by rows of unequal width.
+The areas from signoff are 21007 um2 (OTA1) and 19152 um2 (OTA2), against 6000 um2 for both in the plan. The arrays alone take about half of that, and the rest is empty space left by rows of unequal width.
 
 ## Bench
 
@@ -58,11 +66,12 @@ The ota bench (mocra/benches/ota_bench.py) loads OTA1 with C1 from each output t
 - A voltage source in series with each gate injects the test signal. The loop gain is the return at the network node over the gate, and the gain is the output over the gate at 1 Hz.
 - OTA1's noise is its .noise input density, doubled for the differential input and integrated from 10 Hz to 15.625 kHz. It is held against ngspice's own integral within 5 %.
 - The range steps the servo's target by 10 mV per side and takes the swing where the gain at 1 Hz falls 6 dB below its value at rest.
+- A transient from the DC point, with the servo frozen, puts 10 fC on each output at 0.2 us (2 uA for 5 ns) and reads the output common mode over the last 0.5 us of a 3 us run, 2.3 us to 2.8 us after the kick, against its largest excursion after the kick, both from its mean before the kick (cm_residue_pct, row ota_cm_settle, at most 1 %). A stable loop leaves almost nothing; an unstable one leaves all of it. The measure is held in tests/test_ota_bench.py to the share e^(-2.3 us / tau) that a decay of time constant tau leaves by hand.
 
-At tt, 27 C the bench also runs the schematics' operating point for the hand checks. The DC gain from gm and gds of the pair, load, output device and current source agrees with the bench within 0.01 dB on both OTAs. The unity gain from gm1 and Cc through the feedback divider and the Miller stage's second pole reads 26 % and 28 % high, over the 25 % bound (tests/misses.md).
+At tt, 27 C the bench also runs the schematics' operating point for the hand checks. The DC gain from gm and gds of the pair, load, output device and current source agrees with the bench within 0.01 dB on both OTAs. The unity gain from gm1 and Cc through the feedback divider and the Miller stage's second pole reads 26 % and 29 % high, over the 25 % bound (tests/misses.md).
 
-The fault ota1_stage2_starved (tests/faults/ota1_stage2_starved.patch) cuts OTA1's output current sources from 19 to 5 fingers a side in the table and the schematic. On the schematics at tt, 27 C it takes OTA1's phase margin from 66.0 to 24.6 degrees. signoff counts no catch yet, because the row already fails without it.
+The fault ota1_stage2_starved (tests/faults/ota1_stage2_starved.patch) cuts OTA1's output current sources from 19 to 5 fingers a side in the table and the schematic. On the schematics at tt, 27 C it takes OTA1's phase margin from 66.5 to 25.7 degrees. signoff counts no catch yet, because the row already fails without it.
 
 ## Loop
 
-With ideal OTAs, `python3 -m mocra.loop --corner ss` gives a median SNDR of 74.28 dB at -4 dBFS over 64 records, with OTA1 peaking at 0.291 V and OTA2 at 0.127 V per side. The measured ranges at ss (0.352 V and 0.331 V at the least) are above the plan's 0.35 V and 0.15 V, so C1 and the second integrator's scale in design/dsm.tcl have not moved. mocra/loop.py does not yet take the measured gain and unity gain per corner, and the SNDR cost of the measured OTAs is not run.
+With ideal OTAs, `python3 -m mocra.loop --corner ss` gives a median SNDR of 74.28 dB at -4 dBFS over 64 records, with OTA1 peaking at 0.291 V and OTA2 at 0.127 V per side. The measured ranges at ss (0.360 V and 0.367 V at the least) are above the plan's 0.35 V and 0.15 V, so C1 and the second integrator's scale in design/dsm.tcl have not moved. mocra/loop.py does not yet take the measured gain and unity gain per corner, and the SNDR cost of the measured OTAs is not run.

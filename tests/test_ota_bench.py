@@ -6,9 +6,11 @@ import numpy as np
 import pytest
 
 from mocra.benches import ota_bench
-from mocra.benches.ota_bench import (GAIN_DROP_DB, KICK_AT_S, KICK_LATE_S, KICK_STOP_S, OtaFigures, band_rms,
-                                     check_hand, check_point, icm_errors, kick_deck_text, kick_residue, linear_range,
-                                     loads_from, loop_figures, printed_values, read_table, report, take)
+from mocra.benches.ota_bench import (GAIN_DROP_DB, KICK_A, KICK_AC_PERIOD_S, KICK_AC_POINTS, KICK_AT_S, KICK_LATE_S,
+                                     KICK_STOP_S, KICK_WIDTH_S, OtaFigures, band_rms, check_hand, check_kick,
+                                     check_point, icm_errors, kick_ac_deck_text, kick_agreement, kick_deck_text,
+                                     kick_from_ac, kick_residue, linear_range, loads_from, loop_figures,
+                                     printed_values, read_table, report, take)
 from mocra.spice import MeasureError
 
 ROOT = ota_bench.ROOT
@@ -226,6 +228,84 @@ def test_the_kick_puts_ten_femtocoulombs_on_each_output():
     assert "tran 1e-09 3e-06 0 1e-09" in text
 
 
+# SECOND SIMULATION OF THE KICK
+# On a capacitor C with a resistor R to ground, 10 fC leaves Q / C that decays
+# as exp(-t / RC): 1 pF and 100 kOhm give 10 mV and 100 ns, so 3.679 mV
+# 100 ns after the pulse's middle.
+def rc_impedance(resistance=100e3, capacitance=1e-12):
+    freq = np.arange(1, KICK_AC_POINTS + 1) / KICK_AC_PERIOD_S
+    return freq, resistance / (1 + 2j * np.pi * freq * resistance * capacitance)
+
+
+def test_the_kick_from_ac_matches_an_rc_by_hand():
+    time, response = kick_from_ac(*rc_impedance())
+    middle = KICK_AT_S + KICK_WIDTH_S / 2
+    charge = KICK_A * KICK_WIDTH_S
+    assert charge == pytest.approx(10e-15)
+    assert np.interp(middle + 100e-9, time, response) == pytest.approx(charge / 1e-12 * math.exp(-1), rel=0.02)
+    assert abs(np.interp(KICK_AT_S - 20e-9, time, response)) < 1e-3 * charge / 1e-12
+
+
+def test_a_resistor_gives_the_kick_current_times_its_value():
+    freq = np.arange(1, KICK_AC_POINTS + 1) / KICK_AC_PERIOD_S
+    time, response = kick_from_ac(freq, np.full(len(freq), 1e3 + 0j))
+    assert np.interp(KICK_AT_S + 3e-9, time, response) == pytest.approx(KICK_A * 1e3, rel=0.02)
+
+
+@pytest.mark.parametrize("cut", ["short", "shifted"])
+def test_an_ac_run_off_the_asked_grid_fails(cut):
+    freq, impedance = rc_impedance()
+    if cut == "short":
+        freq, impedance = freq[:-1], impedance[:-1]
+    else:
+        freq = freq + 0.3 / KICK_AC_PERIOD_S
+    with pytest.raises(MeasureError, match="not the"):
+        kick_from_ac(freq, impedance)
+
+
+def transient_of_rc():
+    time = np.arange(0.0, KICK_STOP_S + 0.5e-9, 0.5e-9)
+    ac_time, ac_response = kick_from_ac(*rc_impedance())
+    return time, 0.6 + np.interp(time, ac_time, ac_response), ac_time, ac_response
+
+
+def test_a_transient_that_follows_the_ac_response_agrees():
+    time, common, ac_time, ac_response = transient_of_rc()
+    share, peak = kick_agreement(time, common, ac_time, ac_response)
+    assert share < 0.01 and peak == pytest.approx(10e-3 * math.exp(-KICK_WIDTH_S / 2 / 100e-9), rel=0.05)
+    assert "within" in check_kick("ota1", share, peak)
+
+
+@pytest.mark.parametrize("bend", ["double", "sense", "later"])
+def test_a_kick_of_twice_the_charge_the_other_sense_or_later_fails(bend):
+    time, common, ac_time, ac_response = transient_of_rc()
+    if bend == "double":
+        common = 0.6 + 2 * (common - 0.6)
+    elif bend == "sense":
+        common = 0.6 - (common - 0.6)
+    else:
+        common = 0.6 + np.interp(time - 10e-9, ac_time, ac_response)
+    share, peak = kick_agreement(time, common, ac_time, ac_response)
+    with pytest.raises(MeasureError, match="more than 10%"):
+        check_kick("ota1", share, peak)
+
+
+def test_just_past_a_tenth_fails_and_just_inside_passes():
+    check_kick("ota2", 0.0999, 5e-3)
+    with pytest.raises(MeasureError):
+        check_kick("ota2", 0.1001, 5e-3)
+    with pytest.raises(MeasureError):
+        check_kick("ota2", float("nan"), 5e-3)
+
+
+def test_the_ac_deck_takes_the_loop_source_out_and_asks_the_grid():
+    body = ["VIP ip gp dc 0 ac 0.5", "XOTA ip in outp outn ibias vdd 0 ota1"]
+    text = kick_ac_deck_text("ota1", "* header", "/x/cells.spice", body, 27)
+    assert "VIP ip gp dc 0\n" in text and "ac 0.5" not in text
+    assert f"ac lin {KICK_AC_POINTS} 250000 1e+09" in text
+    assert "IKACP 0 outp dc 0 ac 1" in text and "IKACN 0 outn dc 0 ac 1" in text
+
+
 def test_a_missing_kick_table_fails(tmp_path):
     with pytest.raises(MeasureError):
         read_table(tmp_path / "ota1_kick.txt", 2)
@@ -281,7 +361,12 @@ def test_the_dc_gain_by_hand_agrees_with_the_bench_on_both_otas(schematic_run):
     assert len(hands) == 2
 
 
-@pytest.mark.xfail(strict=True, reason="tests/misses.md: the unity-gain hand model reads 26 % to 28 % high")
+def test_the_kicks_second_simulation_agrees_on_both_otas(schematic_run):
+    seconds = [line for line in schematic_run.splitlines() if line.startswith("second simulation of")]
+    assert len(seconds) == 2 and all("within" in line for line in seconds)
+
+
+@pytest.mark.xfail(strict=True, reason="tests/misses.md: the unity-gain hand model reads 26 % to 29 % high")
 def test_the_unity_gain_by_hand_is_within_a_quarter_of_the_bench(schematic_run):
     hands = [line for line in schematic_run.splitlines() if line.startswith("hand check of")]
     assert all("within 25%" in line for line in hands)

@@ -34,6 +34,15 @@ KICK_WIDTH_S = 5e-9
 KICK_STOP_S = 3e-6
 KICK_LATE_S = 0.5e-6
 KICK_STEP_S = 1e-9
+# The second simulation of the kick, at tt, 27 C: the outputs' common-mode
+# impedance from an AC run on a grid of 1 / KICK_AC_PERIOD_S up to
+# KICK_AC_POINTS steps, turned into the kick's response, must follow the
+# transient within KICK_AGREE of its peak over KICK_AGREE_SPAN_S.
+KICK_AC_PERIOD_S = 4e-6
+KICK_AC_POINTS = 4000
+KICK_AC_DT_S = 0.25e-9
+KICK_AGREE = 0.10
+KICK_AGREE_SPAN_S = 1e-6
 
 
 # LOADS
@@ -154,6 +163,19 @@ def kick_deck_text(tag, header, netlist, body, temp_c):
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              f"tran {KICK_STEP_S:g} {KICK_STOP_S:g} 0 {KICK_STEP_S:g}",
              "let cm = (v(outp)+v(outn))/2", f"wrdata {tag}_kick.txt cm", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def kick_ac_deck_text(tag, header, netlist, body, temp_c):
+    """The outputs' common-mode impedance: 1 A of AC into each output, the
+    loop-gain source's AC taken out."""
+    body = [line.replace(" ac 0.5", "") if line.startswith("VIP ") else line for line in body]
+    step = 1 / KICK_AC_PERIOD_S
+    lines = [f"* ota bench, {tag}, the outputs' common-mode impedance", header, f".include \"{netlist}\"",
+             f".temp {temp_c:g}", ".option num_threads=1", *body, "IKACP 0 outp dc 0 ac 1", "IKACN 0 outn dc 0 ac 1",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             f"ac lin {KICK_AC_POINTS} {step:g} {step * KICK_AC_POINTS:g}", "let zc = (v(outp)+v(outn))/2",
+             f"wrdata {tag}_kick_ac.txt real(zc) imag(zc)", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -342,6 +364,53 @@ def kick_residue(time, common):
     return 100.0 * np.abs(common[late] - rest).max() / peak
 
 
+def kick_current(time):
+    """The kick of kick_deck_text: KICK_A with 1 ns edges from KICK_AT_S."""
+    corners = [KICK_AT_S, KICK_AT_S + 1e-9, KICK_AT_S + KICK_WIDTH_S, KICK_AT_S + KICK_WIDTH_S + 1e-9]
+    return np.interp(time, corners, [0.0, KICK_A, KICK_A, 0.0], left=0.0, right=0.0)
+
+
+def kick_from_ac(freq, impedance):
+    """The common mode's response to the kick, from its impedance at
+    k / KICK_AC_PERIOD_S for k = 1 to KICK_AC_POINTS, over one period."""
+    step = 1 / KICK_AC_PERIOD_S
+    index = np.rint(np.asarray(freq) / step).astype(int)
+    if len(freq) != KICK_AC_POINTS or not np.array_equal(index, np.arange(1, KICK_AC_POINTS + 1)) \
+            or np.max(np.abs(np.asarray(freq) - index * step)) > 1e-6 * step:
+        raise MeasureError(f"kick AC: the frequencies are not the {KICK_AC_POINTS} steps of {step:g} Hz asked")
+    count = int(round(KICK_AC_PERIOD_S / KICK_AC_DT_S))
+    time = np.arange(count) * KICK_AC_DT_S
+    spectrum = np.fft.rfft(kick_current(time)) * KICK_AC_DT_S
+    full = np.zeros(len(spectrum), complex)
+    full[index] = impedance
+    # The loop holds the common mode at DC; the lowest step's resistance stands in for it.
+    full[0] = impedance[0].real
+    return time, np.fft.irfft(full * spectrum, count) / KICK_AC_DT_S
+
+
+def kick_agreement(time, common, ac_time, ac_response):
+    """The largest difference between the transient's excursion and the AC
+    response over KICK_AGREE_SPAN_S from the kick, as a share of the
+    transient's largest excursion there, and that excursion."""
+    before = (time >= 0.5 * KICK_AT_S) & (time < KICK_AT_S)
+    span = (time >= KICK_AT_S) & (time <= KICK_AT_S + KICK_AGREE_SPAN_S)
+    if before.sum() < 2 or span.sum() < 2:
+        raise MeasureError("kick: the transient holds too few points before the kick or after it")
+    excursion = common[span] - common[before].mean()
+    peak = np.abs(excursion).max()
+    if peak <= 0:
+        raise MeasureError("kick: the transient does not move after the kick")
+    return np.abs(excursion - np.interp(time[span], ac_time, ac_response)).max() / peak, peak
+
+
+def check_kick(cell, share, peak):
+    if not share <= KICK_AGREE:
+        raise MeasureError(f"second simulation of {cell}'s kick: the AC response is {share:.1%} of the transient's "
+                           f"{peak * 1e3:.3f} mV peak away from it, more than {KICK_AGREE:.0%}")
+    return (f"second simulation of {cell}'s kick: the response from the outputs' AC impedance follows the transient "
+            f"within {share:.1%} of its {peak * 1e3:.3f} mV peak over {KICK_AGREE_SPAN_S * 1e6:g} us")
+
+
 def icm_errors(text, vcm, vdd):
     found = printed_values(text)
     aps, ans = take(found, "v(ap)", len(R2_CODES)), take(found, "v(an)", len(R2_CODES))
@@ -452,7 +521,7 @@ def run(header, netlist, vdd, temp_c, folder, loads, typical):
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("ota1_range.txt", "ota2_range.txt", "icm.txt"):
         (folder / stale).unlink(missing_ok=True)
-    figures = {}
+    figures, kicks = {}, {}
     for tag, body, noise in (("ota1", ota1_lines(loads, vdd), True), ("ota2", ota2_lines(loads, vdd), False)):
         deck = f"{tag}.sp"
         (folder / deck).write_text(deck_text(tag, header, netlist, body, noise, temp_c))
@@ -462,8 +531,8 @@ def run(header, netlist, vdd, temp_c, folder, loads, typical):
         (folder / f"{tag}_kick.txt").unlink(missing_ok=True)
         (folder / f"{tag}_kick.sp").write_text(kick_deck_text(tag, header, netlist, body, temp_c))
         run_deck(folder, f"{tag}_kick.sp")
-        data = read_table(folder / f"{tag}_kick.txt", 2)
-        figures[tag].kick_residue_pct = kick_residue(data[:, 0], data[:, 1])
+        kicks[tag] = read_table(folder / f"{tag}_kick.txt", 2)
+        figures[tag].kick_residue_pct = kick_residue(kicks[tag][:, 0], kicks[tag][:, 1])
         (folder / "ngspice.log").rename(folder / f"{tag}_kick.log")
     (folder / "icm.sp").write_text(icm_deck_text(header, netlist, loads, vdd, temp_c))
     run_deck(folder, "icm.sp")
@@ -479,6 +548,12 @@ def run(header, netlist, vdd, temp_c, folder, loads, typical):
             text = read_text(folder / f"{tag}_hand.txt", "operating point")
             gain_hand, ugf_hand = hand_figures(text, loads, tag, miller_capacitance(tag), r2)
             hand.append(check_hand(tag, gain_hand, ugf_hand, figures[tag]))
+            (folder / f"{tag}_kick_ac.txt").unlink(missing_ok=True)
+            (folder / f"{tag}_kick_ac.sp").write_text(kick_ac_deck_text(tag, header, netlist, body, temp_c))
+            run_deck(folder, f"{tag}_kick_ac.sp")
+            table = read_table(folder / f"{tag}_kick_ac.txt", 3)
+            ac_time, ac_response = kick_from_ac(table[:, 0], table[:, 1] + 1j * table[:, 2])
+            hand.append(check_kick(tag, *kick_agreement(kicks[tag][:, 0], kicks[tag][:, 1], ac_time, ac_response)))
     return figures, icm, hand
 
 
@@ -537,7 +612,7 @@ def main(argv=None, environment=None):
         print(f"ota_bench: {error}", file=sys.stderr)
         return 1
     if not typical:
-        print(hand_check_skipped("the OTAs' DC gain and unity gain", where))
+        print(hand_check_skipped("the OTAs' DC gain and unity gain and the kick's second simulation", where))
     for line in hand:
         print(line)
     print(report(figures, icm, where))

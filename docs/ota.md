@@ -66,7 +66,7 @@ The ota bench (mocra/benches/ota_bench.py) loads OTA1 with C1 from each output t
 - A voltage source in series with each gate injects the test signal. The loop gain is the return at the network node over the gate, and the gain is the output over the gate at 1 Hz.
 - OTA1's noise is its .noise input density, doubled for the differential input and integrated from 10 Hz to 15.625 kHz. It is held against ngspice's own integral within 5 %.
 - The range steps the servo's target by 10 mV per side and takes the swing where the gain at 1 Hz falls 6 dB below its value at rest.
-- A transient from the DC point, with the servo frozen, puts 10 fC on each output at 0.2 us (2 uA for 5 ns) and reads the output common mode over the last 0.5 us of a 3 us run, 2.3 us to 2.8 us after the kick, against its largest excursion after the kick, both from its mean before the kick (cm_residue_pct, row ota_cm_settle, at most 1 %). A stable loop leaves almost nothing; an unstable one leaves all of it. The measure is held in tests/test_ota_bench.py to the share e^(-2.3 us / tau) that a decay of time constant tau leaves by hand.
+- A transient from the DC point, with the servo frozen, puts 10 fC on each output at 0.2 us (2 uA for 5 ns) and reads the output common mode over the last 0.5 us of a 3 us run, 2.3 us to 2.8 us after the kick, against its largest excursion after the kick, both from its mean before the kick (cm_residue_pct, row ota_cm_settle, at most 1 %). A stable loop leaves almost nothing; an unstable one leaves all of it. The measure is held in tests/test_ota_bench.py to the share e^(-2.3 us / tau) that a decay of time constant tau leaves by hand. At tt, 27 C a second simulation checks the transient itself: the outputs' common-mode impedance from an AC run on a grid of 250 kHz to 1 GHz, turned into the kick's response, must follow the transient within 10 % of its peak over the first microsecond. On the extracted cells at tt, 27 C it does within 1.7 % (OTA1, 7.66 mV peak) and 2.4 % (OTA2, 11.75 mV peak), from the bench run alone on the netlist that `signoff run signoff/dsm.toml` extracted.
 
 At tt, 27 C the bench also runs the schematics' operating point for the hand checks. The DC gain from gm and gds of the pair, load, output device and current source agrees with the bench within 0.01 dB on both OTAs. The unity gain from gm1 and Cc through the feedback divider and the Miller stage's second pole reads 26 % and 29 % high, over the 25 % bound (tests/misses.md).
 

@@ -78,8 +78,11 @@ def loads_from(values, path=VALUES):
 # Both OTAs are benched as their integrators load them. A servo through a
 # 1e9 s low-pass holds the outputs' difference at its target in DC and is
 # gone in AC, and a voltage source in series with each input injects the
-# test signal at the gate, where the network beside it is far stiffer than
-# the gate, so the loop gain is read with its DC point kept.
+# test signal at the gate, so the return is read with the DC point kept.
+# Voltage injection alone is the loop gain only where the gate's impedance
+# is far above the network's. Near the crossover the feedback capacitor in
+# series with the output is not small against the gate, so the phase margin
+# read here overstates the integrator's; the unity-gain frequency stands.
 def servo_lines():
     return [
         "VTGT tgt 0 dc 0",

@@ -38,7 +38,7 @@ The long leaves exist for this block. In the sizing runs on scratch decks (not k
 
 These figures come from `signoff run signoff/dsm.toml` on the extracted cells, on the tree committed with this note. Each corner runs at its own supply (tt 1.2 V, ss 1.08 V, ff 1.32 V) and each temperature. The last column is the larger over both OTAs of the output common mode left 2.3 us to 2.8 us after a 10 fC kick on each output, in % of its largest excursion.
 
-| corner | gain OTA1 / OTA2 (dB) | unity gain (MHz) | phase margin (deg) | OTA1 noise (uV) | range OTA1 / OTA2 (V) | current OTA1 / OTA2 (uA) | common mode left (%) |
+| corner | gain OTA1 / OTA2 (dB) | unity gain (MHz) | phase margin by voltage injection at the gate (deg) | OTA1 noise (uV) | range OTA1 / OTA2 (V) | current OTA1 / OTA2 (uA) | common mode left (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | tt, -40 C | 64.88 / 64.83 | 10.91 / 11.66 | 56.1 / 54.7 | 5.24 | 0.421 / 0.432 | 32.7 / 30.3 | 9.4e-05 |
 | tt, 27 C | 63.04 / 62.66 | 9.52 / 10.20 | 54.4 / 53.3 | 6.19 | 0.431 / 0.448 | 36.1 / 34.7 | 0.00018 |
@@ -50,7 +50,7 @@ These figures come from `signoff run signoff/dsm.toml` on the extracted cells, o
 | ff, 27 C | 62.32 / 61.74 | 10.64 / 11.30 | 50.9 / 50.4 | 6.14 | 0.478 / 0.500 | 42.6 / 45.5 | 9.6e-05 |
 | ff, 85 C | 57.40 / 55.54 | 9.57 / 10.12 | 50.0 / 50.0 | 6.79 | 0.425 / 0.500 | 45.8 / 48.9 | 0.00016 |
 
-The gain (at least 50 dB), OTA1's noise (at most 7.4 uV), both ranges (at least 0.35 V and 0.125 V), the DC point (each virtual ground within 50 mV of VCM, at most 21.7 mV at ss, -40 C) and the common-mode settling (at most 1 %) hold everywhere. OTA2's range reads 0.500 V at ff, the sweep's end. The unity gain misses 10 MHz at 10 of 18 points and the phase margin misses 60 degrees at all 18, so both rows stay in signoff/pending. On the schematics the same bench reads 13.1 MHz and 66.5 degrees for OTA1 and 15.5 MHz and 65.4 degrees for OTA2 at tt, 27 C, so the drawn wiring on the first-stage and output nodes costs about a quarter of OTA1's unity gain and a third of OTA2's. OTA2's input pair of 32 fingers a side, which lowers the pair's source at ss, -40 C and keeps the tail in saturation there, adds gate capacitance against C2 and takes about a tenth of OTA2's unity gain. The Miller capacitors and the output current have to be sized again on the extracted cells.
+The gain (at least 50 dB), OTA1's noise (at most 7.4 uV), both ranges (at least 0.35 V and 0.125 V), the DC point (each virtual ground within 50 mV of VCM, at most 21.7 mV at ss, -40 C) and the common-mode settling (at most 1 %) hold everywhere. OTA2's range reads 0.500 V at ff, the sweep's end. The unity gain misses 10 MHz at 10 of 18 points and the phase margin misses 60 degrees at all 18, so both rows stay in signoff/pending. The phase margins are read by voltage injection alone at the gate (Bench), which overstates the loop's phase margin where the gate loads the network, so they are not the integrators' phase margins. On the schematics the same bench reads 13.1 MHz and, by the same injection, 66.5 degrees for OTA1 and 15.5 MHz and 65.4 degrees for OTA2 at tt, 27 C, so the drawn wiring on the first-stage and output nodes costs about a quarter of OTA1's unity gain and a third of OTA2's. OTA2's input pair of 32 fingers a side, which lowers the pair's source at ss, -40 C and keeps the tail in saturation there, adds gate capacitance against C2 and takes about a tenth of OTA2's unity gain. The Miller capacitors and the output current have to be sized again on the extracted cells.
 
 OTA2's second virtual ground sits 10 mV to 56 mV below VCM at R2's code 0 and 32 mV to 62 mV above it at code 31 (icm_error_mv, at most 61.6 mV at ss, -40 C), against 10 mV. The loop's transconductance into the sinks is a quarter of the sensing pairs', which cannot carry R2's current over its 0.63 to 1.6 spread within 10 mV. A fixed sink at the nominal current with the loop correcting only the spread is the next step.
 
@@ -63,14 +63,14 @@ The areas from signoff are 21007 um2 (OTA1) and 19152 um2 (OTA2), against 6000 u
 The ota bench (mocra/benches/ota_bench.py) loads OTA1 with C1 from each output to the opposite input, Rin1, Rdac1 and the resonator's T from VCM, and R2 into VCM. OTA2 takes C2, R2 from VDD/2 and Rdac2 from VCM on its inputs, and the resonator's T and 20 fF of comparator input on its outputs. The bench elements are noiseless and at design/dsm.tcl's values.
 
 - A servo through a 1e9 s low-pass holds the outputs' difference in DC and is gone in AC. The operating point is checked first: every output inside the rails by 50 mV, each virtual ground against VCM (row ota_dc_point, at most 50 mV).
-- A voltage source in series with each gate injects the test signal. The loop gain is the return at the network node over the gate, and the gain is the output over the gate at 1 Hz.
+- A voltage source in series with each gate injects the test signal. The loop gain is read as the return at the network node over the gate, and the gain is the output over the gate at 1 Hz. Voltage injection alone gives the loop gain only where the gate's impedance is far above the network's; near the crossover C1 or C2 in series with the OTA's output is not small against the gate, so the phase margin read this way overstates the loop's, while the unity-gain frequency stands.
 - OTA1's noise is its .noise input density, doubled for the differential input and integrated from 10 Hz to 15.625 kHz. It is held against ngspice's own integral within 5 %.
 - The range steps the servo's target by 10 mV per side and takes the swing where the gain at 1 Hz falls 6 dB below its value at rest.
 - A transient from the DC point, with the servo frozen, puts 10 fC on each output at 0.2 us (2 uA for 5 ns) and reads the output common mode over the last 0.5 us of a 3 us run, 2.3 us to 2.8 us after the kick, against its largest excursion after the kick, both from its mean before the kick (cm_residue_pct, row ota_cm_settle, at most 1 %). A stable loop leaves almost nothing; an unstable one leaves all of it. The measure is held in tests/test_ota_bench.py to the share e^(-2.3 us / tau) that a decay of time constant tau leaves by hand. At tt, 27 C a second simulation checks the transient itself: the outputs' common-mode impedance from an AC run on a grid of 250 kHz to 1 GHz, turned into the kick's response, must follow the transient within 10 % of its peak over the first microsecond. On the extracted cells at tt, 27 C it does within 1.7 % (OTA1, 7.66 mV peak) and 2.4 % (OTA2, 11.75 mV peak), from the bench run alone on the netlist that `signoff run signoff/dsm.toml` extracted.
 
 At tt, 27 C the bench also runs the schematics' operating point for the hand checks. The DC gain from gm and gds of the pair, load, output device and current source agrees with the bench within 0.01 dB on both OTAs. The unity gain from gm1 and Cc through the feedback divider and the Miller stage's second pole reads 26 % and 29 % high, over the 25 % bound (tests/misses.md).
 
-The fault ota1_stage2_starved (tests/faults/ota1_stage2_starved.patch) cuts OTA1's output current sources from 19 to 5 fingers a side in the table and the schematic. On the schematics at tt, 27 C it takes OTA1's phase margin from 66.5 to 25.7 degrees. signoff counts no catch yet, because the row already fails without it.
+The fault ota1_stage2_starved (tests/faults/ota1_stage2_starved.patch) cuts OTA1's output current sources from 19 to 5 fingers a side in the table and the schematic. On the schematics at tt, 27 C it takes the phase margin read by voltage injection at OTA1's gate from 66.5 to 25.7 degrees, which overstates the integrator's own margin with and without the fault. signoff counts no catch yet, because the row already fails without it.
 
 ## Loop
 

@@ -34,7 +34,7 @@ namespace eval ota {
     # fixed share of the tail current from the tail's own mirror; only CA and
     # CB sit on CMG, whose diode CD is short, so that the common-mode loop
     # crosses unity below its CMG and output poles. The tail is a mirror of
-    # long pfets on PT, which stays in saturation at ss, -40 C, 1.08 V.
+    # long pfets on PT, whose output resistance holds at ss, -40 C, 1.08 V.
     variable ota1 {
         ports {INP INN OUTP OUTN IBIAS VDD VSS}
         arrays {

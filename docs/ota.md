@@ -4,8 +4,8 @@ Both OTAs are two-stage Miller amplifiers, fully differential, with a pfet_01v8_
 
 The common-mode feedback senses the outputs with transistors only, and it moves a small part of each first-stage load:
 
-- Each load is split. Most of its fingers (LA, LB) sit on BN, an nfet diode that a few fingers of the tail's mirror feed with a fixed share of the tail current, so that share follows the tail over corners and temperature. The rest (CA, CB), two fingers a side in OTA1 and one in OTA2, sit on CMG, the feedback's node, whose diode CD is a short nfet (L 1 um). So the common-mode loop drives only about a fifth of each load, and CMG carries little capacitance: the loop crosses unity below the CMG pole and the output pole. Were every load on CMG, CMG would hold about 3 pF of long gates on a diode of about 49 uS, a pole near 2.6 MHz, far under the loop's crossing.
-- The tail of each OTA is a mirror of long pfets (pmirror_long, L 4 um) on its own diode PT, which an nfet finger of the bias mirror feeds with 1 uA. Above a few hundred kHz the input common mode follows the outputs through C1 and C2, and a tail in triode turns that into a change of tail current, a second common-mode path of the wrong sense. The long tail stays in saturation at ss, -40 C, 1.08 V, where a tail of L 1 um fingers would not.
+- Each load is split. Most of its fingers (LA, LB) sit on BN, an nfet diode that a few fingers of the tail's mirror feed with a fixed share of the tail current, so that share follows the tail over corners and temperature. The rest (CA, CB), two fingers a side in OTA1 and one in OTA2, sit on CMG, the feedback's node, whose diode CD is a short nfet (L 1 um). So the common-mode loop drives only part of each load's current, 11 % to 16 % in OTA1 and 24 % to 30 % in OTA2 over tt, ss and ff on the schematics, and CMG carries little capacitance: the loop crosses unity below the CMG pole and the output pole. Were every load on CMG, CMG would hold about 3 pF of long gates on a diode of about 49 uS, a pole near 2.6 MHz, far under the loop's crossing.
+- The tail of each OTA is a mirror of long pfets (pmirror_long, L 4 um) on its own diode PT, which an nfet finger of the bias mirror feeds with 1 uA. Above a few hundred kHz the input common mode follows the outputs through C1 and C2, and a tail in triode turns that into a change of tail current, a second common-mode path of the wrong sense. At ss, -40 C, 1.08 V the long tail keeps 0.18 V (OTA1) and 0.16 V (OTA2) across it on the schematics, near the edge of saturation but with a far higher output resistance than a tail of L 1 um fingers, which would keep about 0.13 V and run in triode.
 - OTA1 holds its outputs near VDD/2 with two complementary inverters, one per output, whose shared drain is CMG. A current source on PB (CC) feeds CMG about the current that CD carries at rest, so the inverters pass nearly equal currents and the output common mode sits near their trip point, 0.53 V to 0.67 V over the corners. Its sum over both outputs stays nearly odd about it, so a swing of 0.35 V per side moves the common mode little. The inverters are the reference made inside the block. Their current, and so the loop's gain, rises about tenfold from ss, -40 C to ff, 85 C.
 - OTA2 holds its outputs at VCM. Two long pfets read the outputs and two read VCM, and a mirror (RD, RM) subtracts the reference pair's current from the sensing pair's at CMG. CC is one finger, less than RM's current at every corner, so outputs driven high, which turn the sensing pfets off, pull CMG down and come back rather than latch.
 - OTA2's input common-mode loop reads INP and INN against VCM with two pfet pairs, and a matched pair of long nfet sinks on INP and INN takes R2's current from OTA1's output at VDD/2, a quarter of the reference side's current.
@@ -30,7 +30,7 @@ The design table is design/ota.tcl. The arrays below are the layout's, and netli
 | CMFB sense | nmirror_long, pmirror_long | 1 nfet and 3 pfets an output | 1 pfet an output, 2 on VCM |
 | input common-mode loop | ppair_long, nmirror_long, pmirror_finger | none | 2 pairs of 2, sinks 1 of 4, tails 2 each |
 
-Spare fingers with every terminal on VDD fill two arrays to their rectangles: 4 in OTA1's sources and 1 in OTA2's, and 2 in OTA2's tail. LVS drops them, and the schematics leave them out.
+Spare fingers with every terminal on VDD fill three arrays to their rectangles: 4 in OTA1's sources, 1 in OTA2's sources and 2 in OTA2's tail. LVS drops them, and the schematics leave them out.
 
 The long leaves exist for this block. In the sizing runs on scratch decks (not kept), a pair at L 0.5 um left the first stage's gain under 10 at ff, 85 C, where the pair's source rises little above its gate and the pair runs near triode, and loads at L 1 um took most of OTA1's noise budget in flicker noise alone; for the same reason the loads on CMG are long, while CD, which carries only common-mode noise, is short. No array of long leaves with more than four rows is more than four wide, because a wider one leaves diffusion more than 15 um from its ring's tap (LU.2, LU.3).
 
@@ -50,7 +50,7 @@ These figures come from `signoff run signoff/dsm.toml` on the extracted cells, o
 | ff, 27 C | 62.32 / 61.74 | 10.64 / 11.30 | 50.9 / 50.4 | 6.14 | 0.478 / 0.500 | 42.6 / 45.5 | 9.6e-05 |
 | ff, 85 C | 57.40 / 55.54 | 9.57 / 10.12 | 50.0 / 50.0 | 6.79 | 0.425 / 0.500 | 45.8 / 48.9 | 0.00016 |
 
-The gain (at least 50 dB), OTA1's noise (at most 7.4 uV), both ranges (at least 0.35 V and 0.125 V), the DC point (each virtual ground within 50 mV of VCM, at most 21.7 mV at ss, -40 C) and the common-mode settling (at most 1 %) hold everywhere. OTA2's range reads 0.500 V at ff, the sweep's end. The unity gain misses 10 MHz at 10 of 18 points and the phase margin misses 60 degrees at all 18, so both rows stay in signoff/pending. The phase margins are read by voltage injection alone at the gate (Bench), which overstates the loop's phase margin where the gate loads the network, so they are not the integrators' phase margins. On the schematics the same bench reads 13.1 MHz and, by the same injection, 66.5 degrees for OTA1 and 15.5 MHz and 65.4 degrees for OTA2 at tt, 27 C, so the drawn wiring on the first-stage and output nodes costs about a quarter of OTA1's unity gain and a third of OTA2's. OTA2's input pair of 32 fingers a side, which lowers the pair's source at ss, -40 C and keeps the tail in saturation there, adds gate capacitance against C2 and takes about a tenth of OTA2's unity gain. The Miller capacitors and the output current have to be sized again on the extracted cells.
+The gain (at least 50 dB), OTA1's noise (at most 7.4 uV), both ranges (at least 0.35 V and 0.125 V), the DC point (each virtual ground within 50 mV of VCM, at most 21.7 mV at ss, -40 C) and the common-mode settling (at most 1 %) hold everywhere. OTA2's range reads 0.500 V at ff, the sweep's end. The unity gain misses 10 MHz at 10 of 18 points and the phase margin misses 60 degrees at all 18, so both rows stay in signoff/pending. The phase margins are read by voltage injection alone at the gate (Bench), which overstates the loop's phase margin where the gate loads the network, so they are not the integrators' phase margins. On the schematics the same bench reads 13.1 MHz and, by the same injection, 66.5 degrees for OTA1 and 15.5 MHz and 65.4 degrees for OTA2 at tt, 27 C, so the drawn wiring on the first-stage and output nodes costs about a quarter of OTA1's unity gain and a third of OTA2's. OTA2's input pair of 32 fingers a side, which lowers the pair's source at ss, -40 C and so leaves the tail more room there, adds gate capacitance against C2 and takes about a tenth of OTA2's unity gain. The Miller capacitors and the output current have to be sized again on the extracted cells.
 
 OTA2's second virtual ground sits 10 mV to 56 mV below VCM at R2's code 0 and 32 mV to 62 mV above it at code 31 (icm_error_mv, at most 61.6 mV at ss, -40 C), against 10 mV. The loop's transconductance into the sinks is a quarter of the sensing pairs', which cannot carry R2's current over its 0.63 to 1.6 spread within 10 mV. A fixed sink at the nominal current with the loop correcting only the spread is the next step.
 

@@ -223,7 +223,7 @@ def test_the_kick_puts_ten_femtocoulombs_on_each_output():
     pulses = [line.split() for line in text.splitlines() if line.startswith("IKICK")]
     assert [pulse[1:3] for pulse in pulses] == [["0", "outp"], ["0", "outn"]]
     for pulse in pulses:
-        amplitude, rise, fall, flat = (float(pulse[4]), 1e-9, 1e-9, float(pulse[8]))
+        amplitude, rise, fall, flat = (float(pulse[4]), float(pulse[6]), float(pulse[7]), float(pulse[8]))
         assert amplitude * (flat + (rise + fall) / 2) == pytest.approx(10e-15)
     assert "tran 1e-09 3e-06 0 1e-09" in text
 

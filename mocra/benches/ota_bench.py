@@ -31,6 +31,7 @@ HAND_UGF = 0.25
 KICK_A = 2e-6
 KICK_AT_S = 200e-9
 KICK_WIDTH_S = 5e-9
+KICK_EDGE_S = 1e-9
 KICK_STOP_S = 3e-6
 KICK_LATE_S = 0.5e-6
 KICK_STEP_S = 1e-9
@@ -149,21 +150,22 @@ def control_lines(tag, noise):
     return lines + [".endc"]
 
 
+def deck_head(title, header, netlist, temp_c, body):
+    return [f"* ota bench, {title}", header, f".include \"{netlist}\"", f".temp {temp_c:g}", ".option num_threads=1",
+            *body]
+
+
 def deck_text(tag, header, netlist, body, noise, temp_c):
-    return "\n".join([f"* ota bench, {tag}", header, f".include \"{netlist}\"", f".temp {temp_c:g}",
-                      ".option num_threads=1", *body, *control_lines(tag, noise), ".end", ""])
+    return "\n".join([*deck_head(tag, header, netlist, temp_c, body), *control_lines(tag, noise), ".end", ""])
 
 
 def kick_deck_text(tag, header, netlist, body, temp_c):
     """A transient from the DC point in which a pulse of KICK_A for
-    KICK_WIDTH_S (10 fC, 1 ns edges counted at half) goes into each output
-    at KICK_AT_S, with the servo frozen at its DC value."""
-    flat = KICK_WIDTH_S - 1e-9
-    lines = [f"* ota bench, {tag}, a common-mode kick on both outputs", header, f".include \"{netlist}\"",
-             f".temp {temp_c:g}", ".option num_threads=1", *body,
-             f"IKICKP 0 outp PULSE(0 {KICK_A:g} {KICK_AT_S:g} 1n 1n {flat:g} 1)",
-             f"IKICKN 0 outn PULSE(0 {KICK_A:g} {KICK_AT_S:g} 1n 1n {flat:g} 1)",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    KICK_WIDTH_S (10 fC, its edges of KICK_EDGE_S counted at half) goes into
+    each output at KICK_AT_S, with the servo frozen at its DC value."""
+    pulse = f"PULSE(0 {KICK_A:g} {KICK_AT_S:g} {KICK_EDGE_S:g} {KICK_EDGE_S:g} {KICK_WIDTH_S - KICK_EDGE_S:g} 1)"
+    lines = [*deck_head(f"{tag}, a common-mode kick on both outputs", header, netlist, temp_c, body),
+             f"IKICKP 0 outp {pulse}", f"IKICKN 0 outn {pulse}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              f"tran {KICK_STEP_S:g} {KICK_STOP_S:g} 0 {KICK_STEP_S:g}",
              "let cm = (v(outp)+v(outn))/2", f"wrdata {tag}_kick.txt cm", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -174,9 +176,8 @@ def kick_ac_deck_text(tag, header, netlist, body, temp_c):
     loop-gain source's AC taken out."""
     body = [line.replace(" ac 0.5", "") if line.startswith("VIP ") else line for line in body]
     step = 1 / KICK_AC_PERIOD_S
-    lines = [f"* ota bench, {tag}, the outputs' common-mode impedance", header, f".include \"{netlist}\"",
-             f".temp {temp_c:g}", ".option num_threads=1", *body, "IKACP 0 outp dc 0 ac 1", "IKACN 0 outn dc 0 ac 1",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    lines = [*deck_head(f"{tag}, the outputs' common-mode impedance", header, netlist, temp_c, body),
+             "IKACP 0 outp dc 0 ac 1", "IKACN 0 outn dc 0 ac 1", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              f"ac lin {KICK_AC_POINTS} {step:g} {step * KICK_AC_POINTS:g}", "let zc = (v(outp)+v(outn))/2",
              f"wrdata {tag}_kick_ac.txt real(zc) imag(zc)", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -354,22 +355,29 @@ def kick_residue(time, common):
         raise MeasureError("kick: the time points are not in order")
     if time[0] > 0.5 * KICK_AT_S or time[-1] < KICK_STOP_S * (1 - 1e-6):
         raise MeasureError(f"kick: the run spans {time[0]:g} s to {time[-1]:g} s, not 0 to {KICK_STOP_S:g} s")
+    _, peak = kick_excursion(time, common, time >= KICK_AT_S)
+    _, left = kick_excursion(time, common, time >= KICK_STOP_S - KICK_LATE_S, moved=False)
+    return 100.0 * left / peak
+
+
+def kick_excursion(time, common, inside, moved=True):
+    """The output common mode at the points inside, less its mean over the
+    half of the run before the kick, and its largest size, which where moved
+    is asked must show that the kick reached the outputs."""
     before = (time >= 0.5 * KICK_AT_S) & (time < KICK_AT_S)
-    after = time >= KICK_AT_S
-    late = time >= KICK_STOP_S - KICK_LATE_S
-    if before.sum() < 2 or late.sum() < 2:
-        raise MeasureError("kick: fewer than two points before the kick or in the late window")
-    rest = common[before].mean()
-    peak = np.abs(common[after] - rest).max()
-    if peak < 1e-4:
+    if before.sum() < 2 or inside.sum() < 2:
+        raise MeasureError("kick: fewer than two points before the kick or in the window read")
+    excursion = common[inside] - common[before].mean()
+    peak = np.abs(excursion).max()
+    if moved and peak < 1e-4:
         raise MeasureError(f"kick: the output common mode moves {peak * 1e3:.3g} mV after the kick, so the "
                            "kick did not reach the outputs")
-    return 100.0 * np.abs(common[late] - rest).max() / peak
+    return excursion, peak
 
 
 def kick_current(time):
-    """The kick of kick_deck_text: KICK_A with 1 ns edges from KICK_AT_S."""
-    corners = [KICK_AT_S, KICK_AT_S + 1e-9, KICK_AT_S + KICK_WIDTH_S, KICK_AT_S + KICK_WIDTH_S + 1e-9]
+    """The kick of kick_deck_text: KICK_A with edges of KICK_EDGE_S from KICK_AT_S."""
+    corners = [KICK_AT_S, KICK_AT_S + KICK_EDGE_S, KICK_AT_S + KICK_WIDTH_S, KICK_AT_S + KICK_WIDTH_S + KICK_EDGE_S]
     return np.interp(time, corners, [0.0, KICK_A, KICK_A, 0.0], left=0.0, right=0.0)
 
 
@@ -395,14 +403,8 @@ def kick_agreement(time, common, ac_time, ac_response):
     """The largest difference between the transient's excursion and the AC
     response over KICK_AGREE_SPAN_S from the kick, as a share of the
     transient's largest excursion there, and that excursion."""
-    before = (time >= 0.5 * KICK_AT_S) & (time < KICK_AT_S)
     span = (time >= KICK_AT_S) & (time <= KICK_AT_S + KICK_AGREE_SPAN_S)
-    if before.sum() < 2 or span.sum() < 2:
-        raise MeasureError("kick: the transient holds too few points before the kick or after it")
-    excursion = common[span] - common[before].mean()
-    peak = np.abs(excursion).max()
-    if peak <= 0:
-        raise MeasureError("kick: the transient does not move after the kick")
+    excursion, peak = kick_excursion(time, common, span)
     return np.abs(excursion - np.interp(time[span], ac_time, ac_response)).max() / peak, peak
 
 

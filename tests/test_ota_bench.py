@@ -158,6 +158,13 @@ def test_the_report_prints_each_otas_kick_residue():
                                                                             "cm_residue_pct = 40"]
 
 
+@pytest.mark.parametrize("currents", [(38.8, 41.3), (41.3, 38.8)])
+def test_the_report_adds_both_otas_currents_in_either_order(currents):
+    lines = report({"ota1": figures(idd=currents[0], noise=6.0), "ota2": figures(idd=currents[1])}, [1, 2, 3],
+                   "ff, -40 C").splitlines()
+    assert [line for line in lines if line.startswith("otas_idd_ua")] == ["otas_idd_ua = 80.1"]
+
+
 # COMMON-MODE KICK
 # A common mode that leaves its rest by A at the kick and decays as
 # exp(-t / tau) keeps exp(-(KICK_STOP_S - KICK_LATE_S - KICK_AT_S) / tau) of

@@ -67,12 +67,16 @@ namespace eval ota {
     }
 
     # OTA2
-    # The same core at less area, a CMFB that compares both outputs with VCM
-    # through long pfets, and the input common-mode loop: two pfet pairs read
-    # INP and INN against VCM and a pair of matched sinks takes R2's current.
-    # The loads are split as in OTA1. CC, the feed of CMG, is one finger, less
-    # than the reference's mirror RM at every corner, so that outputs driven
-    # high, which turn the sensing pfets off, pull CMG down and come back.
+    # The same core at less area, a CMFB that compares both outputs with VCM,
+    # and the input common-mode loop: two pfet pairs read INP and INN against
+    # VCM and a pair of matched sinks takes R2's current. The CMFB's pfets SA
+    # and SB, on the outputs, and SR, two fingers on VCM, share one source SS
+    # that TS feeds with 2 uA from PB, so their current follows IBIAS and not
+    # the supply, and the short mirror RD, RM takes SR's share off CMG. The
+    # loads are split as in OTA1. CD is long like CA and CB, so that at the
+    # loads' need it carries about what CC feeds and the outputs rest near
+    # VCM. CC (1 uA) is half of TS, all of which SR and RM take when outputs
+    # driven high turn SA and SB off, so CMG is pulled down and they come back.
     variable ota2 {
         ports {INP INN OUTP OUTN VCM IBIAS VDD VSS}
         arrays {
@@ -91,24 +95,24 @@ namespace eval ota {
             loads_b {leaf nmirror_long rows 4 cols 4 groups {LA 6 LB 6 CA 1 CB 1 BD 2} dummies 0
                 nets {LA_D XA LA_G BN LB_D XB LB_G BN CA_D XA CA_G CMG CB_D XB CB_G CMG BD_D BN BD_G BN
                       S VSS VSS VSS}}
-            sinks {leaf nmirror_long rows 4 cols 3 groups {QS 2 QR 4 KA 1 KB 1 RD 2 RM 2} dummies 0
+            sinks {leaf nmirror_long rows 2 cols 5 groups {QS 2 QR 4 KA 1 KB 1 CD 2} dummies 0
                 nets {QS_D QS QS_G QS QR_D QR QR_G QR KA_D INP KA_G QR
-                      KB_D INN KB_G QR RD_D RF RD_G RF RM_D CMG RM_G RF S VSS VSS VSS}}
+                      KB_D INN KB_G QR CD_D CMG CD_G CMG S VSS VSS VSS}}
             tail {leaf pmirror_long rows 7 cols 4 groups {PT 5 TL 20 BF 1 SP 2} dummies 0
                 nets {PT_D PT PT_G PT TL_D TAIL TL_G PT BF_D BN BF_G PT SP_D VDD SP_G VDD S VDD NW VDD}}
-            sources {leaf pmirror_finger rows 4 cols 8 groups {PB 2 PA 12 PN 12 CC 1 IA 2 IB 2 SP 1} dummies 0
-                nets {PB_D PB PB_G PB PA_D OUTP PA_G PB PN_D OUTN PN_G PB
-                      CC_D CMG CC_G PB IA_D ITA IA_G PB IB_D ITB IB_G PB SP_D VDD SP_G VDD S VDD NW VDD}}
-            sense {leaf pmirror_long rows 1 cols 4 groups {SA 1 SB 1 SR 2} dummies 0
-                nets {SA_D CMG SA_G OUTP SB_D CMG SB_G OUTN SR_D RF SR_G VCM S VDD NW VDD}}
-            bias {leaf nmirror_finger rows 1 cols 4 groups {NB 2 NP 1 NT 1} dummies 0
-                nets {NB_D IBIAS NB_G IBIAS NP_D PB NP_G IBIAS NT_D PT NT_G IBIAS S VSS VSS VSS}}
-            cmg {leaf nmirror_finger rows 1 cols 1 groups {CD 1} dummies 0
-                nets {D CMG G CMG S VSS VSS VSS}}
+            sources {leaf pmirror_finger rows 4 cols 7 groups {PB 2 PA 12 PN 12 CC 2} dummies 0
+                nets {PB_D PB PB_G PB PA_D OUTP PA_G PB PN_D OUTN PN_G PB CC_D CMG CC_G PB S VDD NW VDD}}
+            feeds {leaf pmirror_finger rows 2 cols 4 groups {IA 2 IB 2 TS 4} dummies 0
+                nets {IA_D ITA IA_G PB IB_D ITB IB_G PB TS_D SS TS_G PB S VDD NW VDD}}
+            sense {leaf pmirror_finger rows 1 cols 4 groups {SA 1 SB 1 SR 2} dummies 0
+                nets {SA_D CMG SA_G OUTP SB_D CMG SB_G OUTN SR_D RF SR_G VCM S SS NW SS}}
+            bias {leaf nmirror_finger rows 1 cols 8 groups {NB 2 NP 1 NT 1 RD 2 RM 2} dummies 0
+                nets {NB_D IBIAS NB_G IBIAS NP_D PB NP_G IBIAS NT_D PT NT_G IBIAS RD_D RF RD_G RF RM_D CMG RM_G RF
+                      S VSS VSS VSS}}
             miller {leaf cap_unit rows 2 cols 2 groups {A 2 B 2} dummies 0
                 nets {A_TOP XA A_BOT OUTP B_TOP XB B_BOT OUTN VSS VSS}}
         }
-        rows {{output loads_a loads_b} {bias cmg sinks miller} {input_a input_b icm_p icm_n} {sense sources tail}}
+        rows {{output loads_a loads_b} {bias sinks miller} {input_a input_b icm_p icm_n} {sense sources feeds tail}}
     }
 }
 
@@ -159,12 +163,9 @@ proc ota::devices {name} {
                 }
             }
             default {
-                # An array of one group has ports D and G, not GROUP_D and GROUP_G.
-                set single [expr {[dict size $groups] == 1}]
                 dict for {group count} $groups {
-                    set prefix [expr {$single ? "" : "${group}_"}]
-                    lappend devices [list ${array}_$group $model [dict get $nets ${prefix}D] \
-                        [dict get $nets ${prefix}G] [dict get $nets S] $body $w $l $count]
+                    lappend devices [list ${array}_$group $model [dict get $nets ${group}_D] \
+                        [dict get $nets ${group}_G] [dict get $nets S] $body $w $l $count]
                 }
             }
         }

@@ -22,24 +22,25 @@ XM_sinks_QS QS QS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 m=2
 XM_sinks_QR QR QR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 m=4
 XM_sinks_KA INP QR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 m=1
 XM_sinks_KB INN QR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 m=1
-XM_sinks_RD RF RF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 m=2
-XM_sinks_RM CMG RF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 m=2
+XM_sinks_CD CMG CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 m=2
 XM_tail_PT PT PT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=5
 XM_tail_TL TAIL PT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=20
 XM_tail_BF BN PT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=1
 XM_sources_PB PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=2
 XM_sources_PA OUTP PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=12
 XM_sources_PN OUTN PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=12
-XM_sources_CC CMG PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=1
-XM_sources_IA ITA PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=2
-XM_sources_IB ITB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=2
-XM_sense_SA CMG OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=1
-XM_sense_SB CMG OUTN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=1
-XM_sense_SR RF VCM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=2
+XM_sources_CC CMG PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=2
+XM_feeds_IA ITA PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=2
+XM_feeds_IB ITB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=2
+XM_feeds_TS SS PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4
+XM_sense_SA CMG OUTP SS SS sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=1
+XM_sense_SB CMG OUTN SS SS sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=1
+XM_sense_SR RF VCM SS SS sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=2
 XM_bias_NB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=2
 XM_bias_NP PB IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=1
 XM_bias_NT PT IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=1
-XM_cmg_CD CMG CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=1
+XM_bias_RD RF RF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=2
+XM_bias_RM CMG RF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=2
 XC_miller_A XA OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=2
 XC_miller_B XB OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=2
 .ends ota2

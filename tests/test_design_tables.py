@@ -142,7 +142,7 @@ def test_an_ota_table_that_cannot_be_built_is_refused(tmp_path, pattern, value, 
 def test_every_ota_device_is_a_specification_device_at_l_035_or_more():
     lines = (ROOT / "netlist" / "ota1.spice").read_text() + (ROOT / "netlist" / "ota2.spice").read_text()
     devices = re.findall(r"^X\S+ .* (sky130_fd_pr__\S+) w=(\S+) l=(\S+) m=(\d+)$", lines, re.MULTILINE)
-    assert len(devices) == 71
+    assert len(devices) == 72
     for model, w, l, m in devices:
         assert model in ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__cap_mim_m3_1")
         if "fet" in model:

@@ -373,7 +373,7 @@ def test_the_kicks_second_simulation_agrees_on_both_otas(schematic_run):
     assert len(seconds) == 2 and all("within" in line for line in seconds)
 
 
-@pytest.mark.xfail(strict=True, reason="tests/misses.md: the unity-gain hand model reads 26 % to 29 % high")
+@pytest.mark.xfail(strict=True, reason="tests/misses.md: the unity-gain hand model reads 26 % to 28 % high")
 def test_the_unity_gain_by_hand_is_within_a_quarter_of_the_bench(schematic_run):
     hands = [line for line in schematic_run.splitlines() if line.startswith("hand check of")]
     assert all("within 25%" in line for line in hands)

@@ -51,10 +51,9 @@ def test_a_changed_ota_table_shows_in_both_otas_schematics(tmp_path):
         assert "w=7 l=6" in written
 
 
-def test_the_otas_spare_fingers_are_left_out_and_the_one_group_cmg_diode_is_in(tmp_path):
+def test_the_otas_spare_fingers_are_left_out(tmp_path):
     subprocess.run(["tclsh", str(ROOT / "design" / "schematics.tcl"), str(tmp_path)], check=True, capture_output=True)
     ota1, ota2 = ((tmp_path / f"{cell}.spice").read_text() for cell in ("ota1", "ota2"))
     assert ota1 == (ROOT / "netlist" / "ota1.spice").read_text()
     assert ota2 == (ROOT / "netlist" / "ota2.spice").read_text()
     assert "_SP " not in ota1 + ota2
-    assert "XM_cmg_CD CMG CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=1" in ota2.splitlines()

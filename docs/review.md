@@ -46,3 +46,4 @@ The design review of the plan was held in three rounds: DR1 to DR13 on the first
 | DR40 | The CI budget assumed an 8-core machine, while CI may run on 2 cores | CI's per-stage processor time on every landing, and the timed integrator pair | `bash .ci/run` on a clean clone of 1ac1e22, with the trim switches at L 0.15 um, took 29 CPU-min (1665.0 s user, 47.9 s system) and 431 s of wall time, against 200 CPU-min. On the banks with L 0.35 um switches the 129 search runs of the rows took 22.3 CPU-min in `make check` at 5ee90f0, and `bash .ci/run` on a clean clone of 5ee90f0 took 31.2 CPU-min (1820 s user, 55 s system) and 487 s of wall time. `make mc SAMPLES=300` took 169 CPU-min and 1291 s of wall time outside CI. No run on 2 cores is recorded. The loop runs, the block benches and the timed integrator pair are not built yet (OTAs, comparator, DAC, trim_gate, integrators, modulator) |
 | DR41 | The OTAs' common-mode feedback oscillated near 2 MHz at every corner | 10 fC common-mode kick, row ota_cm_settle | holds: CMG moves a sixth to a third of each load; at most 0.0028 % left (`signoff run signoff/dsm.toml`) |
 | DR42 | The phase margins were read by voltage injection alone, which overstates the loop's margin where the gate loads the network | docs/ota.md and the pending rows say so | narrowed; no reading of the return ratio yet |
+| DR43 | The two OTAs alone drew the modulator's 80 uA at ff, -40 C | row supply_current_otas, at most 80 uA | holds: OTA2's sensing shares a 2 uA tail from IBIAS; 67.0 uA at ff, -40 C (`signoff run signoff/dsm.toml`) |

@@ -50,13 +50,13 @@ These figures come from `signoff run signoff/dsm.toml` on the extracted cells, o
 | ff, 27 C | 62.32 / 61.79 | 10.64 / 11.49 | 50.9 / 52.9 | 6.14 | 0.478 / 0.425 | 42.6 / 29.5 | 0.00031 |
 | ff, 85 C | 57.40 / 55.54 | 9.57 / 10.29 | 50.0 / 52.4 | 6.79 | 0.425 / 0.434 | 45.8 / 30.6 | 0.00057 |
 
-The gain (at least 50 dB), OTA1's noise (at most 7.4 uV), both ranges (at least 0.35 V and 0.125 V), the DC point (each virtual ground within 50 mV of VCM, at most 21.7 mV at ss, -40 C) and the common-mode settling (at most 1 %) hold everywhere. The unity gain misses 10 MHz at 9 of 18 points and the phase margin misses 60 degrees at 17 of 18, so both rows stay in signoff/pending. The phase margins are read by voltage injection alone at the gate (Bench), which overstates the loop's phase margin where the gate loads the network, so they are not the integrators' phase margins. On the schematics the same bench reads 13.1 MHz and, by the same injection, 66.5 degrees for OTA1 and 15.6 MHz and 67.6 degrees for OTA2 at tt, 27 C, so the drawn wiring on the first-stage and output nodes costs about a quarter of OTA1's unity gain and a third of OTA2's. OTA2's input pair of 32 fingers a side, which lowers the pair's source at ss, -40 C and so leaves the tail more room there, adds gate capacitance against C2 and takes about a tenth of OTA2's unity gain. The Miller capacitors and the output current have to be sized again on the extracted cells.
+The gain (at least 50 dB), OTA1's noise (at most 7.4 uV), both ranges (at least 0.35 V and 0.125 V), the DC point (each virtual ground within 50 mV of VCM, at most 21.7 mV at ss, -40 C) and the common-mode settling (at most 1 %) hold at every corner and temperature of the table; at the fast, hot, low-supply crossing (ff, 85 C, 1.08 V) the gain of both OTAs falls under 50 dB, to 49.83 dB (OTA1) and 45.06 dB (OTA2), and OTA1's range to 0.348 V, in `signoff sim signoff/dsm.toml ota --corner ff --at temp=85 --at vdd=1.08` on the extracted cells. The unity gain misses 10 MHz at 9 of 18 points and the phase margin misses 60 degrees at 17 of 18, so both rows stay in signoff/pending. The phase margins are read by voltage injection alone at the gate (Bench), which overstates the loop's phase margin where the gate loads the network, so they are not the integrators' phase margins. On the schematics the same bench reads 13.1 MHz and, by the same injection, 66.5 degrees for OTA1 and 15.6 MHz and 67.6 degrees for OTA2 at tt, 27 C, so the drawn wiring on the first-stage and output nodes costs about a quarter of OTA1's unity gain and a third of OTA2's. OTA2's input pair of 32 fingers a side, which lowers the pair's source at ss, -40 C and so leaves the tail more room there, adds gate capacitance against C2 and takes about a tenth of OTA2's unity gain. The Miller capacitors and the output current have to be sized again on the extracted cells.
 
 OTA2's second virtual ground sits 10 mV to 56 mV below VCM at R2's code 0 and 32 mV to 62 mV above it at code 31 (icm_error_mv, at most 61.6 mV at ss, -40 C), against 10 mV. The loop's transconductance into the sinks is a quarter of the sensing pairs', which cannot carry R2's current over its 0.63 to 1.6 spread within 10 mV. A fixed sink at the nominal current with the loop correcting only the spread is the next step.
 
 Both OTAs together, each with its 2 uA IBIAS reference, draw 63.3 uA at tt, 27 C, 60.1 uA at ss, 85 C and 67.0 uA at ff, -40 C, the supply row's corners (row supply_current_otas, at most 80 uA). With the 2 uA comparator, the 2 uA DAC and the 3 uA of trim_gate that the plan's current table budgets, the modulator comes to 74.0 uA at ff, -40 C, under its 80 uA. Each OTA still exceeds the plan's 22 uA and 10 uA. At ff, -40 C on the schematics OTA2's 28.2 uA is 14.3 uA in the output current sources, 4.2 uA in the tail, 2.1 uA in the sensing tail TS, 2.1 uA in the input common-mode loop's tails, 1.1 uA in CC, 1.1 uA in PB's diode, 1.3 uA in PT's diode and BN's feed, and the 2 uA reference.
 
-The areas from signoff are 21007 um2 (OTA1) and 18646 um2 (OTA2), against 6000 um2 for both in the plan. The arrays alone take about half of that, and the rest is empty space left by rows of unequal width.
+The areas from signoff are 21007 um2 (OTA1) and 18646 um2 (OTA2), against 6000 um2 for both in the plan. The arrays alone take about half of each, and the rest is empty space left by rows of unequal width. The blocks drawn so far already take more than the row's 0.045 mm2 between them, by their signoff areas.
 
 ## Bench
 

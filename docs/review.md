@@ -1,6 +1,6 @@
 # Review table
 
-The design review of the plan was held in three rounds: DR1 to DR13 on the first plan, DR14 to DR30 in the second round, and DR31 to DR40 in the third, which came after the trim banks, the capacitor arrays and the trim search had been signed off. Each finding is listed below with the test or run that answers it and where that stands. Every figure names the run or commit that made it, and a row that says "not built yet" names the part of the work that will answer it. The figures of the bank bench, the trim search, `make spreads` and `make mc` are from runs at 5ee90f0 on the banks as redrawn with trim switches of L 0.35 um. The cases of the second review are in docs/second_review.md.
+The design review of the plan was held in three rounds: DR1 to DR13 on the first plan, DR14 to DR30 in the second round, and DR31 to DR40 in the third, which came after the trim banks, the capacitor arrays and the trim search had been signed off. Each finding is listed below with the test or run that answers it and where that stands; a row named by an issue is a finding filed as that issue. Every figure names the run or commit that made it, and a row that says "not built yet" names the part of the work that will answer it. The figures of the bank bench, the trim search, `make spreads` and `make mc` are from runs at 5ee90f0 on the banks as redrawn with trim switches of L 0.35 um. The cases of the second review are in docs/second_review.md.
 
 | id | finding | test or run that answers it | status |
 | --- | --- | --- | --- |
@@ -44,6 +44,7 @@ The design review of the plan was held in three rounds: DR1 to DR13 on the first
 | DR38 | The plan's sizing formula for the banks leaves 2.38 %, not 2.2 %, and the worst lies between the rows' corners | `make spreads`, which prints the worst over the range and where it falls | The banks are sized with both ends placed for equal worst error. `make spreads` at 5ee90f0 takes each drawn bank's matched worst exactly, at both ends of its p range and at every tie of neighbouring codes, and prints the p where it falls. It gives 2.212 % at p 1.5201 for trim_in1, 2.208 % at 1.5885 for trim_dac1, 2.219 % at 0.6327 for trim_2 and 2.192 % at 1.5173 for trim_dac2. Near p 1.52 the worst sits between the p of the rows' corners, where no rc row runs |
 | DR39 | ota2_range was locked at OTA2's whole output room | the ota bench's range rows, then the loop bench's swing against the range | not built yet (OTAs, modulator). ota2_range is locked at 0.125 V. design/dsm.tcl still sets the second integrator's scale (7.6) for 85 % of the earlier 0.15 V at ss, where the numpy loop peaks at 0.127 V per side (docs/loop.md). That is above 85 % of 0.125 V (0.106 V), so the scale waits on OTA2's measured range |
 | DR40 | The CI budget assumed an 8-core machine, while CI may run on 2 cores | CI's per-stage processor time on every landing, and the timed integrator pair | `bash .ci/run` on a clean clone of 1ac1e22, with the trim switches at L 0.15 um, took 29 CPU-min (1665.0 s user, 47.9 s system) and 431 s of wall time, against 200 CPU-min. On the banks with L 0.35 um switches the 129 search runs of the rows took 22.3 CPU-min in `make check` at 5ee90f0, and `bash .ci/run` on a clean clone of 5ee90f0 took 31.2 CPU-min (1820 s user, 55 s system) and 487 s of wall time. `make mc SAMPLES=300` took 169 CPU-min and 1291 s of wall time outside CI. No run on 2 cores is recorded. The loop runs, the block benches and the timed integrator pair are not built yet (OTAs, comparator, DAC, trim_gate, integrators, modulator) |
-| DR41 | The OTAs' common-mode feedback oscillated near 2 MHz at every corner | 10 fC common-mode kick, row ota_cm_settle | holds: CMG moves a sixth to a third of each load; at most 0.0028 % left (`signoff run signoff/dsm.toml`) |
-| DR42 | The phase margins were read by voltage injection alone, which overstates the loop's margin where the gate loads the network | docs/ota.md and the pending rows say so | narrowed; no reading of the return ratio yet |
-| DR43 | The two OTAs alone drew the modulator's 80 uA at ff, -40 C | row supply_current_otas, at most 80 uA | holds: OTA2's sensing shares a 2 uA tail from IBIAS; 67.0 uA at ff, -40 C (`signoff run signoff/dsm.toml`) |
+| issue 32 | The OTAs' common-mode feedback oscillated near 2 MHz at every corner | 10 fC common-mode kick, row ota_cm_settle | holds: CMG moves a sixth to a third of each load; at most 0.0028 % left (`signoff run signoff/dsm.toml`) |
+| issue 33 | The phase margins were read by voltage injection alone, which overstates the loop's margin where the gate loads the network | docs/ota.md and the pending rows say so | narrowed; no reading of the return ratio yet |
+| issue 36 | The two OTAs alone drew the modulator's 80 uA at ff, -40 C | row supply_current_otas, at most 80 uA | holds: OTA2's sensing shares a 2 uA tail from IBIAS; 67.0 uA at ff, -40 C (`signoff run signoff/dsm.toml`) |
+| issue 37 | The documents left out where the DAC rests between pulses, the OTAs' gain at ff, 85 C, 1.08 V and that the drawn blocks exceed the area row | docs/loop.md, docs/ota.md, pending rows | stated |

@@ -337,16 +337,39 @@ def test_a_missing_or_negative_load_fails(name, value):
 
 # HAND CHECKS
 def test_a_hand_gain_just_past_two_db_fails():
-    check_hand("ota1", 61.99, 12.0, figures(gain=60.0))
+    check_hand("ota1", 61.99, 12.0, 30.0, figures(gain=60.0))
     with pytest.raises(MeasureError, match="DC gain"):
-        check_hand("ota1", 62.01, 12.0, figures(gain=60.0))
+        check_hand("ota1", 62.01, 12.0, 30.0, figures(gain=60.0))
     with pytest.raises(MeasureError, match="DC gain"):
-        check_hand("ota1", 57.99, 12.0, figures(gain=60.0))
+        check_hand("ota1", 57.99, 12.0, 30.0, figures(gain=60.0))
 
 
 def test_a_hand_unity_gain_past_a_quarter_is_reported_outside():
-    assert "within 25%" in check_hand("ota1", 60.0, 14.9, figures(ugf=12.0))
-    assert "outside 25%" in check_hand("ota1", 60.0, 15.1, figures(ugf=12.0))
+    assert "within 25%" in check_hand("ota1", 60.0, 14.9, 30.0, figures(ugf=12.0))
+    assert "outside 25%" in check_hand("ota1", 60.0, 15.1, 30.0, figures(ugf=12.0))
+
+
+@pytest.mark.parametrize("hand, bench", [(31.49, 30.0), (30.0, 31.49), (28.51, 30.0)])
+def test_a_vdd_current_within_five_percent_of_the_bench_passes(hand, bench):
+    assert "VDD current" in check_hand("ota1", 60.0, 12.0, hand, figures(idd=bench))
+
+
+@pytest.mark.parametrize("hand, bench", [(31.51, 30.0), (28.49, 30.0), (60.0, 30.0), (-30.0, 30.0), (float("nan"), 30.0)])
+def test_a_vdd_current_past_five_percent_of_the_bench_fails(hand, bench):
+    with pytest.raises(MeasureError, match="VDD current"):
+        check_hand("ota1", 60.0, 12.0, hand, figures(idd=bench))
+
+
+def test_the_hand_current_is_ibias_and_every_drain_on_vdd():
+    devices = ota_bench.supply_devices("ota2")
+    names = [device for device, model in devices]
+    assert "feeds_ts" in names and "sources_pa" in names and "tail_tl" in names
+    assert not any(name.startswith("sense_") for name in names)
+    assert all(model == "pfet" for device, model in devices)
+    text = "\n".join(f"{ota_bench.query(device, model, 'id')} = 1e-06" for device, model in devices)
+    assert ota_bench.hand_current(text, "ota2") == pytest.approx(2.0 + len(devices))
+    with pytest.raises(MeasureError, match="printed no"):
+        ota_bench.hand_current(text.split("\n", 1)[1], "ota2")
 
 
 # RUNS ON THE SCHEMATICS
@@ -363,9 +386,9 @@ def schematic_run(tmp_path_factory):
     return run.stdout
 
 
-def test_the_dc_gain_by_hand_agrees_with_the_bench_on_both_otas(schematic_run):
+def test_the_dc_gain_and_current_by_hand_agree_with_the_bench_on_both_otas(schematic_run):
     hands = [line for line in schematic_run.splitlines() if line.startswith("hand check of")]
-    assert len(hands) == 2
+    assert len(hands) == 2 and all("VDD current" in line for line in hands)
 
 
 def test_the_kicks_second_simulation_agrees_on_both_otas(schematic_run):

@@ -26,6 +26,8 @@ BAND_HZ = (10.0, 15625.0)
 R2_CODES = (0, 16, 31)
 HAND_GAIN_DB = 2.0
 HAND_UGF = 0.25
+HAND_IDD = 0.05
+IBIAS_A = 2e-6
 # The common-mode kick: a charge on each output at the DC point, and the
 # window late in the run where what is left of it is read.
 KICK_A = 2e-6
@@ -99,7 +101,7 @@ def servo_lines():
 
 def ota1_lines(loads, vdd):
     vcm = VCM_OF_VDD * vdd
-    lines = [f"VDD vdd 0 {vdd:g}", f"VCM vcm 0 {vcm:g}", "IBIAS vdd ibias 2u"]
+    lines = [f"VDD vdd 0 {vdd:g}", f"VCM vcm 0 {vcm:g}", f"IBIAS vdd ibias {IBIAS_A:g}"]
     for side, other in (("p", "n"), ("n", "p")):
         lines += [f"RIN{side} a{side} vcm {loads.rin1:g} noisy=0",
                   f"RDAC{side} a{side} vcm {loads.rdac1:g} noisy=0",
@@ -116,7 +118,7 @@ def ota1_lines(loads, vdd):
 def ota2_lines(loads, vdd, r2=None):
     vcm = VCM_OF_VDD * vdd
     r2 = loads.r2 if r2 is None else r2
-    lines = [f"VDD vdd 0 {vdd:g}", f"VCM vcm 0 {vcm:g}", f"VHALF half 0 {vdd / 2:g}", "IBIAS vdd ibias 2u"]
+    lines = [f"VDD vdd 0 {vdd:g}", f"VCM vcm 0 {vcm:g}", f"VHALF half 0 {vdd / 2:g}", f"IBIAS vdd ibias {IBIAS_A:g}"]
     for side, other in (("p", "n"), ("n", "p")):
         lines += [f"R2{side} a{side} half {r2:g} noisy=0",
                   f"RDAC{side} a{side} vcm {loads.rdac2:g} noisy=0",
@@ -428,8 +430,10 @@ def icm_errors(text, vcm, vdd):
 
 # HAND CHECKS
 # At tt, 27 C the schematics' operating point gives the DC gain from the
-# four devices of each half circuit, and the unity-gain frequency from the
-# pair's gm, the Miller capacitor and the integrator's feedback factor.
+# four devices of each half circuit, the unity-gain frequency from the
+# pair's gm, the Miller capacitor and the integrator's feedback factor, and
+# the VDD current as IBIAS and the drain currents of every device whose
+# source is on VDD.
 HAND_ROLES = {"pair": r"input\w*_A", "load": r"loads\w*_(?:LA|CA)", "output": r"output\w*_A", "source": r"sources_PA"}
 HAND_QUANTITIES = ("gm", "gds", "cgg")
 
@@ -449,6 +453,29 @@ def hand_devices(cell):
     return found
 
 
+def supply_devices(cell):
+    """The schematic's devices whose source is on VDD, as [(NAME, MODEL), ...]."""
+    text = read_text(SCHEMATICS / f"{cell}.spice", "schematic")
+    found = [(match.group(1).lower(), match.group(2)) for match in
+             re.finditer(r"^XM_(\w+)\s+\S+\s+\S+\s+VDD\s+\S+\s+sky130_fd_pr__(\w+)_01v8_lvt", text, re.MULTILINE)]
+    if not found:
+        raise MeasureError(f"hand check of {cell}: the schematic has no device with its source on VDD")
+    return found
+
+
+def hand_current(text, cell):
+    """The VDD current in uA: IBIAS and the drain current of every device
+    whose source is on VDD, at the schematic's operating point."""
+    found = dict(printed_values(text))
+    total = IBIAS_A
+    for device, model in supply_devices(cell):
+        key = query(device, model, "id")
+        if key not in found:
+            raise MeasureError(f"hand check of {cell}: ngspice printed no {key}")
+        total += found[key]
+    return total * 1e6
+
+
 def query(device, model, quantity):
     return f"@m.xota.xm_{device}.msky130_fd_pr__{model}_01v8_lvt[{quantity}]"
 
@@ -456,6 +483,7 @@ def query(device, model, quantity):
 def hand_deck_text(header, cell, body, vdd, temp_c):
     queries = [query(device, model, quantity) for devices in hand_devices(cell).values()
                for device, model in devices for quantity in HAND_QUANTITIES]
+    queries += [query(device, model, "id") for device, model in supply_devices(cell)]
     return "\n".join([f"* ota bench, hand check of {cell}", header, f".include \"{SCHEMATICS / (cell + '.spice')}\"",
                       f".temp {temp_c:g}", *body, ".control", "set num_threads=1", "op",
                       "print " + " ".join(queries) + f" > {cell}_hand.txt", ".endc", ".end", ""])
@@ -494,18 +522,23 @@ def hand_figures(text, loads, cell, cc, r2):
     return gain_db, ugf_mhz
 
 
-def check_hand(cell, gain_hand, ugf_hand, figures):
-    """The DC gain must agree within HAND_GAIN_DB. The unity-gain frequency's
-    agreement is reported, because the simple model leaves out the output
-    devices' overlap capacitance, which reads about 26 % high on OTA1
+def check_hand(cell, gain_hand, ugf_hand, idd_hand, figures):
+    """The DC gain must agree within HAND_GAIN_DB and the VDD current within
+    HAND_IDD of the bench's. The unity-gain frequency's agreement is
+    reported, because the simple model leaves out the output devices'
+    overlap capacitance, which reads about 26 % high on OTA1
     (tests/misses.md)."""
     if abs(gain_hand - figures.dc_gain_db) > HAND_GAIN_DB:
         raise MeasureError(f"hand check of {cell}: DC gain {gain_hand:.2f} dB by hand against "
                            f"{figures.dc_gain_db:.2f} dB on the bench, more than {HAND_GAIN_DB:g} dB apart")
+    if not abs(idd_hand - figures.idd_ua) <= HAND_IDD * abs(figures.idd_ua):
+        raise MeasureError(f"hand check of {cell}: VDD current {idd_hand:.2f} uA from the devices on VDD against "
+                           f"{figures.idd_ua:.2f} uA on the bench, more than {HAND_IDD:.0%} apart")
     apart = ugf_hand / figures.unity_gain_mhz - 1
     verdict = "within" if abs(apart) <= HAND_UGF else "outside"
     return (f"hand check of {cell}: DC gain {gain_hand:.2f} dB by hand, {figures.dc_gain_db:.2f} dB on the "
-            f"bench; unity gain {ugf_hand:.2f} MHz by hand, {figures.unity_gain_mhz:.2f} MHz on the bench, "
+            f"bench; VDD current {idd_hand:.2f} uA from the devices on VDD, {figures.idd_ua:.2f} uA on the bench; "
+            f"unity gain {ugf_hand:.2f} MHz by hand, {figures.unity_gain_mhz:.2f} MHz on the bench, "
             f"{apart:+.0%}, {verdict} {HAND_UGF:.0%}")
 
 
@@ -552,7 +585,7 @@ def run(header, netlist, vdd, temp_c, folder, loads, typical):
             run_deck(folder, deck)
             text = read_text(folder / f"{tag}_hand.txt", "operating point")
             gain_hand, ugf_hand = hand_figures(text, loads, tag, miller_capacitance(tag), r2)
-            hand.append(check_hand(tag, gain_hand, ugf_hand, figures[tag]))
+            hand.append(check_hand(tag, gain_hand, ugf_hand, hand_current(text, tag), figures[tag]))
             (folder / f"{tag}_kick_ac.txt").unlink(missing_ok=True)
             (folder / f"{tag}_kick_ac.sp").write_text(kick_ac_deck_text(tag, header, netlist, body, temp_c))
             run_deck(folder, f"{tag}_kick_ac.sp")

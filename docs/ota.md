@@ -69,7 +69,7 @@ The ota bench (mocra/benches/ota_bench.py) loads OTA1 with C1 from each output t
 - The operating point's current from VDD, with the 2 uA IBIAS reference, is printed for each OTA (idd_ua) and for both together (otas_idd_ua, row supply_current_otas).
 - A transient from the DC point, with the servo frozen, puts 10 fC on each output at 0.2 us (2 uA for 5 ns) and reads the output common mode over the last 0.5 us of a 3 us run, 2.3 us to 2.8 us after the kick, against its largest excursion after the kick, both from its mean before the kick (cm_residue_pct, row ota_cm_settle, at most 1 %). A stable loop leaves almost nothing; an unstable one leaves all of it. The measure is held in tests/test_ota_bench.py to the share e^(-2.3 us / tau) that a decay of time constant tau leaves by hand. At tt, 27 C a second simulation checks the transient itself: the outputs' common-mode impedance from an AC run on a grid of 250 kHz to 1 GHz, turned into the kick's response, must follow the transient within 10 % of its peak over the first microsecond. On the extracted cells at tt, 27 C it does within 1.7 % (OTA1, 7.66 mV peak) and 2.7 % (OTA2, 12.64 mV peak), in `signoff run signoff/dsm.toml`. On the schematics, where the peaks are larger, the bench alone reads 5.1 % (OTA1, 10.77 mV) and 9.4 % (OTA2, 18.62 mV); OTA2's gap falls to 4.7 % and 2.3 % with a half and a quarter of the charge (scratch runs, not kept), so it is the common-mode loop's curvature and not the reading.
 
-At tt, 27 C the bench also runs the schematics' operating point for the hand checks. The DC gain from gm and gds of the pair, load, output device and current source agrees with the bench within 0.01 dB on both OTAs. The unity gain from gm1 and Cc through the feedback divider and the Miller stage's second pole reads 26 % and 28 % high, over the 25 % bound (tests/misses.md).
+At tt, 27 C the bench also runs the schematics' operating point for the hand checks. The DC gain from gm and gds of the pair, load, output device and current source agrees with the bench within 0.01 dB on both OTAs. The VDD current as IBIAS and the drain currents of every device whose source is on VDD must agree with the bench's within 5 %; run alone on the schematics it agrees to 0.01 uA on both (36.10 uA and 27.19 uA). The unity gain from gm1 and Cc through the feedback divider and the Miller stage's second pole reads 26 % and 28 % high, over the 25 % bound (tests/misses.md).
 
 The fault ota1_stage2_starved (tests/faults/ota1_stage2_starved.patch) cuts OTA1's output current sources from 19 to 5 fingers a side in the table and the schematic. On the schematics at tt, 27 C it takes the phase margin read by voltage injection at OTA1's gate from 66.5 to 25.7 degrees, which overstates the integrator's own margin with and without the fault. signoff counts no catch yet, because the row already fails without it.
 

@@ -596,6 +596,7 @@ def run(header, netlist, vdd, temp_c, folder, loads, typical):
 
 
 def report(figures, icm, where):
+    both_ua = sum(figure.idd_ua for figure in figures.values())
     lines = []
     for tag, figure in figures.items():
         lines.append(f"{tag} at {where}: gain {figure.dc_gain_db:.2f} dB, unity gain {figure.unity_gain_mhz:.2f} MHz, "
@@ -603,8 +604,7 @@ def report(figures, icm, where):
                      f"{figure.output_cm_v:.3f} V, {figure.idd_ua:.2f} uA"
                      + (f", noise {figure.noise_uv:.3f} uV" if figure.noise_uv is not None else "")
                      + f", common mode after a kick {figure.kick_residue_pct:.3g} % left")
-    lines.append(f"both OTAs at {where} with their IBIAS references: "
-                 f"{sum(figure.idd_ua for figure in figures.values()):.2f} uA from VDD")
+    lines.append(f"both OTAs at {where} with their IBIAS references: {both_ua:.2f} uA from VDD")
     lines.append("OTA2's second virtual ground against VCM at R2 codes "
                  + ", ".join(f"{code}: {error:+.2f} mV" for code, error in zip(R2_CODES, icm)))
     for figure in figures.values():
@@ -615,7 +615,7 @@ def report(figures, icm, where):
               f"ota1_range_v = {figures['ota1'].range_v:.6g}", f"ota2_range_v = {figures['ota2'].range_v:.6g}",
               f"dc_point_error_mv = {max(figure.ground_error_mv for figure in figures.values()):.6g}",
               f"icm_error_mv = {max(abs(error) for error in icm):.6g}",
-              f"otas_idd_ua = {sum(figure.idd_ua for figure in figures.values()):.6g}"]
+              f"otas_idd_ua = {both_ua:.6g}"]
     return "\n".join(lines)
 
 
